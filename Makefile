@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------
+# Makefile   build, test and sign off the Botari blocks
+# ------------------------------------------------------------------
+
+TCLSH   ?= tclsh
+MAGIC   ?= magic
+BOTARI  := $(TCLSH) botari/botari.tcl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CELLS   := brstage
+GDS     := $(CELLS:%=build/gds/%.gds)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all equations netlist layout signoff test size lock clean
+
+# ---- main job ----------------------------------------------------
+
+all: equations netlist layout signoff
+
+equations:
+	$(BOTARI) equations brstage
+
+netlist: cells/brstage.spice
+
+cells/brstage.spice: cells/brstage.sizing botari/*.tcl
+	$(BOTARI) netlist brstage
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl cells/%.sizing
+	@mkdir -p build/gds build/mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+
+signoff: netlist layout
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ---- tests -------------------------------------------------------
+
+test:
+	$(TCLSH) tests/all.tcl
+
+# ---- outside CI --------------------------------------------------
+
+size:
+	$(BOTARI) size brstage
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

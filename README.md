@@ -1,0 +1,61 @@
+# Botari
+
+Botari sizes, draws and characterises bistable-ring PUF blocks on the SKY130 1.8 V devices
+(sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, with the kit's combined
+sky130.lib.spice models). It is a Tcl program run by tclsh. It drives ngspice 45 in batch mode
+for every simulation and Magic 8.3 through its Tcl interface for layout, and it hands the
+finished views to `signoff`, the sign-off command installed on the machine.
+
+## 1. Blocks
+
+The blocks built so far are listed below. The rest of the first release stands in
+signoff/pending until it is built.
+
+| cell | contents | views |
+|---|---|---|
+| brstage | one ring stage of 16 transistors: two NOR2 gates, an input demultiplexer with hold devices, and footers that select the output | sizing record, netlist, Magic layout |
+
+The ring stage is sized from trip-point and drive equations coded in botari/. The device
+parameters that the equations use are fitted at tt, ss and ff from DC sweeps of the kit models.
+The committed sizing record (cells/brstage.sizing) is the source of the netlist and the
+layout, so a change of size goes through `make size` and is committed with the regenerated
+netlist.
+
+## 2. Use
+
+Two commands do all the work on a fresh clone.
+
+| command | what it does |
+|---|---|
+| `make` | prints the equations, writes the netlists from the sizing records, draws the layouts in Magic, and runs `signoff run` on every configuration in signoff/ |
+| `make test` | runs every tcltest suite in tests/ and ends with a line `N passed, N failed` |
+
+Other targets are `make size` (runs the sizing equations and rewrites the sizing record; not
+run in CI) and `make lock` (copies the locked specification into signoff/).
+
+## 3. Sign-off
+
+`signoff` is a tool that the project needs and does not contain. It runs the kit's DRC, LVS
+and extraction, simulates the project's benches on the extracted netlists at tt, ss and ff,
+and holds every figure against the locked specification in signoff/brpuf.limits.toml. Only a
+run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
+is on the list in signoff/pending, which CI prints on every run. No release is cut while that
+list holds a row.
+
+## 4. Tools
+
+The tools used are listed below. .ci/run looks for each one and installs a missing one from
+Debian's packages (`apt-get install`, only the packages that are missing), so a second run
+installs nothing.
+
+| tool | used for | Debian package |
+|---|---|---|
+| tclsh 8.6 with tcllib | Botari itself and its tcltest suites | tcl8.6, tcllib |
+| ngspice 45 | every simulation, in batch mode with one thread | ngspice |
+| Magic 8.3 | layout generators, extraction | magic |
+| netgen | LVS, run by signoff | netgen-lvs |
+| KLayout with $PYTHON_EXE | the kit's DRC deck, run by signoff, and the ring's geometry bench | klayout |
+| Verilator, Icarus Verilog | the controller brctl (later issues) | verilator, iverilog |
+| signoff | sign-off | installed on the machine, not a package |
+
+The sky130A kit is expected under $PDK_ROOT.
