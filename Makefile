@@ -27,8 +27,7 @@ cells/brstage.spice: cells/brstage.sizing botari/*.tcl
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl cells/%.sizing
-	@mkdir -p build/gds build/mag
+build/gds/%.gds build/mag/%.mag &: layout/%.tcl cells/%.sizing
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
 signoff: netlist layout

@@ -1,0 +1,131 @@
+=============
+Design review
+=============
+
+1. Architecture design review
+=============================
+
+The Botari architecture was reviewed once before any design work, with only the requirements and the architecture
+as input. Every finding came with a failing case and was fixed in the architecture, and no limit of the
+specification was eased. Only the ring stage brstage is built so far, with its netlist, sizing record, Magic layout,
+tcltest suites and ``signoff run`` in CI. The runs that cover 1.1, the area check and the record check of 3.4 are
+therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
+row of signoff/pending until it is built.
+
+Severity is high when a row could pass or fail wrongly or CI could not finish, medium for a gap in cost or coverage,
+and low when no failing case was found. The findings are listed in the table below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   1.1, "The locked rows named ring.intra_noise_pct, ring.intra_ripple_pct and ring.intra_temp_settled_pct, figures
+   that the benches ring_noise and ring_temp print. Each row would fail with ``no bench named``.", high, "The rows
+   name ``ring_noise.*`` and ``ring_temp.*``. The worst-instance row has its own figure
+   ring_noise.intra_noise_max_pct, and the temperature row has no ``at`` because its bench sweeps
+   temperature.", "``signoff run`` reads every locked row on every CI run. In place now."
+   1.2, "A deck stops only when both rings have latched, and a held ring with noise costs 109 s a microsecond
+   against 47 s for an active one. About 12,500 ring transients at a settled fraction of 0.9 need
+   67,000 core-seconds (140 minutes on 8 cores).", high, "Every run is counted (Botari architecture, Sec. 10). A
+   held ring runs without noise, the rings may run one at a time, and the first ring bench measures the early-stop
+   fraction and cost at three corners on extracted netlists before any wider bench.", "The budget table written by
+   the ring bench. Comes with the ring bench."
+   1.3, "A halved confirmation window is more lenient, so the monitor flags more responses settled and the settled
+   row still passes. A run that only crashes is no catch.", high, "A second monitor checks known-answer references
+   in every run (last edges before 904 ns, at 904 to 952 ns and at 952 to 1000 ns). A wrong flag sets settled_pct to
+   0, so halved_confirmation fails spec:settled.", "Icarus testbenches and the halved_confirmation fault. Come with
+   the settling monitor brctl."
+   1.4, "The trrandom stream runs on between transients, so a response at noise seed 3 depends on the challenges
+   simulated before it.", high, "``setseed`` is called from the noise seed and challenge index before every
+   transient, each ring has one set of sources, and challenges are applied with ``alter``.", "A test of one
+   challenge run alone and after a full-length run of another, and a test that ``setseed`` keeps the mismatch of the
+   sample. Both come with the noise-source study."
+   1.5, "The counter's test read raw files from build/, which is empty in a fresh clone, so it could not run in
+   CI.", high, "The counter is tested on files in tests/cases, and after ``signoff run`` CI runs it over the run
+   folders and report.json and fails on a differing figure or a missing file.", "Comes with the counter."
+   2.1, "At ss a ring with its last edge at 930 ns has held for 5 ns at 935 ns, so the run stopped and its implied
+   flag disagreed with the waveform, which zeroed a sample of a good design. At p = 0.99 about one response a corner
+   latches inside 904 to 1000 ns.", high, "A run stops early only when the stable state is reached before the window
+   opens, less the ADC bridge delay (1 ns by default). Otherwise it runs to 1000 ns and the monitor gives its own
+   flag.", "The early-stop test, with a ring that latches inside the window. Comes with the ring bench."
+   2.2, "The settled row is a mean over 10 samples. Nine samples at 95 % and one zeroed sample give 85.5 %, which
+   passes the 80 % limit.", high, "Every run prints monitor_agrees, and a locked row holds it at 1 in every sample.
+   The reference results go into responses.csv for the counter.", "The monitor_agrees row. Comes with the settling
+   monitor brctl."
+   2.3, "A sampled row with no corners ran at tt alone (``tt, mean of 2 samples`` on a scratch project), so five
+   binding ring rows went unjudged at ss and ff.", high, "Every sampled row of the locked specification lists tt, ss
+   and ff.", "``signoff run`` judges each sampled row at tt, ss and ff. Comes with the ring bench."
+   2.4, "Under a layout fault signoff probes only nets labelled in the top cell, so the noise sources and probes on
+   the ring nodes would void every run of the nor_pulldown_4x copy.", high, "The eight ring nets and the response
+   are labelled on metal in the top cell of brring8 with the schematic's net names.", "The nor_pulldown_4x fault.
+   Comes with the ring layout brring8."
+   2.5, "At ss, 125 C and 1.62 V a 50 mV ripple leaves 170 mV above the 1.4 V output, while the dropout row allows
+   200 mV at 1 mA. The clocked load draws more at its edges, so a passing sizing drops out at every
+   trough.", high, "The optimiser holds its own dropout goal of 150 mV at ss, 125 C and the peak load
+   current.", "Comes with the LDO."
+   3.1, "The cost table came from one schematic ring of minimum devices, while CI simulates two extracted rings with
+   buffer, dummy loads and brctl. A shared transient stops early with probability p squared, and the loads add at
+   least 12 %.", medium, "The first ring bench measures every line again on the CI deck at ss, with a line for a
+   held ring without noise, and replaces the table.", "Comes with the ring bench."
+   3.2, "A stopped run of 1.5 s implies settling within about 28 ns, but the search rewarded settling within 100 ns
+   (a 109 ns run costs 4.4 s, so CI takes 124 minutes on 8 cores). At 80 % settled, ring_noise takes 34 minutes,
+   past the 30-minute run limit of signoff.", high, "Settling is a hard constraint of the search. At ss at most 1 %
+   of the population may be unlatched 100 ns after release, and the mean latch time must stay within 10 ns. Every
+   bench prints its simulated time and full-length count, and its ``minutes`` is set from its worst measured
+   run.", "Comes with the sizing optimiser."
+   3.3, "Three microseconds of held rings in every run cost about 39 s at the noise-free rate, 5,850 core-seconds
+   over 150 runs, with no line in the budget.", medium, "The cycles run once before the first challenge of each
+   bench run, with noise idle and a maximum step for the digital edges. Their measured cost has its own
+   line.", "Comes with the settling monitor brctl."
+   3.4, "A search of 100 evaluations on a short population adds at least 28 minutes to CI.", high, "The committed
+   sizing record is the source of netlists and layouts. The full search runs by ``make size`` with its own budget
+   line, and CI checks the equations against the record and runs a few evaluations.", "tests/sizing.test reruns the
+   equations and compares them with the committed record, and CI builds netlist and layout from the record. In place
+   now. The short search run comes with the optimiser."
+   3.5, "The early-stop test needed 32 full-length runs twice over, about 21 minutes in sequence, and the 150
+   ngspice starts add 750 core-seconds. Neither was counted.", medium, "Each test case is simulated once at full
+   length and the stop rule is applied to its waveform. The transients run in parallel, and the tests and starts
+   have their own budget lines.", "Comes with the ring bench."
+   Area, "16 transistors against the stage limit of 60 um2 gave no failing case.", low, "None needed.", "The
+   stage_area row in ``signoff run``. In place now."
+
+2. Cases from a second review
+=============================
+
+Two more cases were found by reading the architecture and the specification, and neither has been simulated yet.
+They are listed in the table below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   A, "The inter_hd row compares only rings A and B within each of 10 samples (10 of the 190 instance pairs). With 8
+   challenges answered 1 by 4 of 20 instances, 8 answered 1 by 16 of 20, and the four deviating instances in four
+   different samples, the row reads 40 % and passes, the Hamming weight of 50 % passes, and the all-pairs mean is
+   4 x 16 / 190 = 33.7 %.", high, "The locked row stays. The counter fails CI when the all-pairs mean HD of the
+   20 instances lies outside 40 to 60 % at any corner.", "Not built yet. The rule is in the counter's pending row
+   (unbuilt:tool:counter), and the counter's tests must include this case."
+   B, "The ring latches within nanoseconds and then draws only leakage. Dropout is held at 1 mA and PSRR with a
+   100 MHz clocked load, and phase margin has no floor or stated load. A PSRR of 30 dB at 1 MHz needs a loop
+   bandwidth near 30 MHz. At 1 uA the pass device gm is about 25 uS, which with 1 pF puts the output pole near 4 MHz
+   inside the loop, so the LDO can ring while the PUF is latched and both rows pass.", high, "Phase margin is a hard
+   constraint of the LDO search at every corner from latched-ring leakage to peak load, with a transient bench that
+   steps the load between the two.", "Not built yet. The rule is in the LDO's pending row (unbuilt:cell:ldo)."
+
+3. Design decisions of the ring stage
+=====================================
+
+The decision below meets the rule of the Botari architecture, Sec. 3.1, that no gate node floats in any challenge
+state.
+
+.. csv-table::
+   :header: "Case", "Decision", "Covered by"
+   :widths: 30, 42, 28
+
+   "A transmission-gate demultiplexer as drawn in the bistable-ring characterisation paper (DATE 2012, Sec. II)
+   leaves the unselected NOR input floating, where it drifts into the switching region and draws crossbar
+   current.", "A PMOS hold device on each path holds the unselected input high. An NMOS footer in series with each
+   NOR pull-down tristates the unselected gate, whose pull-up is cut by the held input, so both NOR outputs share
+   the stage output. The stage has 8 NOR devices, 4 transmission-gate devices, 2 holds and 2 footers, 16 transistors
+   in all.", "A schematic DC sweep at tt in both challenge states gave trip points of 0.90 V on both paths with
+   wp = 1.2 um. The tcltest trip-point comparison repeats it."

@@ -1,0 +1,439 @@
+# ------------------------------------------------------------------
+# brstage.tcl   painted layout of the ring stage
+# ------------------------------------------------------------------
+
+# ---- inputs ------------------------------------------------------
+
+# BRSTAGE_SIZING and BRSTAGE_BUILD override the record and the output folder.
+set sizing_file cells/brstage.sizing
+set build_dir   build
+if {[info exists env(BRSTAGE_SIZING)]} { set sizing_file $env(BRSTAGE_SIZING) }
+if {[info exists env(BRSTAGE_BUILD)]}  { set build_dir   $env(BRSTAGE_BUILD) }
+
+# Every length below is in nm, and x is measured from the cell's centre.
+proc nanometres {value} {
+    set length [expr {round($value * 1000.0)}]
+    if {$length % 5 != 0} { error "$value um is off the 5 nm grid" }
+    return $length
+}
+
+set channel [open $sizing_file]
+while {[gets $channel line] >= 0} {
+    if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} { continue }
+    lassign $line name devices equation final unit terms
+    if {$unit ne "um"} { error "$name is in $unit, not um" }
+    set size($name) [nanometres $final]
+}
+close $channel
+
+foreach name {wp_in wp_rst wp_hold wp_tg wn_in wn_rst wn_foot wn_tg l_p l_n} {
+    if {![info exists size($name)]} { error "$sizing_file has no $name" }
+}
+
+# ---- rules -------------------------------------------------------
+
+set contact        170   ;# licon and mcon
+set contact_rise   210   ;# diffusion edge to the first contact's centre
+set contact_gate    80   ;# contact to gate inside a strip
+set diff_reach      60   ;# diffusion past a contact, one axis
+set contact_step   340   ;# contacts stacked in a tall region
+set notch_space     75   ;# tall diffusion to a short gate's poly
+set endcap         130   ;# poly past diffusion
+set pad_half_x     135   ;# poly pad around a poly contact
+set pad_half_y     165
+set li_reach        80   ;# li past a contact, one axis
+set li_space       170
+set poly_space     210
+set diff_space     270
+set npoly_contact  190   ;# poly contact to n diffusion
+set ppoly_contact  235   ;# poly contact to p diffusion
+set well_margin    180
+set rail_height    480
+set via_half       130   ;# via1 as Magic draws it
+set metal_reach     30
+set mcon_reach      60   ;# metal1 past an mcon, one axis
+
+set gate_gap [expr {2 * $contact_gate + $contact}]
+set end_run  [expr {$contact_gate + $contact + $diff_reach}]
+set pitch    [expr {max($size(l_p), $size(l_n)) + $gate_gap}]
+
+# ---- floor plan --------------------------------------------------
+# Rows from the bottom: vss rail, NMOS core, NMOS transmission pair,
+# poly crossings and pads, PMOS strip, vdd rail.
+
+set n_core_width [expr {max($size(wn_in), $size(wn_rst), $size(wn_foot))}]
+set p_width      [expr {max($size(wp_in), $size(wp_rst), $size(wp_hold), $size(wp_tg))}]
+
+set tap_bottom   125
+set tap_top      375
+set core_base    [expr {$tap_top + $diff_space}]
+set core_top     [expr {$core_base + $n_core_width}]
+# The reset pads sit 50 nm above the input pads, so that their upright
+# li clears the li on the core's contacts.
+set input_pad_y  [expr {$core_top + $contact / 2 + $npoly_contact}]
+set reset_y      [expr {$input_pad_y + 50}]
+set pass_base    [expr {$input_pad_y + $contact / 2 + $npoly_contact}]
+set pass_top     [expr {$pass_base + $size(wn_tg)}]
+set bar_low      [expr {$pass_top + $endcap}]
+set bar_high     [expr {$bar_low + $size(l_p) + $poly_space}]
+set pad_low_y    [expr {$bar_high + $size(l_p) + $poly_space + $pad_half_y}]
+set pad_high_y   [expr {$pad_low_y + $pad_half_y + $contact + $contact / 2}]
+set p_base       [expr {$pad_high_y + $contact / 2 + $ppoly_contact}]
+set p_top        [expr {$p_base + $p_width}]
+set in_pin_y     [expr {($bar_low + $bar_high + $size(l_p)) / 2}]
+set x_pin        1000   ;# c and cb pins
+
+set height [expr {max($p_top + $well_margin,
+                      $p_base + $size(wp_tg) + $diff_space + $tap_top - $tap_bottom + $well_margin)}]
+set strip_end [expr {3.5 * $pitch + $size(l_p) / 2 + $end_run}]
+set half      [expr {int($strip_end) + $well_margin}]
+set width     [expr {2 * $half}]
+
+# ---- painting ----------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    global half
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {$value != int($value) || int($value) % 5 != 0} { error "$layer edge $value is off grid" }
+    }
+    set left   [expr {(int(min($x1, $x2)) + $half) / 5}]
+    set right  [expr {(int(max($x1, $x2)) + $half) / 5}]
+    set bottom [expr {int(min($y1, $y2)) / 5}]
+    set top    [expr {int(max($y1, $y2)) / 5}]
+    box values ${left}i ${bottom}i ${right}i ${top}i
+    paint $layer
+}
+
+# a shape and its mirror image about the centre line
+proc twin {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+}
+
+proc square {layer x y half_side} {
+    rect $layer [expr {$x - $half_side}] [expr {$y - $half_side}] \
+                [expr {$x + $half_side}] [expr {$y + $half_side}]
+}
+
+# Contacts go on last, so the layers they join are already there.
+set cuts {}
+proc cut {layer x y} {
+    global cuts
+    lappend cuts [list $layer $x $y]
+}
+
+proc poly_pad {x y li_axis} {
+    global pad_half_x pad_half_y contact li_reach
+    rect poly [expr {$x - $pad_half_x}] [expr {$y - $pad_half_y}] \
+              [expr {$x + $pad_half_x}] [expr {$y + $pad_half_y}]
+    set side [expr {$contact / 2}]
+    set long [expr {$side + $li_reach}]
+    if {$li_axis eq "x"} {
+        rect locali [expr {$x - $long}] [expr {$y - $side}] [expr {$x + $long}] [expr {$y + $side}]
+    } else {
+        rect locali [expr {$x - $side}] [expr {$y - $long}] [expr {$x + $side}] [expr {$y + $long}]
+    }
+    cut polycont $x $y
+}
+
+proc via_pad {x y} {
+    global via_half metal_reach
+    set long [expr {$via_half + $metal_reach}]
+    rect metal1 [expr {$x - $long}] [expr {$y - $via_half}] [expr {$x + $long}] [expr {$y + $via_half}]
+    rect metal2 [expr {$x - $long}] [expr {$y - $via_half}] [expr {$x + $long}] [expr {$y + $via_half}]
+    cut via1 $x $y
+}
+
+# A diffusion strip with its bottom edge at base. Gates are {x width
+# length}; nodes name each diffusion region, "-" for one left bare.
+# Returns the x and the lowest contact y of every node.
+proc strip {diffusion contact_layer base gates nodes} {
+    global contact contact_rise contact_gate end_run contact_step notch_space endcap li_reach
+    set places {}
+    set count [llength $gates]
+    for {set index 0} {$index <= $count} {incr index} {
+        set node [lindex $nodes $index]
+        if {$index == 0} {
+            lassign [lindex $gates 0] x w l
+            set right [expr {$x - $l / 2}]
+            set left  [expr {$right - $end_run}]
+            set full  $w
+            set x_contact [expr {$right - $contact_gate - $contact / 2}]
+            rect $diffusion $left $base $right [expr {$base + $w}]
+        } elseif {$index == $count} {
+            lassign [lindex $gates end] x w l
+            set left  [expr {$x + $l / 2}]
+            set right [expr {$left + $end_run}]
+            set full  $w
+            set x_contact [expr {$left + $contact_gate + $contact / 2}]
+            rect $diffusion $left $base $right [expr {$base + $w}]
+        } else {
+            lassign [lindex $gates [expr {$index - 1}]] x_left w_left l_left
+            lassign [lindex $gates $index] x_right w_right l_right
+            set left  [expr {$x_left + $l_left / 2}]
+            set right [expr {$x_right - $l_right / 2}]
+            set full  [expr {min($w_left, $w_right)}]
+            set x_contact [expr {($left + $right) / 2}]
+            rect $diffusion $left $base $right [expr {$base + $full}]
+            if {$w_left > $w_right} {
+                rect $diffusion $left $base [expr {$right - $notch_space}] [expr {$base + $w_left}]
+            } elseif {$w_right > $w_left} {
+                rect $diffusion [expr {$left + $notch_space}] $base $right [expr {$base + $w_right}]
+            }
+        }
+        set y_first [expr {$base + $contact_rise}]
+        lappend places $node [list $x_contact $y_first]
+        if {$node eq "-"} { continue }
+
+        set y $y_first
+        while {$y <= $base + $full - $contact_rise} {
+            cut $contact_layer $x_contact $y
+            set y_last $y
+            incr y $contact_step
+        }
+        set side [expr {$contact / 2}]
+        rect locali [expr {$x_contact - $side}] [expr {$y_first - $side - $li_reach}] \
+                    [expr {$x_contact + $side}] [expr {$y_last + $side + $li_reach}]
+    }
+
+    foreach gate $gates {
+        lassign $gate x w l
+        rect $diffusion [expr {$x - $l / 2}] $base [expr {$x + $l / 2}] [expr {$base + $w}]
+        rect poly [expr {$x - $l / 2}] [expr {$base - $endcap}] \
+                  [expr {$x + $l / 2}] [expr {$base + $w + $endcap}]
+    }
+    return $places
+}
+
+# ---- cell --------------------------------------------------------
+
+drc off
+load brstage
+box values -100000i -100000i 100000i 100000i
+erase *
+erase labels
+select clear
+
+# ---- rails and taps ----------------------------------------------
+
+set top_rail [expr {$height - $rail_height}]
+
+rect metal1 -$half 0 $half $rail_height
+rect metal1 -$half $top_rail $half $height
+rect nwell  -$half [expr {$p_base - $well_margin}] $half $height
+
+set tap_half_x [expr {$contact / 2 + 120}]
+set tap_half_y [expr {($tap_top - $tap_bottom) / 2}]
+set li_half_y  [expr {$contact / 2 + $li_reach}]
+set ptap_y     [expr {$tap_bottom + $tap_half_y}]
+set ntap_y     [expr {$height - $well_margin - $tap_half_y}]
+
+rect psubdiff -$tap_half_x $tap_bottom $tap_half_x $tap_top
+rect locali   -85 [expr {$ptap_y - $li_half_y}] 85 [expr {$core_base + $contact_rise + $li_half_y}]
+cut psubdiffcont 0 $ptap_y
+cut viali        0 $ptap_y
+
+rect nsubdiff -$tap_half_x [expr {$ntap_y - $tap_half_y}] $tap_half_x [expr {$ntap_y + $tap_half_y}]
+rect locali   -85 [expr {$ntap_y - $li_half_y}] 85 [expr {$ntap_y + $li_half_y}]
+cut nsubdiffcont 0 $ntap_y
+cut viali        0 $ntap_y
+
+# ---- devices -----------------------------------------------------
+
+proc gate_x {position} {
+    global pitch
+    return [expr {int($position * $pitch)}]
+}
+
+set p_gates {}
+foreach {position class} {-3.5 wp_in -2.5 wp_rst -1.5 wp_hold -0.5 wp_tg
+                           0.5 wp_tg 1.5 wp_hold 2.5 wp_rst 3.5 wp_in} {
+    lappend p_gates [list [gate_x $position] $size($class) $size(l_p)]
+}
+set p_nodes [strip pdiff pdiffc $p_base $p_gates {out - vdd ina in inb vdd - out}]
+
+set core_gates {}
+foreach {position class} {-2.5 wn_rst -1.5 wn_in -0.5 wn_foot
+                           0.5 wn_foot 1.5 wn_in 2.5 wn_rst} {
+    lappend core_gates [list [gate_x $position] $size($class) $size(l_n)]
+}
+set core_nodes [strip ndiff ndiffc $core_base $core_gates {fa out fa vss fb out fb}]
+
+set pass_gates [list [list [gate_x -0.5] $size(wn_tg) $size(l_n)] \
+                     [list [gate_x 0.5]  $size(wn_tg) $size(l_n)]]
+set pass_nodes [strip ndiff ndiffc $pass_base $pass_gates {ina in inb}]
+
+proc node_x {nodes index} { return [lindex [lindex $nodes [expr {2 * $index + 1}]] 0] }
+proc node_y {nodes index} { return [lindex [lindex $nodes [expr {2 * $index + 1}]] 1] }
+
+# ---- gate poly ---------------------------------------------------
+
+set p_half_length [expr {$size(l_p) / 2}]
+set n_half_length [expr {$size(l_n) / 2}]
+set x_tg          [gate_x 0.5]
+set x_hold        [gate_x 1.5]
+set x_reset       [gate_x 2.5]
+set x_input       [gate_x 3.5]
+
+# input gates to their pads below the PMOS strip
+twin poly [expr {$x_input - $p_half_length}] $pad_high_y [expr {$x_input + $p_half_length}] $p_base
+poly_pad -$x_input $pad_high_y x
+poly_pad  $x_input $pad_high_y x
+
+# reset gates run straight through to the NMOS core
+twin poly [expr {$x_reset - $p_half_length}] $reset_y [expr {$x_reset + $p_half_length}] $p_base
+twin poly [expr {$x_reset - $n_half_length}] $core_base [expr {$x_reset + $n_half_length}] $reset_y
+poly_pad -$x_reset $reset_y y
+poly_pad  $x_reset $reset_y y
+
+# c joins PA_HOLD and PB_TG on the upper bar, which feeds NA_TG and NA_FOOT
+rect poly [expr {-$x_hold - $p_half_length}] $bar_high [expr {$x_tg + $p_half_length}] [expr {$bar_high + $size(l_p)}]
+rect poly [expr {-$x_hold - $p_half_length}] $bar_high [expr {-$x_hold + $p_half_length}] $p_base
+rect poly [expr {$x_tg - $p_half_length}]    $bar_high [expr {$x_tg + $p_half_length}]    $p_base
+rect poly [expr {-$x_tg - $n_half_length}] $core_base [expr {-$x_tg + $n_half_length}] [expr {$bar_high + $size(l_p)}]
+poly_pad -$x_hold $pad_low_y x
+
+# cb drops from PB_HOLD to the lower bar, which feeds NB_TG and NB_FOOT.
+# PA_TG reaches it over li from its own pad, because the two bars cross.
+rect poly [expr {$x_tg - $n_half_length}] $bar_low [expr {$x_hold + $p_half_length}] [expr {$bar_low + $size(l_p)}]
+rect poly [expr {$x_hold - $p_half_length}] $bar_low [expr {$x_hold + $p_half_length}] $p_base
+rect poly [expr {$x_tg - $n_half_length}] $core_base [expr {$x_tg + $n_half_length}] [expr {$bar_low + $size(l_p)}]
+rect poly [expr {-$x_tg - $p_half_length}] $pad_low_y [expr {-$x_tg + $p_half_length}] $p_base
+poly_pad -$x_tg   $pad_low_y y
+poly_pad  $x_hold $pad_low_y x
+
+# NMOS input gates to their pads above the core
+twin poly [expr {$x_hold - $n_half_length}] $core_base [expr {$x_hold + $n_half_length}] $input_pad_y
+poly_pad -$x_hold $input_pad_y x
+poly_pad  $x_hold $input_pad_y x
+
+# ---- local wiring ------------------------------------------------
+
+set side    [expr {$contact / 2}]
+set x_inner [node_x $pass_nodes 0]
+
+# PMOS drains of ina and inb to the PMOS input pads
+twin locali [expr {-$x_input - $side - $li_reach}] [expr {$pad_high_y - $side}] \
+            [expr {$x_inner + $side}] [expr {$pad_high_y + $side}]
+twin locali [expr {$x_inner - $side}] [expr {$pad_high_y - $side}] \
+            [expr {$x_inner + $side}] [expr {[node_y $p_nodes 3] + $side}]
+
+# pass drains to the NMOS input pads
+twin locali [expr {-$x_hold - $side - $li_reach}] [expr {$input_pad_y - $side}] \
+            [expr {$x_inner + $side}] [expr {$input_pad_y + $side}]
+twin locali [expr {$x_inner - $side}] [expr {$input_pad_y - $side}] \
+            [expr {$x_inner + $side}] [expr {[node_y $pass_nodes 0] + $side}]
+
+# c and cb pads on the lower pad row
+rect locali [expr {-$x_pin - $side}] [expr {$pad_low_y - $side}] \
+            [expr {-$x_hold + $side + $li_reach}] [expr {$pad_low_y + $side}]
+rect locali [expr {-$x_tg - $side}] [expr {$pad_low_y - $side}] \
+            [expr {$x_pin + $side}] [expr {$pad_low_y + $side}]
+
+# fa and fb loops under the core
+set x_foot_outer [node_x $core_nodes 0]
+set x_foot_inner [node_x $core_nodes 2]
+set loop_top     [expr {$core_base + $contact_rise - $side - $li_reach - $li_space}]
+set loop_bottom  [expr {$loop_top - $contact}]
+twin locali [expr {$x_foot_outer - $side}] $loop_bottom [expr {$x_foot_inner + $side}] $loop_top
+twin locali [expr {$x_foot_outer - $side}] $loop_bottom [expr {$x_foot_outer + $side}] [node_y $core_nodes 0]
+twin locali [expr {$x_foot_inner - $side}] $loop_bottom [expr {$x_foot_inner + $side}] [node_y $core_nodes 2]
+
+# vdd sources up to the rail
+set x_source [node_x $p_nodes 6]
+set rail_via [expr {$height - $rail_height / 2}]
+twin locali [expr {$x_source - $side}] [node_y $p_nodes 2] \
+            [expr {$x_source + $side}] [expr {$rail_via + $side}]
+cut viali -$x_source $rail_via
+cut viali  $x_source $rail_via
+
+# ---- metal wiring ------------------------------------------------
+
+set metal_half [expr {$side + $metal_reach}]
+set metal_end  [expr {$side + $mcon_reach}]
+
+# in, ina and inb straight down from the PMOS strip to the pass pair
+foreach index {0 1 2} {
+    set x [node_x $pass_nodes $index]
+    set y_low  [node_y $pass_nodes $index]
+    set y_high [node_y $p_nodes [expr {$index + 3}]]
+    set x_half [expr {$index == 1 ? $via_half : $metal_half}]
+    rect metal1 [expr {$x - $x_half}] [expr {$y_low - $metal_end}] [expr {$x + $x_half}] [expr {$y_high + $metal_end}]
+    cut viali $x $y_low
+    cut viali $x $y_high
+}
+
+# out down both sides and across the core
+set x_out_p  [node_x $p_nodes 8]
+set y_out_p  [node_y $p_nodes 8]
+set y_out_n  [node_y $core_nodes 1]
+set x_out_n  [node_x $core_nodes 5]
+twin metal1 [expr {$x_out_p - $metal_half}] [expr {$y_out_n - $metal_half}] \
+            [expr {$x_out_p + $metal_half}] [expr {$y_out_p + $metal_end}]
+rect metal1 [expr {-$x_out_p - $metal_half}] [expr {$y_out_n - $metal_half}] \
+            [expr {$x_out_p + $metal_half}] [expr {$y_out_n + $metal_half}]
+foreach sign {-1 1} {
+    cut viali [expr {$sign * $x_out_p}] $y_out_p
+    cut viali [expr {$sign * $x_out_n}] $y_out_n
+}
+
+# rst track across the full width
+rect metal2 -$half [expr {$reset_y - $via_half}] $half [expr {$reset_y + $via_half}]
+foreach x [list -$x_reset $x_reset] {
+    cut viali $x $reset_y
+    via_pad $x $reset_y
+}
+
+# pins for the ring
+via_pad 0 $in_pin_y
+via_pad 0 $y_out_n
+foreach x [list -$x_pin $x_pin] {
+    cut viali $x $pad_low_y
+    via_pad $x $pad_low_y
+}
+
+# ---- contacts ----------------------------------------------------
+
+foreach item $cuts {
+    lassign $item layer x y
+    set half_side [expr {$layer eq "via1" ? $via_half : $side}]
+    square $layer $x $y $half_side
+}
+
+# ---- labels and ports --------------------------------------------
+
+set pins [list \
+    in   metal2 0                    $in_pin_y \
+    out  metal2 0                    $y_out_n \
+    rst  metal2 0                    $reset_y \
+    c    metal2 -$x_pin              $pad_low_y \
+    cb   metal2 $x_pin               $pad_low_y \
+    vdd  metal1 0                    $rail_via \
+    vss  metal1 0                    [expr {$rail_height / 2}]]
+
+set index 1
+foreach {name layer x y} $pins {
+    square $layer $x $y 50
+    label $name c $layer
+    port make $index
+    if {$name eq "vdd"} { port use power;  port class bidirectional }
+    if {$name eq "vss"} { port use ground; port class bidirectional }
+    incr index
+}
+
+# ---- output ------------------------------------------------------
+
+select clear
+file mkdir $build_dir/gds $build_dir/mag
+cellname filepath brstage $build_dir/mag
+writeall force brstage
+gds write $build_dir/gds/brstage.gds
+
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts [format "brstage %.3f x %.3f um, %.2f um2, DRC %s" \
+          [expr {$width / 1000.0}] [expr {$height / 1000.0}] \
+          [expr {$width * $height / 1.0e6}] [drc listall count total]]
+quit -noprompt
