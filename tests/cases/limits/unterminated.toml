@@ -1,0 +1,4 @@
+kit = "sky130
+
+[[corner]]
+name = "tt"

@@ -1,0 +1,1 @@
+* Stand-in model file for tests.

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------
+# corners.test   limits reader and corner table
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set cases  [file join $root tests cases limits]
+set limits [file join $root signoff brpuf.limits.toml]
+source [file join $root botari botari.tcl]
+
+# ---- project limits ----------------------------------------------
+
+test corners-1.1 {the three corners of the project limits} -body {
+    set corners [botari::corners::load $limits]
+    lmap name {tt ss ff} {
+        dict with corners $name {}
+        list $process $vdd $temp $res $cap
+    }
+} -result {{tt 1.80 27 typ typ} {ss 1.62 125 high high} {ff 1.98 -40 low low}}
+
+test corners-1.2 {the project limits name the sky130 kit} -body {
+    botari::corners::kit $limits
+} -result sky130
+
+test corners-1.3 {picking a corner the file lacks fails} -body {
+    botari::corners::pick [botari::corners::load $limits] {tt sf}
+} -returnCodes error -match glob -result "corner 'sf' is not in the limits file*"
+
+# ---- rejected files ----------------------------------------------
+
+test corners-2.1 {a value with a unit after it is rejected} -body {
+    botari::corners::load [file join $cases garbled.toml]
+} -returnCodes error -match glob -result "*garbled.toml:7: can't parse 'vdd     = 1.80 V'*"
+
+test corners-2.2 {an unterminated string is rejected} -body {
+    botari::corners::load [file join $cases unterminated.toml]
+} -returnCodes error -match glob -result "*unterminated.toml:1: can't parse*unterminated string"
+
+test corners-2.3 {a line that is no key, value or table is rejected} -body {
+    botari::corners::load [file join $cases stray.toml]
+} -returnCodes error -match glob -result "*stray.toml:8: can't parse 'corners are listed here'"
+
+test corners-2.4 {a corner without vdd is rejected} -body {
+    botari::corners::load [file join $cases no_vdd.toml]
+} -returnCodes error -match glob -result "*corner 1: 'vdd' is missing"
+
+test corners-2.5 {a quoted vdd is rejected} -body {
+    botari::corners::load [file join $cases string_vdd.toml]
+} -returnCodes error -match glob -result "*corner 1: 'vdd' must be a number"
+
+test corners-2.6 {an unknown corner key is rejected} -body {
+    botari::corners::load [file join $cases unknown_key.toml]
+} -returnCodes error -match glob -result "*corner 1: unknown key 'vbb'"
+
+test corners-2.7 {a corner given twice is rejected} -body {
+    botari::corners::load [file join $cases twice.toml]
+} -returnCodes error -match glob -result "*corner 2: corner 'tt' is given twice"
+
+test corners-2.8 {a missing limits file is reported} -body {
+    botari::corners::load [file join $cases absent.toml]
+} -returnCodes error -match glob -result "limits file *absent.toml is missing"
+
+cleanupTests

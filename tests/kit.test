@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------
+# kit.test   kit lookup and model header
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set cases  [file join $root tests cases]
+set limits [file join $root signoff brpuf.limits.toml]
+source [file join $root botari botari.tcl]
+
+set corners [botari::corners::load $limits]
+
+proc with_pdk {path script} {
+    global env
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $path
+    set code [catch {uplevel 1 $script} result options]
+    set env(PDK_ROOT) $saved
+    return -options $options $result
+}
+
+# ---- kit names ---------------------------------------------------
+
+test kit-1.1 {a kit other than sky130 fails} -body {
+    botari::kit::check nokit
+} -returnCodes error -result "kit 'nokit' is not known: botari has models for sky130 only"
+
+test kit-1.2 {the command line fails on a limits file of kit nokit} -body {
+    set code [catch {exec [info nameofexecutable] [file join $root botari botari.tcl] \
+        -limits [file join $cases limits nokit.toml] fit} output]
+    list $code [string match "*botari: kit 'nokit' is not known*" $output]
+} -result {1 1}
+
+# ---- header ------------------------------------------------------
+
+test kit-2.1 {the typical header includes whole paths and no .lib} -body {
+    set lines [botari::kit::header sky130 [dict get $corners tt]]
+    set includes [lsearch -all -inline $lines .include*]
+    list [llength [lsearch -all $lines .lib*]] [llength $includes] \
+        [llength [lmap line $includes {
+            if {[file pathtype [lindex $line 1]] eq "absolute" && [file isfile [lindex $line 1]]} { set line } else continue
+        }]] [lrange $lines end-2 end]
+} -result {0 13 13 {{.option seed=1} {.temp 27} {.param vdd=1.80}}}
+
+test kit-2.2 {the slow corner takes its passive corner from the limits} -body {
+    set lines [botari::kit::header sky130 [dict get $corners ss]]
+    list [llength [lsearch -all $lines "*res_high__cap_high*"]] [llength [lsearch -all $lines "*nom*"]] \
+        [llength [lsearch -all $lines "*parameters_fet_ss.spice"]]
+} -result {2 0 1}
+
+test kit-2.3 {a seed asks for the mismatch section} -body {
+    set lines [botari::kit::header sky130 [dict get $corners tt] 3]
+    list [lindex $lines 0] [lsearch -inline $lines .option*]
+} -result {{.param MC_MM_SWITCH=1} {.option seed=3}}
+
+# ---- broken kits -------------------------------------------------
+
+test kit-3.1 {a model file named by the section but absent fails} -body {
+    with_pdk [file join $cases pdk] {
+        botari::kit::header sky130 [dict get [botari::corners::load [file join $cases limits fakepdk.toml]] tt]
+    }
+} -returnCodes error -match glob -result "model file */continuous/missing.spice is missing (section tt of the sky130 library)"
+
+test kit-3.2 {a section the library lacks fails} -body {
+    with_pdk [file join $cases pdk] {
+        botari::kit::header sky130 [dict get [botari::corners::load [file join $cases limits fakepdk.toml]] sf]
+    }
+} -returnCodes error -match glob -result "section sf is missing from model library *sky130.lib.spice"
+
+test kit-3.3 {a kit root without the library fails} -body {
+    with_pdk [file join $cases absent] {
+        botari::kit::header sky130 [dict get $corners tt]
+    }
+} -returnCodes error -match glob -result "model library */absent/sky130A/libs.tech/combined/sky130.lib.spice is missing"
+
+cleanupTests
