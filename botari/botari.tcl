@@ -16,10 +16,11 @@ namespace eval botari {
   netlist brstage [-sizing FILE] [-o FILE]  write cells/brstage.spice
   equations brstage [CORNER] [-sizing FILE] trip point and delays from the record
   compare brstage [CORNER ...] [-sizing FILE] equations against simulation
-  bench stage                               sign-off command bench}
+  bench stage                               sign-off command bench
+  study crossings [-netlist FILE] [-o FILE] stage bench at the corner crossings}
 }
 
-foreach part {kit corners ngspice fit capacitance equations sizing netlist bench_stage} {
+foreach part {kit corners ngspice fit capacitance equations sizing netlist bench_stage study} {
     source [file join $botari::here $part.tcl]
 }
 
@@ -242,6 +243,7 @@ proc botari::main {words} {
         equations   { do_equations $words }
         compare     { do_compare $words }
         bench       { do_bench $words }
+        study       { botari::study::command $words }
         help        { puts $usage }
         ""          { error "no command given\n$usage" }
         default     { error "unknown command '$command'\n$usage" }

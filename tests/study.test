@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------
+# study.test   working rule of the corner-crossing study
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set cases  [file join $root tests cases]
+set botari [file join $root botari botari.tcl]
+source $botari
+
+# figures at 1.80 V
+proc figures {args} {
+    return [dict merge [dict create trip_v_a 0.90 trip_v_b 0.90 t_rise_ps 200.0 t_fall_ps 200.0] $args]
+}
+
+proc verdict {figures} {
+    set verdict [botari::study::judge $figures 1.80]
+    return [list [dict get $verdict works] [llength [dict get $verdict reasons]]]
+}
+
+proc study {args} {
+    set code [catch {exec [info nameofexecutable] $::botari study {*}$args 2>@1} output]
+    return [list $code [string map {"\nchild process exited abnormally" ""} $output]]
+}
+
+# ---- bounds ------------------------------------------------------
+
+test study-1.1 {the delay bound is 25 ns over eight stages and five laps} -body {
+    botari::study::delay_bound_ps
+} -result 625.0
+
+test study-1.2 {a centred stage works} -body {
+    verdict [figures]
+} -result {1 0}
+
+test study-1.3 {trip points just inside both bounds work} -body {
+    verdict [figures trip_v_a 0.541 trip_v_b 1.259]
+} -result {1 0}
+
+test study-1.4 {a trip point just under 30 % of vdd fails} -body {
+    set verdict [botari::study::judge [figures trip_v_b 0.539] 1.80]
+    list [dict get $verdict works] [dict get $verdict reasons]
+} -result {0 {{trip_v_b is 0.299 of vdd, outside 0.30 to 0.70}}}
+
+test study-1.5 {a trip point just over 70 % of vdd fails} -body {
+    dict get [botari::study::judge [figures trip_v_a 1.261] 1.80] reasons
+} -result {{trip_v_a is 0.701 of vdd, outside 0.30 to 0.70}}
+
+test study-1.6 {delays at the bound work} -body {
+    verdict [figures t_rise_ps 625.0 t_fall_ps 625.0]
+} -result {1 0}
+
+test study-1.7 {a rise just past the bound fails} -body {
+    dict get [botari::study::judge [figures t_rise_ps 625.1] 1.80] reasons
+} -result {{t_rise_ps is 625.1, above the 625.0 ps bound}}
+
+test study-1.8 {a fall just past the bound fails} -body {
+    dict get [botari::study::judge [figures t_fall_ps 625.1] 1.80] reasons
+} -result {{t_fall_ps is 625.1, above the 625.0 ps bound}}
+
+test study-1.9 {a delay of zero fails} -body {
+    dict get [botari::study::judge [figures t_fall_ps 0.0] 1.80] reasons
+} -result {{t_fall_ps is 0.0, not positive}}
+
+test study-1.10 {every broken bound is listed} -body {
+    verdict [figures trip_v_a 0.2 trip_v_b 1.6 t_rise_ps 900 t_fall_ps 900]
+} -result {0 4}
+
+# ---- worst of two ------------------------------------------------
+
+test study-2.1 {the trip fraction farther from one half is kept, path a low} -body {
+    dict get [botari::study::judge [figures trip_v_a 0.7 trip_v_b 1.2] 2.0] trip_fraction
+} -result 0.35
+
+test study-2.2 {the trip fraction farther from one half is kept, path b low} -body {
+    dict get [botari::study::judge [figures trip_v_a 1.2 trip_v_b 0.7] 2.0] trip_fraction
+} -result 0.35
+
+test study-2.3 {the trip fraction farther from one half is kept above one half} -body {
+    list [dict get [botari::study::judge [figures trip_v_a 0.9 trip_v_b 1.3] 2.0] trip_fraction] \
+        [dict get [botari::study::judge [figures trip_v_a 1.3 trip_v_b 0.9] 2.0] trip_fraction]
+} -result {0.65 0.65}
+
+test study-2.4 {the slower edge is kept, rise slower} -body {
+    dict get [botari::study::judge [figures t_rise_ps 340.0 t_fall_ps 300.0] 1.80] slower_ps
+} -result 340.0
+
+test study-2.5 {the slower edge is kept, fall slower} -body {
+    dict get [botari::study::judge [figures t_rise_ps 300.0 t_fall_ps 340.0] 1.80] slower_ps
+} -result 340.0
+
+# ---- broken input ------------------------------------------------
+
+test study-3.1 {a missing figure fails} -body {
+    botari::study::judge [dict remove [figures] t_fall_ps] 1.80
+} -returnCodes error -result {figure t_fall_ps is missing}
+
+test study-3.2 {a garbled figure fails} -body {
+    botari::study::judge [figures trip_v_b 0.9x] 1.80
+} -returnCodes error -result {figure trip_v_b is '0.9x', not a finite number}
+
+test study-3.3 {an infinite delay fails} -body {
+    botari::study::judge [figures t_rise_ps Inf] 1.80
+} -returnCodes error -result {figure t_rise_ps is 'Inf', not a finite number}
+
+test study-3.4 {a trip point of NaN fails} -body {
+    botari::study::judge [figures trip_v_a NaN] 1.80
+} -returnCodes error -result {figure trip_v_a is 'NaN', not a finite number}
+
+test study-3.5 {a supply of zero fails} -body {
+    botari::study::judge [figures] 0
+} -returnCodes error -result {vdd is '0', not a positive number}
+
+test study-3.6 {a child that prints no figures counts as a failed bench} -body {
+    botari::study::outcome "can't read \"corner\": no such variable\n    while executing"
+} -result {error {the bench ended without figures: can't read "corner": no such variable
+    while executing}}
+
+test study-3.7 {a child's figures line is read} -body {
+    botari::study::outcome "figures {trip_v_a 0.9 t_rise_ps 200.0}\n"
+} -result {figures {trip_v_a 0.9 t_rise_ps 200.0}}
+
+test study-3.8 {a failed bench shows as a row that does not work} -body {
+    set corner [dict create name ss_cold process ss vdd 1.62 temp -40]
+    lassign [botari::study::rows [list $corner] [list {error {no convergence}}]] rows notes
+    list [lindex [lindex $rows 1] end] $notes
+} -result {no {{ss_cold: the bench failed: no convergence}}}
+
+# ---- command line ------------------------------------------------
+
+test study-4.1 {a missing extracted netlist fails before any run} -body {
+    study crossings -netlist [file join $cases absent.spice]
+} -match glob -result {1 {botari: extracted netlist *absent.spice is missing: run make layout and signoff extract signoff/brpuf.toml brstage first}}
+
+test study-4.2 {a netlist that never closes the cell fails before any run} -body {
+    study crossings -netlist [file join $cases netlists unclosed.spice]
+} -match glob -result {1 {botari: netlist *unclosed.spice does not close .subckt brstage with .ends}}
+
+test study-4.3 {an unknown study fails} -body {
+    study corners
+} -result {1 {botari: unknown study 'corners': the only study is crossings}}
+
+cleanupTests
