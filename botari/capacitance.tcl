@@ -3,25 +3,29 @@
 # ------------------------------------------------------------------
 
 namespace eval botari::capacitance {
-    variable names {gate_n gate_p diffusion_n diffusion_p channel_n channel_p}
+    variable names {gate_n gate_p diffusion_n diffusion_p end_n end_p channel_n channel_p}
     variable edge  100e-12
 }
 
 # ---- measurement deck --------------------------------------------
 
 # Each value is the charge drawn over one full 0-to-vdd ramp divided by
-# vdd and by the width, in fF/um at the fit's reference size:
+# vdd and by the width, in fF/um at the fit's reference size, with the
+# diffusion of the netlist writer's rule:
 #   gate       gate ramped up while the drain ramps down, as at a NOR input
-#   diffusion  drain ramped with the device held off
+#   diffusion  drain between two gates ramped with the device held off
+#   end        the same with the drain at a strip end
 #   channel    device held on with drain and source ramped together
 proc botari::capacitance::job {kit corner} {
     variable edge
+    variable names
     set vdd    [dict get $corner vdd]
     set width  $botari::fit::width
     set length $botari::fit::length
     set nfet   [botari::kit::get $kit nfet]
     set pfet   [botari::kit::get $kit pfet]
-    set size   "w=$width l=$length"
+    set shared [botari::netlist::geometry $width $length shared shared]
+    set ending [botari::netlist::geometry $width $length end shared]
     set start  [expr {$edge}]
     set stop   [expr {2.0 * $edge}]
     set up     "pwl(0 0 $start 0 $stop $vdd)"
@@ -29,31 +33,33 @@ proc botari::capacitance::job {kit corner} {
 
     set circuit [list \
         "Vdd  vdd 0   $vdd" \
-        "XGN  dgn ggn 0   0   $nfet $size" \
+        "XGN  dgn ggn 0   0   $nfet $shared" \
         "Vggn ggn 0   $up" \
         "Vdgn dgn 0   $down" \
-        "XGP  dgp ggp vdd vdd $pfet $size" \
+        "XGP  dgp ggp vdd vdd $pfet $shared" \
         "Vggp ggp 0   $up" \
         "Vdgp dgp 0   $down" \
-        "XDN  ddn 0   0   0   $nfet $size" \
+        "XDN  ddn 0   0   0   $nfet $shared" \
         "Vddn ddn 0   $up" \
-        "XDP  ddp vdd vdd vdd $pfet $size" \
+        "XDP  ddp vdd vdd vdd $pfet $shared" \
         "Vddp ddp 0   $up" \
-        "XCN  dcn vdd dcn 0   $nfet $size" \
+        "XEN  den 0   0   0   $nfet $ending" \
+        "Vden den 0   $up" \
+        "XEP  dep vdd vdd vdd $pfet $ending" \
+        "Vdep dep 0   $up" \
+        "XCN  dcn vdd dcn 0   $nfet $shared" \
         "Vdcn dcn 0   $up" \
-        "XCP  dcp 0   dcp vdd $pfet $size" \
+        "XCP  dcp 0   dcp vdd $pfet $shared" \
         "Vdcp dcp 0   $up"]
 
     set from    [expr {$edge / 2.0}]
     set to      [expr {2.5 * $edge}]
     set scale   [expr {1e15 / ($vdd * $width)}]
     set control [list "tran [expr {$edge / 1000.0}] [expr {3.0 * $edge}]"]
-    foreach name {gate_n gate_p diffusion_n diffusion_p channel_n channel_p} \
-            source {Vggn Vggp Vddn Vddp Vdcn Vdcp} {
+    foreach name $names source {Vggn Vggp Vddn Vddp Vden Vdep Vdcn Vdcp} {
         lappend control "meas tran q_$name integ i($source) from=$from to=$to"
         lappend control "let $name = -q_$name * $scale"
     }
-    variable names
     return [dict create tag capacitance corner $corner \
         header [botari::kit::header $kit $corner] circuit $circuit control $control results $names]
 }
@@ -79,7 +85,7 @@ proc botari::capacitance::write {path table command} {
         "# ------------------------------------------------------------------" \
         "# capacitance.table   device capacitance per um of width" \
         "# ------------------------------------------------------------------" \
-        "# fF/um at w=$botari::fit::width l=$botari::fit::length, one ngspice transient a corner (capacitance.tcl)" \
+        "# fF/um at w=$botari::fit::width l=$botari::fit::length and the netlist diffusion rule, one ngspice transient a corner (capacitance.tcl)" \
         [string trimright [format "# %-8s %s" corner [join [lmap name $names {format %-12s $name}] ""]]]]
     dict for {corner values} $table {
         set row [format "%-10s" $corner]

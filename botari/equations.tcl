@@ -112,15 +112,19 @@ proc botari::equations::trip {fit sizes} {
 # stays on and follows it (XMNB_IN with node fb), and the next stage's
 # input: both transmission gates, and behind the on one its NOR gates and
 # hold drain, lumped because that gate's resistance only delays them.
+# Diffusion is shared between gates except at the strip ends that the
+# netlist writer names: the pull-up drains at out, the nfet pass drains at
+# ina and inb, and the reset sources at fa and fb.
 proc botari::equations::nodes {table sizes} {
     dict with table {}
     dict with sizes {}
+    set pass_end [expr {($end_n - $diffusion_n) * $wn_tg}]
     set ina [expr {$gate_p * $wp_in + $gate_n * $wn_in + ($channel_n * $wn_tg + $channel_p * $wp_tg) / 2.0
-        + $diffusion_p * $wp_hold}]
-    set own [expr {2.0 * $diffusion_p * $wp_in + $diffusion_n * ($wn_in + 3.0 * $wn_rst + $wn_foot)
+        + $diffusion_p * $wp_hold + $pass_end}]
+    set own [expr {2.0 * $end_p * $wp_in + $diffusion_n * ($wn_in + 2.0 * $wn_rst + $wn_foot) + $end_n * $wn_rst
         + $channel_n * $wn_in}]
     set next [expr {$channel_n * $wn_tg + $channel_p * $wp_tg + $diffusion_n * $wn_tg + $diffusion_p * $wp_tg
-        + $gate_p * $wp_in + $gate_n * $wn_in + $diffusion_p * $wp_hold}]
+        + $gate_p * $wp_in + $gate_n * $wn_in + $diffusion_p * $wp_hold + $pass_end}]
     return [dict create ina [expr {$ina * 1e-15}] out [expr {($own + $next) * 1e-15}]]
 }
 

@@ -12,7 +12,7 @@ source [file join $root botari botari.tcl]
 
 file delete -force $scratch
 file mkdir $scratch
-botari::ngspice::configure -base [file join $scratch runs]
+botari::ngspice::configure -base [file join $scratch runs] -limit 3
 set corner [dict get [botari::corners::load $limits] tt]
 set header [dict create lines [botari::kit::header sky130 $corner]]
 set table  [dict get [botari::capacitance::load [file join $root botari capacitance.table]] tt]
@@ -33,7 +33,8 @@ botari::netlist::write $lopsided sky130 brstage $skewed test
 set results [botari::ngspice::batch [list \
     [botari::fit::job sky130 $corner] \
     [botari::bench::trip_job $corner $header $recorded a] \
-    [botari::bench::delay_job $corner $header $lopsided]]]
+    [botari::bench::delay_job $corner $header $lopsided] \
+    [botari::bench::delay_job $corner $header $recorded]]]
 set tables [dict get [lindex $results 0] tables]
 set fit [dict create]
 foreach type {nfet pfet} prefix {n p} {
@@ -42,6 +43,7 @@ foreach type {nfet pfet} prefix {n p} {
 }
 set simulated_trip  [dict get [lindex $results 1] values trip_v_a]
 set simulated_delay [dict get [lindex $results 2] values]
+set recorded_delay  [dict get [lindex $results 3] values]
 
 proc within {value reference tolerance} {
     expr {abs($value - $reference) <= $tolerance}
@@ -92,6 +94,22 @@ test equations-3.1 {rise and fall of the skewed point match the transient at tt 
         [within [expr {2.0 * $rise}] $simulated_rise [expr {0.25 * $simulated_rise}]] \
         [within [expr {0.5 * $fall}] $simulated_fall [expr {0.25 * $simulated_fall}]]
 } -result {1 1 0 0 0 0}
+
+# The recorded sizes carry the diffusion geometry of the layout, so this
+# holds the table's diffusion columns and the node sums to the same 25 %.
+# Rise and fall are close here, and the skewed point above catches a swap.
+test equations-3.2 {rise and fall of the recorded sizes match the transient at tt within 25 %} -body {
+    set model [botari::equations::delays $fit $table $record]
+    set outcome {}
+    foreach edge {rise fall} {
+        set delay     [expr {[dict get $model $edge] * 1e12}]
+        set simulated [dict get $recorded_delay t_${edge}_ps]
+        set margin    [expr {0.25 * $simulated}]
+        lappend outcome [within $delay $simulated $margin] [within [expr {2.0 * $delay}] $simulated $margin] \
+            [within [expr {0.5 * $delay}] $simulated $margin]
+    }
+    set outcome
+} -result {1 0 0 1 0 0}
 
 # ---- parts -------------------------------------------------------
 
