@@ -11,7 +11,7 @@ CELLS   := brstage
 GDS     := $(CELLS:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all equations netlist layout signoff test size lock clean
+.PHONY: all equations netlist layout signoff test size crossings lock clean
 
 # ---- main job ----------------------------------------------------
 
@@ -42,6 +42,10 @@ test:
 
 size:
 	$(BOTARI) size brstage
+
+crossings: layout
+	signoff extract signoff/brpuf.toml brstage
+	$(BOTARI) study crossings
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

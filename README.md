@@ -15,6 +15,13 @@ signoff/pending until it is built.
 |---|---|---|
 | brstage | one ring stage of 16 transistors: two NOR2 gates, an input demultiplexer with hold devices, and footers that select the output | sizing record, netlist, Magic layout |
 
+The stage routes the ring signal through one of two NOR2 gates, chosen by the challenge bit c
+and its complement cb. A transmission gate passes the ring input to the selected gate, and a
+PMOS hold device parks the other gate's input high, so no gate node floats in either challenge
+state. An NMOS footer in series with each pull-down turns the unselected gate off, and both
+gates share the output. The second NOR input is the ring reset, which pulls every output low.
+doc/design_review.rst gives the reason for this arrangement.
+
 The ring stage is sized from trip-point and drive equations coded in botari/. The device
 parameters that the equations use are fitted at tt, ss and ff from DC sweeps of the kit models.
 The committed sizing record (cells/brstage.sizing) is the source of the netlist and the
@@ -30,8 +37,12 @@ Two commands do all the work on a fresh clone.
 | `make` | prints the equations, writes the netlists from the sizing records, draws the layouts in Magic, and runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs every tcltest suite in tests/ and ends with a line `N passed, N failed` |
 
+CI also prints the stage bench's figures on the extracted netlist at tt, ss and ff with
+`signoff sim signoff/brpuf.toml stage`. No row of the specification judges them yet.
+
 Other targets are `make size` (runs the sizing equations and rewrites the sizing record; not
-run in CI) and `make lock` (copies the locked specification into signoff/).
+run in CI), `make crossings` (runs the stage bench at the corner crossings, doc/crossings.rst)
+and `make lock` (copies the locked specification into signoff/).
 
 ## 3. Sign-off
 
