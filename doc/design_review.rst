@@ -124,8 +124,53 @@ state.
 
    "A transmission-gate demultiplexer as drawn in the bistable-ring characterisation paper (DATE 2012, Sec. II)
    leaves the unselected NOR input floating, where it drifts into the switching region and draws crossbar
-   current.", "A PMOS hold device on each path holds the unselected input high. An NMOS footer in series with each
-   NOR pull-down tristates the unselected gate, whose pull-up is cut by the held input, so both NOR outputs share
-   the stage output. The stage has 8 NOR devices, 4 transmission-gate devices, 2 holds and 2 footers, 16 transistors
-   in all.", "A schematic DC sweep at tt in both challenge states gave trip points of 0.90 V on both paths with
-   wp = 1.2 um. The tcltest trip-point comparison repeats it."
+   current.", "A PMOS hold device on each path holds the unselected input high. An NMOS footer between the stage
+   output and each NOR pull-down turns the unselected gate off, whose pull-up is cut by the held input, so both
+   NOR outputs share the stage output. The stage has 8 NOR devices, 4 transmission-gate devices, 2 holds and 2
+   footers, 16 transistors in all.", "The tcltest trip-point comparison against a DC sweep, and the stage bench in
+   both challenge states at every corner and crossing (doc/crossings.rst)."
+
+4. Review of the ring stage
+===========================
+
+The stage decision of Sec. 3 was reviewed after the first layout by a reviewer who had only the requirements, the
+architecture, the decision and the netlist. The reviewer simulated 8-stage rings of the stage at tt, ss and ff with
+the kit's mismatch, 20 instances and 8 challenges, without noise sources. The findings are listed in the table
+below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   S1, "The footer sat between the NOR pull-down and ground. The unselected NOR's input is held high, so its input
+   NMOS stayed on and its pull-down still loaded the output with 1.5 fF at 0.1 V, as much as the rest of the stage.
+   With that NOR's pull-down made four times wider, the response was 0 in 100 of 100 runs where the NOR was not
+   selected (56 of 100 without the change), so the challenge did not decide which gate carries the
+   signal.", medium, "The footer now sits between the output and the NOR pull-down, which isolates the unselected
+   pull-down. The reviewer's rerun with the same seeds gave 56 of 100 again, and the mean latch time went from 2.9
+   to 2.3 ns.", "Fixed in the netlist and layout. A tcltest shows that widening the unselected NOR's pull-down
+   leaves the output load unchanged."
+   S2, "Hamming weight moves about 6 points for each 0.1 fF on the response node (44 % to 38 % at tt for 0.1 fF).
+   That is 1 to 2 um of metal, finer than the 5 % wire-length check holds.", medium, "An identical buffer on all
+   eight ring nodes, and a check of the spread of extracted capacitance per ring net beside the wire-length
+   check.", "Not built yet. The rule is in the pending row of brring8."
+   S3, "The schematic netlist had no diffusion geometry, so schematic runs were optimistic. At ss the mean latch
+   time went from 5.4 to 8.2 ns and the unlatched fraction at 56 ns from 0.6 % to 3.1 % once geometry was
+   added.", medium, "The netlist writer gives every device the diffusion geometry of the layout's strips.", "Fixed.
+   tests/sizing.test holds the rule to the values that Magic extracted from the layout when the rule was
+   written."
+   S4, "A transient started from the DC operating point is not the state that a real cycle leaves. After a latched
+   evaluation and 4 ns of reset at ss the inner pull-up nodes differ by up to 0.2 V, and 1 of 156 responses
+   changed.", low, "Each challenge's transient starts from the state that a reset after a latched evaluation
+   leaves.", "Not built yet. The rule is in the pending row of the ring bench (brpuf:spec:inter_hd)."
+   S5, "With c = cb = 0 and reset asserted, every hold device pulls the previous ring net high through its
+   transmission gate and both footers are off, so all ring nodes sit at VDD.", low, "brctl drives cb as the inverse
+   of c from one flop, with an assertion, from power-up and through the known-answer cycles.", "Not built yet. The
+   rule is in the pending row of brctl."
+
+The reviewer also noted that the Hamming weight of one instance has a standard deviation of about 0.30 at tt, so
+the mean over 20 instances has a standard deviation of about 6.8 points. A design with a true weight of 50 % then
+misses the 40 to 60 % row with about 14 % of seed sets. The figure came from 8 challenges per instance, and the
+specification's 16 may lower it. The population and its seeds are fixed, so this is an open risk for the ring
+bench and no row was changed. Reset, the held inputs, hang states, leakage and the nor_pulldown_4x fault gave no
+failing case in the same runs.

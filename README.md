@@ -18,7 +18,7 @@ signoff/pending until it is built.
 The stage routes the ring signal through one of two NOR2 gates, chosen by the challenge bit c
 and its complement cb. A transmission gate passes the ring input to the selected gate, and a
 PMOS hold device parks the other gate's input high, so no gate node floats in either challenge
-state. An NMOS footer in series with each pull-down turns the unselected gate off, and both
+state. An NMOS footer between the output and each pull-down turns the unselected gate off, and both
 gates share the output. The second NOR input is the ring reset, which pulls every output low.
 doc/design_review.rst gives the reason for this arrangement.
 
