@@ -32,30 +32,44 @@ proc botari::equations::bisect {function low high} {
 
 # ---- stacks ------------------------------------------------------
 
-# Current of a stack of two devices: the switching device (gate at gate,
-# drain at out) above a fully-on device at the rail, all voltages taken as
-# magnitudes from the rail. The stack is treated as quasi-static: the
-# middle node holds no charge and sits where both currents are equal,
-# found by regula falsi (Illinois). The drop across the rail device is the
-# source-bulk bias of the switching device. The parallel rst device is off
-# and left out.
-proc botari::equations::stack {device switching rail gate out} {
+# Current of a stack of two devices, one switching (gate at gate) and one
+# fully on, all voltages taken as magnitudes from the rail. The order is
+# {switching on} for the switching device at the output, or {on switching}
+# for the on device there. The device at the output sees the drop across
+# the one at the rail as its source-bulk bias. The stack is treated as
+# quasi-static: the middle node holds no charge and sits where both
+# currents are equal, found by regula falsi (Illinois). The parallel rst
+# device is off and left out.
+proc botari::equations::stack {device order switching on gate out} {
     variable steps
     if {$out <= 0.0 || $gate <= [dict get $device vt]} {
         return 0.0
     }
-    set vdd   [dict get $device vdd]
-    set low   0.0
-    set high  $out
-    set value_low  [expr {-[botari::fit::current $device $gate $out $switching]}]
-    set value_high [botari::fit::current $device $vdd $out $rail]
-    set side  0
+    set vdd [dict get $device vdd]
+    switch -- $order {
+        "switching on" {
+            lassign [list $switching $gate $on $vdd] upper upper_gate lower lower_gate
+        }
+        "on switching" {
+            lassign [list $on $vdd $switching $gate] upper upper_gate lower lower_gate
+        }
+        default {
+            error "stack order '$order' is neither {switching on} nor {on switching}"
+        }
+    }
+
+    # drop across the rail device
+    set low  0.0
+    set high $out
+    set value_low  [expr {-[botari::fit::current $device $upper_gate $out $upper]}]
+    set value_high [botari::fit::current $device $lower_gate $out $lower]
+    set side 0
     for {set step 0} {$step < $steps && $high - $low > 1e-9} {incr step} {
         set drop  [expr {($low * $value_high - $high * $value_low) / ($value_high - $value_low)}]
-        set upper [botari::fit::current $device [expr {$gate - $drop}] [expr {$out - $drop}] $switching $drop]
-        set value [expr {[botari::fit::current $device $vdd $drop $rail] - $upper}]
+        set current [botari::fit::current $device [expr {$upper_gate - $drop}] [expr {$out - $drop}] $upper $drop]
+        set value [expr {[botari::fit::current $device $lower_gate $drop $lower] - $current}]
         if {$value == 0.0} {
-            return $upper
+            return $current
         }
         if {$value < 0.0} {
             set low  $drop
@@ -74,25 +88,26 @@ proc botari::equations::stack {device switching rail gate out} {
         }
     }
     set drop [expr {($low + $high) / 2.0}]
-    return [botari::fit::current $device [expr {$gate - $drop}] [expr {$out - $drop}] $switching $drop]
+    return [botari::fit::current $device [expr {$upper_gate - $drop}] [expr {$out - $drop}] $upper $drop]
 }
 
 # ---- trip point --------------------------------------------------
 
-# NOR A networks, rst low
+# NOR A networks, rst low: the footer sits at the output so that it
+# isolates the unselected NOR, and the reset pfet sits at vdd
 proc botari::equations::pull_up {fit sizes vin vout} {
-    set pfet [dict get $fit pfet]
-    set vdd  [dict get $pfet vdd]
+    set pfet   [dict get $fit pfet]
+    set vdd    [dict get $pfet vdd]
     set length [dict get $sizes l_p]
-    return [stack $pfet [expr {[dict get $sizes wp_in] / $length}] [expr {[dict get $sizes wp_rst] / $length}] \
-        [expr {$vdd - $vin}] [expr {$vdd - $vout}]]
+    return [stack $pfet {switching on} [expr {[dict get $sizes wp_in] / $length}] \
+        [expr {[dict get $sizes wp_rst] / $length}] [expr {$vdd - $vin}] [expr {$vdd - $vout}]]
 }
 
 proc botari::equations::pull_down {fit sizes vin vout} {
-    set nfet [dict get $fit nfet]
+    set nfet   [dict get $fit nfet]
     set length [dict get $sizes l_n]
-    return [stack $nfet [expr {[dict get $sizes wn_in] / $length}] [expr {[dict get $sizes wn_foot] / $length}] \
-        $vin $vout]
+    return [stack $nfet {on switching} [expr {[dict get $sizes wn_in] / $length}] \
+        [expr {[dict get $sizes wn_foot] / $length}] $vin $vout]
 }
 
 proc botari::equations::trip_balance {fit sizes voltage} {
@@ -108,21 +123,24 @@ proc botari::equations::trip {fit sizes} {
 
 # Node capacitances from the per-um table. The input node ina holds the
 # NOR gates, half the channel of the on transmission gate and the hold
-# drain. The output carries its own drains, the B side's pull-down that
-# stays on and follows it (XMNB_IN with node fb), and the next stage's
-# input: both transmission gates, and behind the on one its NOR gates and
-# hold drain, lumped because that gate's resistance only delays them.
-# Diffusion is shared between gates except at the strip ends that the
-# netlist writer names: the pull-up drains at out, the nfet pass drains at
-# ina and inb, and the reset sources at fa and fb.
+# drain. The output carries the pull-up and footer drains of both NORs and
+# the next stage's input: both transmission gates, and behind the on one
+# its NOR gates and hold drain, lumped because that gate's resistance only
+# delays them. The unselected footer is off and hides its stack. Node fa
+# behind the on footer follows out up to a threshold below vdd, so its
+# charge (footer channel, reset and input drains) is lumped with out while
+# the stack current stays quasi-static. Without it the delays come out
+# 20 to 30 % short. Diffusion is shared between gates except at the strip
+# ends that the netlist writer names: the pull-up drains at out, the nfet
+# pass drains at ina and inb, and the input nfet drains at fa and fb.
 proc botari::equations::nodes {table sizes} {
     dict with table {}
     dict with sizes {}
     set pass_end [expr {($end_n - $diffusion_n) * $wn_tg}]
     set ina [expr {$gate_p * $wp_in + $gate_n * $wn_in + ($channel_n * $wn_tg + $channel_p * $wp_tg) / 2.0
         + $diffusion_p * $wp_hold + $pass_end}]
-    set own [expr {2.0 * $end_p * $wp_in + $diffusion_n * ($wn_in + 2.0 * $wn_rst + $wn_foot) + $end_n * $wn_rst
-        + $channel_n * $wn_in}]
+    set own [expr {2.0 * $end_p * $wp_in + ($diffusion_n + $channel_n) * $wn_foot + $diffusion_n * $wn_rst
+        + $end_n * $wn_in}]
     set next [expr {$channel_n * $wn_tg + $channel_p * $wp_tg + $diffusion_n * $wn_tg + $diffusion_p * $wp_tg
         + $gate_p * $wp_in + $gate_n * $wn_in + $diffusion_p * $wp_hold + $pass_end}]
     return [dict create ina [expr {$ina * 1e-15}] out [expr {($own + $next) * 1e-15}]]
@@ -221,8 +239,8 @@ proc botari::equations::slopes {model time state} {
     }
 
     # NOR output
-    set down [stack $nfet [expr {$wn_in / $l_n}] [expr {$wn_foot / $l_n}] $ina $out]
-    set up   [stack $pfet [expr {$wp_in / $l_p}] [expr {$wp_rst / $l_p}] [expr {$vdd - $ina}] [expr {$vdd - $out}]]
+    set down [pull_down $fit $sizes $ina $out]
+    set up   [pull_up $fit $sizes $ina $out]
     return [list [expr {$pass / [dict get $nodes ina]}] [expr {($up - $down) / [dict get $nodes out]}]]
 }
 

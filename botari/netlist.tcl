@@ -13,17 +13,17 @@ namespace eval botari::netlist {
         XMPA_HOLD  ina  c    vdd  vdd  pfet  wp_hold  l_p  -
         XMPA_TG    ina  cb   in   vdd  pfet  wp_tg    l_p  -
         XMNA_TG    ina  c    in   vss  nfet  wn_tg    l_n  drain
-        XMNA_IN    out  ina  fa   vss  nfet  wn_in    l_n  -
-        XMNA_RST   out  rst  fa   vss  nfet  wn_rst   l_n  source
-        XMNA_FOOT  fa   c    vss  vss  nfet  wn_foot  l_n  -
+        XMNA_FOOT  out  c    fa   vss  nfet  wn_foot  l_n  -
+        XMNA_IN    fa   ina  vss  vss  nfet  wn_in    l_n  drain
+        XMNA_RST   fa   rst  vss  vss  nfet  wn_rst   l_n  -
         XMPB_RST   xb   rst  vdd  vdd  pfet  wp_rst   l_p  -
         XMPB_IN    out  inb  xb   vdd  pfet  wp_in    l_p  drain
         XMPB_HOLD  inb  cb   vdd  vdd  pfet  wp_hold  l_p  -
         XMPB_TG    inb  c    in   vdd  pfet  wp_tg    l_p  -
         XMNB_TG    inb  cb   in   vss  nfet  wn_tg    l_n  drain
-        XMNB_IN    out  inb  fb   vss  nfet  wn_in    l_n  -
-        XMNB_RST   out  rst  fb   vss  nfet  wn_rst   l_n  source
-        XMNB_FOOT  fb   cb   vss  vss  nfet  wn_foot  l_n  -
+        XMNB_FOOT  out  cb   fb   vss  nfet  wn_foot  l_n  -
+        XMNB_IN    fb   inb  vss  vss  nfet  wn_in    l_n  drain
+        XMNB_RST   fb   rst  vss  vss  nfet  wn_rst   l_n  -
     }
 
     # strip lengths past the gate, um

@@ -38,6 +38,7 @@ set contact_gate    80   ;# contact to gate inside a strip
 set diff_reach      60   ;# diffusion past a contact, one axis
 set contact_step   340   ;# contacts stacked in a tall region
 set notch_space     75   ;# tall diffusion to a short gate's poly
+set field_space     75   ;# poly on field to diffusion
 set endcap         130   ;# poly past diffusion
 set pad_half_x     135   ;# poly pad around a poly contact
 set pad_half_y     165
@@ -64,14 +65,20 @@ set pitch    [expr {max($size(l_p), $size(l_n)) + $gate_gap}]
 set n_core_width [expr {max($size(wn_in), $size(wn_rst), $size(wn_foot))}]
 set p_width      [expr {max($size(wp_in), $size(wp_rst), $size(wp_hold), $size(wp_tg))}]
 
-set tap_bottom   125
-set tap_top      375
+# The p-tap and the gate poly stay half a spacing clear of the rail
+# edges, so that copies flipped about either rail abut cleanly.
+set tap_bottom   [expr {$diff_space / 2}]
+set tap_top      [expr {$tap_bottom + 250}]
+set top_margin   [expr {max($well_margin, $endcap + $poly_space / 2)}]
 set core_base    [expr {$tap_top + $diff_space}]
 set core_top     [expr {$core_base + $n_core_width}]
-# The reset pads sit 50 nm above the input pads, so that their upright
-# li clears the li on the core's contacts.
+# The NMOS input gates jog out under the PMOS reset pad, and the rst
+# track runs just above the NMOS reset pads.
 set input_pad_y  [expr {$core_top + $contact / 2 + $npoly_contact}]
 set reset_y      [expr {$input_pad_y + 50}]
+set jog_low      [expr {$core_top + $field_space}]
+set jog_high     [expr {$jog_low + $size(l_n)}]
+set reset_pad_y  [expr {$jog_high + $poly_space + $pad_half_y}]
 set pass_base    [expr {$input_pad_y + $contact / 2 + $npoly_contact}]
 set pass_top     [expr {$pass_base + $size(wn_tg)}]
 set bar_low      [expr {$pass_top + $endcap}]
@@ -83,7 +90,7 @@ set p_top        [expr {$p_base + $p_width}]
 set in_pin_y     [expr {($bar_low + $bar_high + $size(l_p)) / 2}]
 set x_pin        1000   ;# c and cb pins
 
-set height [expr {max($p_top + $well_margin,
+set height [expr {max($p_top + $top_margin,
                       $p_base + $size(wp_tg) + $diff_space + $tap_top - $tap_bottom + $well_margin)}]
 set strip_end [expr {3.5 * $pitch + $size(l_p) / 2 + $end_run}]
 set half      [expr {int($strip_end) + $well_margin}]
@@ -229,7 +236,7 @@ set ptap_y     [expr {$tap_bottom + $tap_half_y}]
 set ntap_y     [expr {$height - $well_margin - $tap_half_y}]
 
 rect psubdiff -$tap_half_x $tap_bottom $tap_half_x $tap_top
-rect locali   -85 [expr {$ptap_y - $li_half_y}] 85 [expr {$core_base + $contact_rise + $li_half_y}]
+rect locali   -85 [expr {$ptap_y - $li_half_y}] 85 [expr {$ptap_y + $li_half_y}]
 cut psubdiffcont 0 $ptap_y
 cut viali        0 $ptap_y
 
@@ -253,11 +260,11 @@ foreach {position class} {-3.5 wp_in -2.5 wp_rst -1.5 wp_hold -0.5 wp_tg
 set p_nodes [strip pdiff pdiffc $p_base $p_gates {out - vdd ina in inb vdd - out}]
 
 set core_gates {}
-foreach {position class} {-2.5 wn_rst -1.5 wn_in -0.5 wn_foot
-                           0.5 wn_foot 1.5 wn_in 2.5 wn_rst} {
+foreach {position class} {-2.5 wn_in -1.5 wn_rst -0.5 wn_foot
+                           0.5 wn_foot 1.5 wn_rst 2.5 wn_in} {
     lappend core_gates [list [gate_x $position] $size($class) $size(l_n)]
 }
-set core_nodes [strip ndiff ndiffc $core_base $core_gates {fa out fa vss fb out fb}]
+set core_nodes [strip ndiff ndiffc $core_base $core_gates {fa vss fa out fb vss fb}]
 
 set pass_gates [list [list [gate_x -0.5] $size(wn_tg) $size(l_n)] \
                      [list [gate_x 0.5]  $size(wn_tg) $size(l_n)]]
@@ -274,17 +281,25 @@ set x_tg          [gate_x 0.5]
 set x_hold        [gate_x 1.5]
 set x_reset       [gate_x 2.5]
 set x_input       [gate_x 3.5]
+set x_core_reset  $x_hold
+set x_core_input  $x_reset
 
-# input gates to their pads below the PMOS strip
-twin poly [expr {$x_input - $p_half_length}] $pad_high_y [expr {$x_input + $p_half_length}] $p_base
+# NMOS input gates jog out and up to the PMOS input gates and their pads
+twin poly [expr {$x_core_input - $n_half_length}] $core_base [expr {$x_core_input + $n_half_length}] $jog_high
+twin poly [expr {$x_core_input - $n_half_length}] $jog_low [expr {$x_input + $p_half_length}] $jog_high
+twin poly [expr {$x_input - $p_half_length}] $jog_low [expr {$x_input + $p_half_length}] $p_base
 poly_pad -$x_input $pad_high_y x
 poly_pad  $x_input $pad_high_y x
 
-# reset gates run straight through to the NMOS core
-twin poly [expr {$x_reset - $p_half_length}] $reset_y [expr {$x_reset + $p_half_length}] $p_base
-twin poly [expr {$x_reset - $n_half_length}] $core_base [expr {$x_reset + $n_half_length}] $reset_y
-poly_pad -$x_reset $reset_y y
-poly_pad  $x_reset $reset_y y
+# PMOS reset gates down to their pads above the jogs
+twin poly [expr {$x_reset - $p_half_length}] $reset_pad_y [expr {$x_reset + $p_half_length}] $p_base
+poly_pad -$x_reset $reset_pad_y y
+poly_pad  $x_reset $reset_pad_y y
+
+# NMOS reset gates up to their pads above the core
+twin poly [expr {$x_core_reset - $n_half_length}] $core_base [expr {$x_core_reset + $n_half_length}] $input_pad_y
+poly_pad -$x_core_reset $input_pad_y x
+poly_pad  $x_core_reset $input_pad_y x
 
 # c joins PA_HOLD and PB_TG on the upper bar, which feeds NA_TG and NA_FOOT
 rect poly [expr {-$x_hold - $p_half_length}] $bar_high [expr {$x_tg + $p_half_length}] [expr {$bar_high + $size(l_p)}]
@@ -302,11 +317,6 @@ rect poly [expr {-$x_tg - $p_half_length}] $pad_low_y [expr {-$x_tg + $p_half_le
 poly_pad -$x_tg   $pad_low_y y
 poly_pad  $x_hold $pad_low_y x
 
-# NMOS input gates to their pads above the core
-twin poly [expr {$x_hold - $n_half_length}] $core_base [expr {$x_hold + $n_half_length}] $input_pad_y
-poly_pad -$x_hold $input_pad_y x
-poly_pad  $x_hold $input_pad_y x
-
 # ---- local wiring ------------------------------------------------
 
 set side    [expr {$contact / 2}]
@@ -318,11 +328,11 @@ twin locali [expr {-$x_input - $side - $li_reach}] [expr {$pad_high_y - $side}] 
 twin locali [expr {$x_inner - $side}] [expr {$pad_high_y - $side}] \
             [expr {$x_inner + $side}] [expr {[node_y $p_nodes 3] + $side}]
 
-# pass drains to the NMOS input pads
-twin locali [expr {-$x_hold - $side - $li_reach}] [expr {$input_pad_y - $side}] \
-            [expr {$x_inner + $side}] [expr {$input_pad_y + $side}]
-twin locali [expr {$x_inner - $side}] [expr {$input_pad_y - $side}] \
-            [expr {$x_inner + $side}] [expr {[node_y $pass_nodes 0] + $side}]
+# NMOS reset pads to the PMOS reset pads
+twin locali [expr {$x_core_reset - $side - $li_reach}] [expr {$input_pad_y - $side}] \
+            [expr {$x_reset + $side}] [expr {$input_pad_y + $side}]
+twin locali [expr {$x_reset - $side}] [expr {$input_pad_y - $side}] \
+            [expr {$x_reset + $side}] $reset_pad_y
 
 # c and cb pads on the lower pad row
 rect locali [expr {-$x_pin - $side}] [expr {$pad_low_y - $side}] \
@@ -330,14 +340,13 @@ rect locali [expr {-$x_pin - $side}] [expr {$pad_low_y - $side}] \
 rect locali [expr {-$x_tg - $side}] [expr {$pad_low_y - $side}] \
             [expr {$x_pin + $side}] [expr {$pad_low_y + $side}]
 
-# fa and fb loops under the core
-set x_foot_outer [node_x $core_nodes 0]
-set x_foot_inner [node_x $core_nodes 2]
-set loop_top     [expr {$core_base + $contact_rise - $side - $li_reach - $li_space}]
-set loop_bottom  [expr {$loop_top - $contact}]
-twin locali [expr {$x_foot_outer - $side}] $loop_bottom [expr {$x_foot_inner + $side}] $loop_top
-twin locali [expr {$x_foot_outer - $side}] $loop_bottom [expr {$x_foot_outer + $side}] [node_y $core_nodes 0]
-twin locali [expr {$x_foot_inner - $side}] $loop_bottom [expr {$x_foot_inner + $side}] [node_y $core_nodes 2]
+# vss sources down to the rail
+set x_core_source [node_x $core_nodes 5]
+set y_core        [node_y $core_nodes 5]
+twin locali [expr {$x_core_source - $side}] [expr {$ptap_y - $li_half_y}] \
+            [expr {$x_core_source + $side}] $y_core
+cut viali -$x_core_source $ptap_y
+cut viali  $x_core_source $ptap_y
 
 # vdd sources up to the rail
 set x_source [node_x $p_nodes 6]
@@ -363,18 +372,29 @@ foreach index {0 1 2} {
     cut viali $x $y_high
 }
 
-# out down both sides and across the core
-set x_out_p  [node_x $p_nodes 8]
-set y_out_p  [node_y $p_nodes 8]
-set y_out_n  [node_y $core_nodes 1]
-set x_out_n  [node_x $core_nodes 5]
-twin metal1 [expr {$x_out_p - $metal_half}] [expr {$y_out_n - $metal_half}] \
+# fa and fb across their reset and input devices
+set x_foot_outer [node_x $core_nodes 6]
+set x_foot_inner [node_x $core_nodes 4]
+twin metal1 [expr {$x_foot_inner - $metal_end}] [expr {$y_core - $metal_half}] \
+            [expr {$x_foot_outer + $metal_end}] [expr {$y_core + $metal_half}]
+foreach x [list $x_foot_inner $x_foot_outer] {
+    cut viali -$x $y_core
+    cut viali  $x $y_core
+}
+
+# out down both sides, then across the core on metal2 over fa and fb
+set x_out_p   [node_x $p_nodes 8]
+set y_out_p   [node_y $p_nodes 8]
+set y_out_n   [node_y $core_nodes 3]
+set out_reach [expr {$via_half + $metal_reach}]
+twin metal1 [expr {$x_out_p - $metal_half}] [expr {$y_out_n - $via_half}] \
             [expr {$x_out_p + $metal_half}] [expr {$y_out_p + $metal_end}]
-rect metal1 [expr {-$x_out_p - $metal_half}] [expr {$y_out_n - $metal_half}] \
-            [expr {$x_out_p + $metal_half}] [expr {$y_out_n + $metal_half}]
-foreach sign {-1 1} {
-    cut viali [expr {$sign * $x_out_p}] $y_out_p
-    cut viali [expr {$sign * $x_out_n}] $y_out_n
+rect metal2 [expr {-$x_out_p - $out_reach}] [expr {$y_out_n - $via_half}] \
+            [expr {$x_out_p + $out_reach}] [expr {$y_out_n + $via_half}]
+cut viali 0 $y_out_n
+foreach x [list -$x_out_p $x_out_p] {
+    cut viali $x $y_out_p
+    via_pad $x $y_out_n
 }
 
 # rst track across the full width

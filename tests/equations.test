@@ -29,12 +29,51 @@ set lopsided [file join $scratch skewed.spice]
 botari::netlist::write $recorded sky130 brstage $record test
 botari::netlist::write $lopsided sky130 brstage $skewed test
 
-# fit, trip and delay runs
+# The cell brstage_wide has the recorded sizes but XMNA_IN four times as
+# wide, so that only NOR A's pull-down changes.
+set widened [file join $scratch widened.spice]
+set wide_record [dict replace $record wn_in [expr {4.0 * [dict get $record wn_in]}]]
+botari::ngspice::write_lines $widened [lmap plain [botari::netlist::lines sky130 brstage_wide $record test] \
+    wide [botari::netlist::lines sky130 brstage_wide $wide_record test] {
+        expr {[string match XMNA_IN* $plain] ? $wide : $plain}
+    }]
+
+# Two chains as in the delay bench, of brstage and of brstage_wide, side
+# by side in one deck with NOR A or NOR B selected in every stage.
+proc isolation_job {select} {
+    global corner header recorded widened
+    namespace upvar botari::bench edge edge start start width width stop stop tran_step tran_step
+    set middle [expr {[dict get $corner vdd] / 2.0}]
+    lassign [expr {$select eq "a" ? {{vdd} 0} : {0 {vdd}}}] c cb
+    set circuit [list ".include \"$recorded\"" ".include \"$widened\"" "Vdd  vdd 0 {vdd}" "Vrst rst 0 0" \
+        "Vc   c   0 $c" "Vcb  cb  0 $cb" "Vs   s   0 pulse(0 {vdd} $start $edge $edge $width [expr {2.0 * $width}])"]
+    set control [list "tran $tran_step $stop"]
+    foreach cell {brstage brstage_wide} name {plain wide} {
+        set node s
+        foreach stage {1 2 3 4} {
+            lappend circuit "X$name$stage $node $name$stage rst c cb vdd 0 $cell"
+            set node $name$stage
+        }
+        lappend control \
+            "meas tran ${name}_in_rise  when v(${name}2)=$middle rise=1" \
+            "meas tran ${name}_out_fall when v(${name}3)=$middle fall=1" \
+            "meas tran ${name}_in_fall  when v(${name}2)=$middle fall=1" \
+            "meas tran ${name}_out_rise when v(${name}3)=$middle rise=1" \
+            "let ${name}_rise = (${name}_out_rise - ${name}_in_fall) * 1e12" \
+            "let ${name}_fall = (${name}_out_fall - ${name}_in_rise) * 1e12"
+    }
+    return [dict create tag isolation-$select corner $corner header [dict get $header lines] \
+        circuit $circuit control $control results {plain_rise plain_fall wide_rise wide_fall}]
+}
+
+# fit, trip, delay and isolation runs
 set results [botari::ngspice::batch [list \
     [botari::fit::job sky130 $corner] \
     [botari::bench::trip_job $corner $header $recorded a] \
     [botari::bench::delay_job $corner $header $lopsided] \
-    [botari::bench::delay_job $corner $header $recorded]]]
+    [botari::bench::delay_job $corner $header $recorded] \
+    [isolation_job a] \
+    [isolation_job b]]]
 set tables [dict get [lindex $results 0] tables]
 set fit [dict create]
 foreach type {nfet pfet} prefix {n p} {
@@ -44,6 +83,7 @@ foreach type {nfet pfet} prefix {n p} {
 set simulated_trip  [dict get [lindex $results 1] values trip_v_a]
 set simulated_delay [dict get [lindex $results 2] values]
 set recorded_delay  [dict get [lindex $results 3] values]
+set isolation       [dict create a [dict get [lindex $results 4] values] b [dict get [lindex $results 5] values]]
 
 proc within {value reference tolerance} {
     expr {abs($value - $reference) <= $tolerance}
@@ -113,16 +153,31 @@ test equations-3.2 {rise and fall of the recorded sizes match the transient at t
 
 # ---- parts -------------------------------------------------------
 
-test equations-4.1 {a stack with a very wide rail device carries the switching device's current} -body {
+# The output stays below vdd less the body-biased threshold, where an on
+# device at the output still conducts.
+test equations-4.1 {a very wide on device carries the switching device's current in either order} -body {
     set nfet  [dict get $fit nfet]
-    set alone [botari::fit::current $nfet 1.2 1.0 2.8]
-    set stack [botari::equations::stack $nfet 2.8 1e6 1.2 1.0]
-    within [expr {$stack / $alone}] 1.0 0.001
-} -result 1
+    set alone [botari::fit::current $nfet 1.2 0.6 2.8]
+    lmap order {{switching on} {on switching}} {
+        within [expr {[botari::equations::stack $nfet $order 2.8 1e6 1.2 0.6] / $alone}] 1.0 0.001
+    }
+} -result {1 1}
 
 test equations-4.2 {bisection without a sign change fails} -body {
     botari::equations::bisect {apply {x {expr {$x + 1.0}}}} 0.0 1.0
 } -returnCodes error -match glob -result "no root of * between 0.0 and 1.0 *"
+
+# With the on device at the output the switching device keeps its whole
+# gate drive, and the on device takes the body effect instead.
+test equations-4.3 {a switching device at the rail carries more than one at the output} -body {
+    set nfet [dict get $fit nfet]
+    expr {[botari::equations::stack $nfet {on switching} 2.8 2.8 0.9 0.9]
+        > 1.05 * [botari::equations::stack $nfet {switching on} 2.8 2.8 0.9 0.9]}
+} -result 1
+
+test equations-4.4 {an unknown stack order fails} -body {
+    botari::equations::stack [dict get $fit nfet] {on on} 2.8 2.8 0.9 0.9
+} -returnCodes error -result "stack order 'on on' is neither {switching on} nor {on switching}"
 
 # ---- capacitance -------------------------------------------------
 
@@ -136,5 +191,27 @@ test equations-5.1 {the capacitance table still matches a fresh measurement at t
     }
     set differ
 } -result {}
+
+# ---- isolation ---------------------------------------------------
+
+# The off footer of the unselected NOR stands between out and its stack,
+# so out sees only that footer's drain and the wide XMNA_IN must leave
+# both delays within 3 %. With NOR A selected the same device switches
+# and loads out through the on footer, so both delays move by more.
+proc widening {select} {
+    global isolation
+    lmap edge {rise fall} {
+        set plain [dict get $isolation $select plain_$edge]
+        within [dict get $isolation $select wide_$edge] $plain [expr {0.03 * $plain}]
+    }
+}
+
+test equations-6.1 {with NOR B selected a 4x XMNA_IN leaves rise and fall within 3 % at tt} -body {
+    widening b
+} -result {1 1}
+
+test equations-6.2 {with NOR A selected a 4x XMNA_IN moves rise and fall by more than 3 % at tt} -body {
+    widening a
+} -result {0 0}
 
 cleanupTests

@@ -13,7 +13,7 @@ source [file join $root botari botari.tcl]
 
 file delete -force $scratch
 file mkdir $scratch
-botari::ngspice::configure -base [file join $scratch runs]
+botari::ngspice::configure -base [file join $scratch runs] -limit 3
 set corner [dict get [botari::corners::load $limits] tt]
 set header [botari::kit::header sky130 $corner]
 
