@@ -39,7 +39,7 @@ The delay bound lets an edge travel the eight-stage ring five times within the r
 (25 ns / (8 x 5)). A measurement that fails in ngspice counts as a case that does not work. The bench does not
 measure the output levels, so the rule does not judge them.
 
-The delay bound was first set at ten trips round the ring (312.5 ps). The first run missed it at ss (340.9 ps) and
+The delay bound was first set at ten trips round the ring (312.5 ps). The first run, on the layout before the footer moved, missed it at ss (340.9 ps) and
 at ss_cold (344.8 ps), and the bound was then set at five trips, because a stage that is 10 % slower than that
 margin still switches and latches. Neither count comes from a measured latch time, so the bound stays the study's
 own and gates nothing in CI.
@@ -47,24 +47,26 @@ own and gates nothing in CI.
 3. Results
 ==========
 
-The figures below were written by ``tclsh botari/botari.tcl study crossings`` on 2026-12-23, which also writes them
-to build/botari/crossings.table. The trip fraction is the trip point farther from VDD/2, divided by VDD, and the
+The figures below were written by ``make crossings`` (``tclsh botari/botari.tcl study crossings`` on the extracted
+netlist of the layout at commit 70e0552, wp_in = wp_rst = 1.46 um) on 2026-12-23, which also writes them to
+build/botari/crossings.table. The trip fraction is the trip point farther from VDD/2, divided by VDD, and the
 core-seconds are the user and system time of the case's three ngspice runs.
 
 .. csv-table::
    :header: "Case", "trip_v_a (V)", "trip_v_b (V)", "Trip fraction", "t_rise_ps", "t_fall_ps", "Core-seconds", "Works"
    :widths: 10, 11, 11, 11, 11, 11, 12, 8
 
-   tt, 0.9000, 0.9000, 0.500, 203.8, 199.5, 2.88, yes
-   ss, 0.8886, 0.8886, 0.549, 300.7, 340.9, 2.79, yes
-   ff, 0.9358, 0.9358, 0.473, 146.2, 121.9, 2.72, yes
-   ss_cold, 0.7835, 0.7835, 0.484, 339.9, 344.8, 4.00, yes
-   ff_hot, 0.8686, 0.8686, 0.536, 181.6, 196.5, 3.69, yes
-   sf_low, 0.7164, 0.7164, 0.442, 268.1, 222.8, 3.48, yes
-   sf_high, 0.8798, 0.8798, 0.444, 183.0, 143.5, 3.25, yes
-   fs_low, 0.9174, 0.9174, 0.566, 242.0, 287.6, 2.99, yes
-   fs_high, 1.0852, 1.0852, 0.548, 166.3, 190.2, 3.50, yes
+   tt, 0.9004, 0.9004, 0.500, 178.7, 195.4, 2.54, yes
+   ss, 0.8913, 0.8913, 0.550, 264.1, 340.7, 2.39, yes
+   ff, 0.9343, 0.9343, 0.472, 127.3, 119.9, 2.62, yes
+   ss_cold, 0.7871, 0.7871, 0.486, 298.0, 339.2, 2.77, yes
+   ff_hot, 0.8658, 0.8658, 0.534, 160.0, 193.6, 3.13, yes
+   sf_low, 0.7194, 0.7194, 0.444, 234.9, 217.5, 2.79, yes
+   sf_high, 0.8764, 0.8764, 0.443, 160.4, 136.4, 2.51, yes
+   fs_low, 0.9242, 0.9242, 0.570, 213.6, 287.7, 2.68, yes
+   fs_high, 1.0836, 1.0836, 0.547, 145.2, 187.6, 2.41, yes
 
-The slowest edge is the fall at ss_cold (344.8 ps), about 1 % slower than the fall at the locked slow corner, so the
-locked slow corner is not quite the slowest case for the stage delay at 1.62 V. The trip fraction stays within 0.44 to 0.57 of VDD, with
-the sf cases lowest and fs_low highest. Both challenge paths trip at the same voltage in every case.
+The slowest edge is the fall at the locked slow corner (340.7 ps), with ss_cold within 0.5 % of it. The trip
+fraction stays within 0.44 to 0.57 of VDD, with the sf cases lowest and fs_low highest. Both challenge paths trip
+at the same voltage in every case, because the schematic and the layout are mirror images and no mismatch is
+simulated here.
