@@ -64,6 +64,9 @@ dict for {test reason} $known_misses {
 foreach test $unlisted {
     puts "failed: $test"
 }
+# Listed misses are printed apart and kept out of the failed count.
+set failed [expr {$failed - [llength $misses]}]
 puts [format "suite time %.1f s" $seconds]
+puts "[llength $misses] known misses"
 puts "$passed passed, $failed failed"
 exit [expr {[llength $unlisted] ? 1 : 0}]
