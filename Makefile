@@ -11,11 +11,11 @@ CELLS   := brstage
 GDS     := $(CELLS:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all equations netlist layout signoff test size crossings lock clean
+.PHONY: all equations netlist layout geometry signoff test size crossings lock clean
 
 # ---- main job ----------------------------------------------------
 
-all: equations netlist layout signoff
+all: equations netlist layout geometry signoff
 
 equations:
 	$(BOTARI) equations brstage
@@ -29,6 +29,11 @@ layout: $(GDS)
 
 build/gds/%.gds build/mag/%.mag &: layout/%.tcl cells/%.sizing
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+
+# Schematic diffusion geometry against Magic's extraction of the layout
+geometry: netlist layout
+	signoff extract signoff/brpuf.toml brstage
+	$(BOTARI) geometry brstage build/extracted/brstage.spice
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

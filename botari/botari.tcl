@@ -17,10 +17,11 @@ namespace eval botari {
   equations brstage [CORNER] [-sizing FILE] trip point and delays from the record
   compare brstage [CORNER ...] [-sizing FILE] equations against simulation
   bench stage                               sign-off command bench
-  study crossings [-netlist FILE] [-o FILE] stage bench at the corner crossings}
+  study crossings [-netlist FILE] [-o FILE] stage bench at the corner crossings
+  geometry brstage EXTRACTED [-netlist FILE] diffusion against the extraction}
 }
 
-foreach part {kit corners ngspice fit capacitance equations sizing netlist bench_stage study} {
+foreach part {kit corners ngspice fit capacitance equations sizing netlist bench_stage study geometry} {
     source [file join $botari::here $part.tcl]
 }
 
@@ -244,6 +245,7 @@ proc botari::main {words} {
         compare     { do_compare $words }
         bench       { do_bench $words }
         study       { botari::study::command $words }
+        geometry    { botari::geometry::command $words }
         help        { puts $usage }
         ""          { error "no command given\n$usage" }
         default     { error "unknown command '$command'\n$usage" }

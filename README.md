@@ -34,7 +34,7 @@ Two commands do all the work on a fresh clone.
 
 | command | what it does |
 |---|---|
-| `make` | prints the equations, writes the netlists from the sizing records, draws the layouts in Magic, and runs `signoff run` on every configuration in signoff/ |
+| `make` | prints the equations, writes the netlists from the sizing records, draws the layouts in Magic, compares the schematic diffusion geometry with the extracted layout, and runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs every tcltest suite in tests/ and ends with a line `N passed, N failed` |
 
 CI also prints the stage bench's figures on the extracted netlist at tt, ss and ff with
