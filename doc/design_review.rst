@@ -157,8 +157,8 @@ below.
    S3, "The schematic netlist had no diffusion geometry, so schematic runs were optimistic. At ss the mean latch
    time went from 5.4 to 8.2 ns and the unlatched fraction at 56 ns from 0.6 % to 3.1 % once geometry was
    added.", medium, "The netlist writer gives every device the diffusion geometry of the layout's strips.", "Fixed.
-   tests/sizing.test holds the rule to the values that Magic extracted from the layout when the rule was
-   written."
+   ``make geometry`` in CI compares every terminal off the supply nets with Magic's extraction of the layout
+   within 5 %."
    S4, "A transient started from the DC operating point is not the state that a real cycle leaves. After a latched
    evaluation and 4 ns of reset at ss the inner pull-up nodes differ by up to 0.2 V, and 1 of 156 responses
    changed.", low, "Each challenge's transient starts from the state that a reset after a latched evaluation
