@@ -8,8 +8,8 @@ Budget
 The whole brpuf sign-off run has a budget of 13,000 core-seconds, and CI must end within 60 minutes on a machine
 of two cores. Only the ring stage is built so far, so the ring benches that dominate the budget have no line yet.
 The costs below were measured by one run of .ci/run on a clean clone of commit e10f372, on 2026-12-23, on a
-machine of 8 cores with an empty HOME. A run of commit 944080d, which lacked only the geometry check and 19 of its tests, held
-to two cores by taskset and with HOME unset, took 31 s in all.
+machine of 8 cores with an empty HOME. A run of commit 72b6214, which changed only
+this table, held to two cores by taskset and with HOME unset, took 32 s in all.
 
 .. csv-table::
    :header: "Item", "Measured", "Notes"
