@@ -85,20 +85,24 @@ proc botari::bench::delay_job {corner header netlist} {
 }
 
 # all three decks
-proc botari::bench::simulate {corner header netlist} {
-    variable stop
+proc botari::bench::jobs {corner header netlist} {
     botari::netlist::check $netlist brstage
     set netlist [file normalize $netlist]
     if {[dict exists $header file]} {
         dict set header file [file normalize [dict get $header file]]
     }
-    set jobs [list \
+    return [list \
         [trip_job $corner $header $netlist a] \
         [trip_job $corner $header $netlist b] \
         [delay_job $corner $header $netlist]]
+}
+
+# figures of the three results
+proc botari::bench::figures {results} {
+    variable stop
     set figures [dict create]
     set seconds 0.0
-    foreach result [botari::ngspice::batch $jobs] {
+    foreach result $results {
         set figures [dict merge $figures [dict get $result values]]
         set seconds [expr {$seconds + [dict get $result core_seconds]}]
     }
@@ -111,6 +115,10 @@ proc botari::bench::simulate {corner header netlist} {
     dict set figures sim_ns [expr {$stop * 1e9}]
     dict set figures full_length_runs 0
     return $figures
+}
+
+proc botari::bench::simulate {corner header netlist} {
+    return [figures [botari::ngspice::batch [jobs $corner $header $netlist]]]
 }
 
 # ---- sign-off command bench --------------------------------------

@@ -146,8 +146,21 @@ proc botari::ngspice::run {job} {
     return [lindex [batch [list $job]] 0]
 }
 
-# pooled runs, ordered results
+# pooled runs, ordered results, first failure raised
 proc botari::ngspice::batch {jobs} {
+    set results {}
+    foreach outcome [outcomes $jobs] {
+        lassign $outcome kind result
+        if {$kind eq "error"} {
+            error $result
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+# pooled runs, one {ok result} or {error message} a job
+proc botari::ngspice::outcomes {jobs} {
     variable limit
     variable state
     set timer [tools]
@@ -173,22 +186,18 @@ proc botari::ngspice::batch {jobs} {
         set done [llength [array names state code,*]]
     }
 
-    # results in order
-    set results  {}
-    set failures {}
+    # outcomes in order
+    set outcomes {}
     set index    0
     foreach job $prepared {
         if {[catch {finish $job $state(code,$index)} result]} {
-            lappend failures $result
+            lappend outcomes [list error $result]
         } else {
-            lappend results $result
+            lappend outcomes [list ok $result]
         }
         incr index
     }
-    if {[llength $failures]} {
-        error [lindex $failures 0]
-    }
-    return $results
+    return $outcomes
 }
 
 # The child's user and system seconds come from GNU time, and stdbuf

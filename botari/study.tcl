@@ -23,9 +23,6 @@ namespace eval botari::study {
     variable settling_ps 25000.0
     variable stages      8
     variable laps        5
-
-    variable state
-    array set state {}
 }
 
 # ---- working rule ------------------------------------------------
@@ -110,84 +107,42 @@ proc botari::study::cases {corners} {
     return $cases
 }
 
-# Each case runs as its own tclsh, which calls the stage bench with one
-# ngspice job at a time, so no more than three ngspice runs are alive.
-proc botari::study::prepare {kit corner netlist base} {
-    variable ::botari::here
-    set folder [file join $base [dict get $corner name]]
-    file mkdir $folder
-    set header [file join $folder header.spice]
-    botari::ngspice::write_lines $header [botari::kit::header $kit $corner]
-
-    set script [file join $folder case.tcl]
-    botari::ngspice::write_lines $script [list \
-        [list source [file join $here botari.tcl]] \
-        [list botari::ngspice::configure -base $folder -limit 1] \
-        [list set corner $corner] \
-        "if {\[catch {botari::bench::simulate \$corner [list [dict create file $header]] [list $netlist]} result\]} {" \
-        {    puts [list error $result]} \
-        "} else {" \
-        {    puts [list figures $result]} \
-        "}"]
-    return $script
-}
-
-proc botari::study::start {script index} {
-    variable state
-    set channel [open |[list [info nameofexecutable] $script 2>@1] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list botari::study::readable $channel $index]
-    set state(output,$index) ""
-    incr state(running)
-}
-
-proc botari::study::readable {channel index} {
-    variable state
-    append state(output,$index) [read $channel]
-    if {![eof $channel]} {
-        return
+# A case's outcome from its three runs: figures, or the first error.
+proc botari::study::outcome {runs} {
+    set results {}
+    foreach run $runs {
+        lassign $run kind result
+        if {$kind eq "error"} {
+            return [list error $result]
+        }
+        lappend results $result
     }
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    set state(done,$index) 1
-    incr state(running) -1
-    set state(wake) 1
-}
-
-# child output to figures or an error
-proc botari::study::outcome {output} {
-    set last [lindex [split [string trim $output] \n] end]
-    if {![catch {llength $last} count] && $count == 2 && [lindex $last 0] in {figures error}} {
-        return $last
+    if {[catch {botari::bench::figures $results} figures]} {
+        return [list error $figures]
     }
-    return [list error "the bench ended without figures: [string trim $output]"]
+    return [list figures $figures]
 }
 
+# Every case's decks go into one pool of three ngspice runs, and a case
+# that fails shows as a row that does not work.
 proc botari::study::run {kit cases netlist base} {
     variable parallel
-    variable state
-    set scripts {}
+    set jobs   {}
+    set counts {}
     foreach corner $cases {
-        lappend scripts [prepare $kit $corner $netlist $base]
+        set header [dict create lines [botari::kit::header $kit $corner]]
+        set decks  [botari::bench::jobs $corner $header $netlist]
+        lappend jobs {*}$decks
+        lappend counts [llength $decks]
     }
-
-    # pool
-    array unset state
-    set state(running) 0
-    set state(wake)    0
-    set total [llength $scripts]
-    set next  0
-    while {[llength [array names state done,*]] < $total} {
-        while {$state(running) < $parallel && $next < $total} {
-            start [lindex $scripts $next] $next
-            incr next
-        }
-        vwait botari::study::state(wake)
-    }
+    botari::ngspice::configure -base $base -limit $parallel
+    set runs [botari::ngspice::outcomes $jobs]
 
     set outcomes {}
-    for {set index 0} {$index < $total} {incr index} {
-        lappend outcomes [outcome $state(output,$index)]
+    set first    0
+    foreach count $counts {
+        lappend outcomes [outcome [lrange $runs $first [expr {$first + $count - 1}]]]
+        incr first $count
     }
     return $outcomes
 }

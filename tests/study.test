@@ -113,14 +113,24 @@ test study-3.5 {a supply of zero fails} -body {
     botari::study::judge [figures] 0
 } -returnCodes error -result {vdd is '0', not a positive number}
 
-test study-3.6 {a child that prints no figures counts as a failed bench} -body {
-    botari::study::outcome "can't read \"corner\": no such variable\n    while executing"
-} -result {error {the bench ended without figures: can't read "corner": no such variable
-    while executing}}
+test study-3.6 {a case with a failed run shows its first error} -body {
+    botari::study::outcome {{ok {}} {error {no convergence}} {error {timestep too small}}}
+} -result {error {no convergence}}
 
-test study-3.7 {a child's figures line is read} -body {
-    botari::study::outcome "figures {trip_v_a 0.9 t_rise_ps 200.0}\n"
-} -result {figures {trip_v_a 0.9 t_rise_ps 200.0}}
+test study-3.7 {a case whose delay crossed before its input fails} -body {
+    set values [dict create t_rise_ps -5.0 t_fall_ps 120.0]
+    lassign [botari::study::outcome [list [list ok [dict create values $values core_seconds 1.0]]]] kind message
+    list $kind $message
+} -result {error {t_rise_ps is -5.0: the output crossed before its input}}
+
+test study-3.9 {a case of three good runs gives its figures} -body {
+    set runs [list \
+        [list ok [dict create values {trip_v_a 0.9} core_seconds 1.0]] \
+        [list ok [dict create values {trip_v_b 0.9} core_seconds 1.0]] \
+        [list ok [dict create values {t_rise_ps 180.0 t_fall_ps 190.0} core_seconds 2.0]]]
+    lassign [botari::study::outcome $runs] kind figures
+    list $kind [dict get $figures trip_v_b] [dict get $figures core_seconds] [dict get $figures full_length_runs]
+} -result {figures 0.9 4.0 0}
 
 test study-3.8 {a failed bench shows as a row that does not work} -body {
     set corner [dict create name ss_cold process ss vdd 1.62 temp -40]
