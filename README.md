@@ -62,8 +62,8 @@ installs nothing.
 | tool | used for | Debian package |
 |---|---|---|
 | tclsh 8.6 with tcllib | Botari itself and its tcltest suites | tcl8.6, tcllib |
-| ngspice 45 | every simulation, in batch mode with one thread | ngspice |
-| Magic 8.3 | layout generators, extraction | magic |
+| ngspice 45 | every simulation, in batch mode with one thread | ngspice (Debian serves 44.2, the nearest version) |
+| Magic 8.3 | layout generators, extraction | none served; .ci/run stops with a message when Magic is missing |
 | netgen | LVS, run by signoff | netgen-lvs |
 | KLayout with $PYTHON_EXE | the kit's DRC deck, run by signoff, and the ring's geometry bench | klayout |
 | Verilator, Icarus Verilog | the controller brctl (later issues) | verilator, iverilog |
