@@ -11,6 +11,7 @@ CELLS   := brstage
 GDS     := $(CELLS:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+.DELETE_ON_ERROR:
 .PHONY: all equations netlist layout geometry signoff test size crossings lock clean
 
 # ---- main job ----------------------------------------------------
@@ -27,8 +28,10 @@ cells/brstage.spice: cells/brstage.sizing botari/*.tcl
 
 layout: $(GDS)
 
-build/gds/%.gds build/mag/%.mag &: layout/%.tcl cells/%.sizing
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+# run.tcl makes Magic exit non-zero on a generator error and removes the
+# cell's outputs, so a failed build leaves no stale GDS behind.
+build/gds/%.gds build/mag/%.mag &: layout/%.tcl layout/run.tcl cells/%.sizing botari/*.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl layout/$*.tcl </dev/null
 
 # Schematic diffusion geometry against Magic's extraction of the layout
 geometry: netlist layout

@@ -21,7 +21,7 @@ namespace eval botari {
   geometry brstage EXTRACTED [-netlist FILE] diffusion against the extraction}
 }
 
-foreach part {kit corners ngspice fit capacitance equations sizing netlist bench_stage study geometry} {
+foreach part {kit rules corners ngspice fit capacitance equations sizing netlist bench_stage study geometry} {
     source [file join $botari::here $part.tcl]
 }
 
@@ -70,9 +70,20 @@ proc botari::setup {} {
     variable root
     variable limits
     botari::ngspice::configure -base [file join $root build botari runs]
-    set kit [botari::kit::check [botari::corners::kit $limits]]
+    set kit [project_kit]
     set corners [botari::corners::load $limits]
     return [list $kit $corners]
+}
+
+proc botari::project_kit {} {
+    variable limits
+    return [botari::kit::check [botari::corners::kit $limits]]
+}
+
+# The layout generators read the record here, so they refuse what the
+# netlist writer refuses.
+proc botari::sizes {path} {
+    return [botari::sizing::column [botari::sizing::load $path [project_kit]] final]
 }
 
 proc botari::corner_names {corners words} {
@@ -147,7 +158,7 @@ proc botari::do_netlist {words} {
         error "netlist takes only the cell name"
     }
     lassign [setup] kit corners
-    set record [botari::sizing::load [option $options -sizing [default_path cells/brstage.sizing]]]
+    set record [botari::sizing::load [option $options -sizing [default_path cells/brstage.sizing]] $kit]
     set path   [option $options -o [default_path cells/brstage.spice]]
     botari::netlist::write $path $kit $cell [botari::sizing::column $record final] [command_line {netlist brstage}]
     puts "wrote $path"
@@ -155,7 +166,7 @@ proc botari::do_netlist {words} {
 
 # recorded sizes at corners
 proc botari::evaluate {kit corners names sizing} {
-    set sizes  [botari::sizing::column [botari::sizing::load $sizing] final]
+    set sizes  [botari::sizing::column [botari::sizing::load $sizing $kit] final]
     set path   [default_path botari/capacitance.table]
     set table  [botari::capacitance::load $path]
     set fits   [botari::fit::corners $kit [botari::corners::pick $corners $names]]
@@ -199,7 +210,7 @@ proc botari::do_compare {words} {
     set folder [file join $root build botari compare]
     file mkdir $folder
     set netlist [file join $folder brstage.spice]
-    set sizes   [botari::sizing::column [botari::sizing::load $sizing] final]
+    set sizes   [botari::sizing::column [botari::sizing::load $sizing $kit] final]
     botari::netlist::write $netlist $kit $cell $sizes [command_line {compare brstage}]
 
     row [format "%-7s %-9s %-9s %-9s %-9s %-9s %-9s" corner trip_eq trip_sim rise_eq rise_sim fall_eq fall_sim]

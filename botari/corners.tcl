@@ -3,214 +3,83 @@
 # ------------------------------------------------------------------
 
 namespace eval botari::corners {
-    variable keys {name process vdd temp res cap params}
+    variable here      [file dirname [file normalize [info script]]]
+    variable keys      {name process vdd temp res cap params}
     variable processes {tt ss ff sf fs}
-    variable levels {typ low high}
+    variable levels    {typ low high}
+    variable types     {string number boolean array table datetime}
+    variable decimal   {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # ---- toml reader -------------------------------------------------
 
-# Reads the subset of TOML that the limits files use: comments, key =
-# value, [table], [[array of tables]], strings, numbers, booleans, and
-# one-line arrays and inline tables. Values are kept as {type value}.
-# Anything else is an error naming the file and line.
+# Python's tomllib parses the file and botari/toml.py prints it as JSON
+# with every value tagged {type value}, so 1.80 stays apart from "1.80".
 proc botari::corners::read_toml {path} {
+    variable here
+    variable types
     if {![file isfile $path]} {
         error "limits file $path is missing"
     }
-    set handle [open $path r]
-    set text [read $handle]
+    package require json
+
+    # python
+    global env
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set program $env(PYTHON_EXE)
+        set python  [auto_execok $program]
+        if {$python eq ""} {
+            error "PYTHON_EXE is $program, which is not an executable program, so $path can't be read"
+        }
+    } else {
+        set program python3
+        set python  [auto_execok $program]
+        if {$python eq ""} {
+            error "no Python to read $path: set PYTHON_EXE or put python3 (3.11 or later, for tomllib) on PATH"
+        }
+    }
+
+    # run toml.py
+    set script [file join $here toml.py]
+    if {![file isfile $script]} {
+        error "TOML reader $script is missing"
+    }
+    set handle [file tempfile errors]
     close $handle
+    set code      [catch {exec {*}$python $script $path 2> $errors} output]
+    set handle    [open $errors r]
+    set complaint [string trim [read $handle]]
+    close $handle
+    file delete $errors
+    if {$code} {
+        if {[string match "*No module named*tomllib*" $complaint]} {
+            error "$program has no tomllib, which came with Python 3.11, so $path can't be read: set PYTHON_EXE to a Python 3.11 or later"
+        }
+        if {$complaint eq ""} {
+            set complaint $output
+        }
+        error $complaint
+    }
 
-    set document [dict create top {} arrays {} tables {}]
-    set where    top
-    set number   0
-    foreach line [split $text \n] {
-        incr number
-        set place "$path:$number"
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+    # json
+    if {![json::validate $output] || [catch {json::json2dict $output} document]} {
+        error "reading $path: $script printed JSON that does not parse: [string range $output 0 59]"
+    }
+    if {[catch {dict size $document}]} {
+        error "reading $path: $script printed no table"
+    }
+    dict for {key item} $document {
+        if {[llength $item] != 2 || [lindex $item 0] ni $types} {
+            error "reading $path: $script printed '$key' without a type"
         }
-
-        # table headers
-        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $line -> name]} {
-            set entries {}
-            if {[dict exists $document arrays $name]} {
-                set entries [dict get $document arrays $name]
-            }
-            lappend entries {}
-            dict set document arrays $name $entries
-            set where [list arrays $name [expr {[llength $entries] - 1}]]
-            continue
-        }
-        if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(#.*)?$} $line -> name]} {
-            if {[dict exists $document tables $name]} {
-                error "$place: table \[$name\] is given twice"
-            }
-            dict set document tables $name {}
-            set where [list tables $name]
-            continue
-        }
-        # key and value
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key rest]} {
-            error "$place: can't parse '$line'"
-        }
-
-        set index 0
-        if {[catch {value $rest index} value]} {
-            error "$place: can't parse '$line': $value"
-        }
-        set tail [string trim [string range $rest $index end]]
-        if {$tail ne "" && [string index $tail 0] ne "#"} {
-            error "$place: can't parse '$line': '$tail' follows the value"
-        }
-
-        set table [table_at $document $where]
-        if {[dict exists $table $key]} {
-            error "$place: key '$key' is given twice"
-        }
-        dict set table $key $value
-        set document [table_put $document $where $table]
     }
     return $document
-}
-
-proc botari::corners::table_at {document where} {
-    if {$where eq "top"} {
-        return [dict get $document top]
-    }
-    lassign $where kind name index
-    if {$kind eq "tables"} {
-        return [dict get $document tables $name]
-    }
-    return [lindex [dict get $document arrays $name] $index]
-}
-
-proc botari::corners::table_put {document where table} {
-    if {$where eq "top"} {
-        dict set document top $table
-        return $document
-    }
-    lassign $where kind name index
-    if {$kind eq "tables"} {
-        dict set document tables $name $table
-        return $document
-    }
-    set entries [dict get $document arrays $name]
-    lset entries $index $table
-    dict set document arrays $name $entries
-    return $document
-}
-
-# one value at index
-proc botari::corners::value {text indexName} {
-    upvar 1 $indexName index
-    skip_space $text index
-    set char [string index $text $index]
-
-    if {$char eq "\""} {
-        set result ""
-        incr index
-        while {1} {
-            set char [string index $text $index]
-            if {$char eq ""} {
-                error "unterminated string"
-            }
-            incr index
-            if {$char eq "\""} {
-                return [list string $result]
-            }
-            if {$char eq "\\"} {
-                set next [string index $text $index]
-                incr index
-                switch -- $next {
-                    \" { append result \" }
-                    \\ { append result \\ }
-                    n  { append result \n }
-                    t  { append result \t }
-                    default { error "unknown escape \\$next" }
-                }
-                continue
-            }
-            append result $char
-        }
-    }
-
-    if {$char eq "\["} {
-        set items {}
-        incr index
-        while {1} {
-            skip_space $text index
-            if {[string index $text $index] eq "\]"} {
-                incr index
-                return [list array $items]
-            }
-            lappend items [value $text index]
-            skip_space $text index
-            set char [string index $text $index]
-            if {$char eq ","} {
-                incr index
-            } elseif {$char ne "\]"} {
-                error "expected , or \] in array"
-            }
-        }
-    }
-
-    if {$char eq "\{"} {
-        set items {}
-        incr index
-        while {1} {
-            skip_space $text index
-            if {[string index $text $index] eq "\}"} {
-                incr index
-                return [list table $items]
-            }
-            if {![regexp -start $index {\A[A-Za-z0-9_-]+} $text key]} {
-                error "expected a key in inline table"
-            }
-            incr index [string length $key]
-            skip_space $text index
-            if {[string index $text $index] ne "="} {
-                error "expected = after $key"
-            }
-            incr index
-            if {[dict exists $items $key]} {
-                error "key '$key' is given twice"
-            }
-            dict set items $key [value $text index]
-            skip_space $text index
-            set char [string index $text $index]
-            if {$char eq ","} {
-                incr index
-            } elseif {$char ne "\}"} {
-                error "expected , or \} in inline table"
-            }
-        }
-    }
-
-    if {[regexp -start $index {\A(true|false)(?![A-Za-z0-9_])} $text word]} {
-        incr index [string length $word]
-        return [list boolean [expr {$word eq "true"}]]
-    }
-    if {[regexp -start $index {\A[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(?![A-Za-z0-9_.])} $text word]} {
-        incr index [string length $word]
-        return [list number $word]
-    }
-    error "no value at '[string range $text $index end]'"
-}
-
-proc botari::corners::skip_space {text indexName} {
-    upvar 1 $indexName index
-    while {[string is space -strict [string index $text $index]]} {
-        incr index
-    }
 }
 
 # ---- corner table ------------------------------------------------
 
 proc botari::corners::kit {path} {
-    set top [dict get [read_toml $path] top]
+    set top [read_toml $path]
     if {![dict exists $top kit]} {
         error "$path names no kit"
     }
@@ -225,15 +94,31 @@ proc botari::corners::load {path} {
     variable keys
     variable processes
     variable levels
+    variable decimal
 
     set document [read_toml $path]
-    if {![dict exists $document arrays corner]} {
+    set entries  {}
+    set shape    "$path: 'corner' must be an array of tables, written as \[\[corner\]\] blocks"
+    if {[dict exists $document corner]} {
+        lassign [dict get $document corner] type items
+        if {$type ne "array"} {
+            error $shape
+        }
+        foreach item $items {
+            lassign $item type entry
+            if {$type ne "table"} {
+                error $shape
+            }
+            lappend entries $entry
+        }
+    }
+    if {![llength $entries]} {
         error "$path has no \[\[corner\]\] blocks"
     }
 
     set corners [dict create]
     set number  0
-    foreach entry [dict get $document arrays corner] {
+    foreach entry $entries {
         incr number
         set place "$path: corner $number"
         foreach key [dict keys $entry] {
@@ -261,7 +146,7 @@ proc botari::corners::load {path} {
         }
         foreach key {vdd temp} {
             lassign [dict get $entry $key] found amount
-            if {$found ne "number"} {
+            if {$found ne "number" || ![regexp $decimal $amount]} {
                 error "$place: '$key' must be a number"
             }
             dict set corner $key $amount
@@ -271,7 +156,7 @@ proc botari::corners::load {path} {
         if {[dict exists $entry params]} {
             lassign [dict get $entry params] found table
             if {$found ne "table"} {
-                error "$place: 'params' must be an inline table"
+                error "$place: 'params' must be a table"
             }
             dict for {key item} $table {
                 lassign $item found text

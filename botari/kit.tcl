@@ -2,14 +2,25 @@
 # kit.tcl   process kit devices and model header
 # ------------------------------------------------------------------
 
+# Sizes in um. The lower bounds are the SKY130 periphery rules difftap.2
+# (channel width) and poly.1a (poly width). The upper bounds are the top
+# edges of the model bins of the two devices in the kit's continuous
+# models, which ngspice accepts inclusive and refuses 5 nm beyond.
 namespace eval botari::kit {
     variable kits {
         sky130 {
-            library         sky130A/libs.tech/combined/sky130.lib.spice
-            nfet            sky130_fd_pr__nfet_01v8
-            pfet            sky130_fd_pr__pfet_01v8
-            minimum_width   0.42
-            minimum_length  0.15
+            library  sky130A/libs.tech/combined/sky130.lib.spice
+            nfet     sky130_fd_pr__nfet_01v8
+            pfet     sky130_fd_pr__pfet_01v8
+            grid     0.005
+            bounds {
+                nfet {width {0.42 1010.0} length {0.15 20.2}}
+                pfet {width {0.42 1010.0} length {0.15 20.2}}
+            }
+            rules {
+                width  "periphery rule difftap.2"
+                length "periphery rule poly.1a"
+            }
         }
     }
     variable spiceinit {
@@ -35,6 +46,16 @@ proc botari::kit::get {kit key} {
     variable kits
     check $kit
     return [dict get $kits $kit $key]
+}
+
+# least and greatest size of a device type, um
+proc botari::kit::bounds {kit type dimension} {
+    check $kit
+    variable kits
+    if {![dict exists $kits $kit bounds $type $dimension]} {
+        error "the $kit kit has no $dimension bounds for a $type"
+    }
+    return [dict get $kits $kit bounds $type $dimension]
 }
 
 proc botari::kit::library {kit} {

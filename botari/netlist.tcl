@@ -6,7 +6,7 @@ namespace eval botari::netlist {
     variable ports {in out rst c cb vdd vss}
 
     # The last column names the terminal that ends a diffusion strip in
-    # layout/brstage.tcl, "-" where both sides lie between two gates.
+    # the layout, "-" where both sides lie between two gates.
     variable devices {
         XMPA_RST   xa   rst  vdd  vdd  pfet  wp_rst   l_p  -
         XMPA_IN    out  ina  xa   vdd  pfet  wp_in    l_p  drain
@@ -25,31 +25,27 @@ namespace eval botari::netlist {
         XMNB_IN    fb   inb  vss  vss  nfet  wn_in    l_n  drain
         XMNB_RST   fb   rst  vss  vss  nfet  wn_rst   l_n  -
     }
-
-    # strip lengths past the gate, um
-    variable end_length 0.31   ;# contact_gate + contact + diff_reach
-    variable gap_length 0.33   ;# 2 contact_gate + contact
 }
 
 # ---- diffusion rule ----------------------------------------------
 
-# A strip end is the device's own, end_length long, and the gap between two gates is shared,
-# half its area and perimeter to each device. Perimeters include the gate edge, as in Magic's.
+# A strip end is the device's own, and the gap between two gates is shared, half its area and
+# perimeter to each device. Perimeters include the gate edge, as in Magic's.
 proc botari::netlist::diffusion {width side} {
-    variable end_length
-    variable gap_length
+    set end_length [expr {[botari::rules::strip_end] / 1000.0}]
+    set gap_length [expr {[botari::rules::gate_gap] / 1000.0}]
     if {$side eq "end"} {
         return [list [expr {$width * $end_length}] [expr {2.0 * ($width + $end_length)}]]
     }
     return [list [expr {$width * $gap_length / 2.0}] [expr {$width + $gap_length}]]
 }
 
-# instance sizes, drain and source sides end or shared
+# Sizes lie on the 5 nm grid, so lengths keep three decimals and areas six.
 proc botari::netlist::geometry {width length drain source} {
     lassign [diffusion $width $drain] drain_area drain_perimeter
     lassign [diffusion $width $source] source_area source_perimeter
-    return [format "w=%s l=%s ad=%s as=%s pd=%s ps=%s" [number $width] [number $length] \
-        [number $drain_area 4] [number $source_area 4] [number $drain_perimeter] [number $source_perimeter]]
+    return [format "w=%s l=%s ad=%s as=%s pd=%s ps=%s" [number $width 3] [number $length 3] \
+        [number $drain_area 6] [number $source_area 6] [number $drain_perimeter 3] [number $source_perimeter 3]]
 }
 
 # ---- writer ------------------------------------------------------

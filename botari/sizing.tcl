@@ -4,18 +4,39 @@
 
 namespace eval botari::sizing {
     variable rows {
-        wp_in    {XMPA_IN XMPB_IN}
-        wp_rst   {XMPA_RST XMPB_RST}
-        wp_hold  {XMPA_HOLD XMPB_HOLD}
-        wp_tg    {XMPA_TG XMPB_TG}
-        wn_in    {XMNA_IN XMNB_IN}
-        wn_rst   {XMNA_RST XMNB_RST}
-        wn_foot  {XMNA_FOOT XMNB_FOOT}
-        wn_tg    {XMNA_TG XMNB_TG}
-        l_p      {XMPA_IN XMPB_IN XMPA_RST XMPB_RST XMPA_HOLD XMPB_HOLD XMPA_TG XMPB_TG}
-        l_n      {XMNA_IN XMNB_IN XMNA_RST XMNB_RST XMNA_FOOT XMNB_FOOT XMNA_TG XMNB_TG}
+        wp_in    pfet  width   {XMPA_IN XMPB_IN}
+        wp_rst   pfet  width   {XMPA_RST XMPB_RST}
+        wp_hold  pfet  width   {XMPA_HOLD XMPB_HOLD}
+        wp_tg    pfet  width   {XMPA_TG XMPB_TG}
+        wn_in    nfet  width   {XMNA_IN XMNB_IN}
+        wn_rst   nfet  width   {XMNA_RST XMNB_RST}
+        wn_foot  nfet  width   {XMNA_FOOT XMNB_FOOT}
+        wn_tg    nfet  width   {XMNA_TG XMNB_TG}
+        l_p      pfet  length  {XMPA_IN XMPB_IN XMPA_RST XMPB_RST XMPA_HOLD XMPB_HOLD XMPA_TG XMPB_TG}
+        l_n      nfet  length  {XMNA_IN XMNB_IN XMNA_RST XMNB_RST XMNA_FOOT XMNB_FOOT XMNA_TG XMNB_TG}
     }
     variable widest 20.0
+}
+
+# ---- rows --------------------------------------------------------
+
+proc botari::sizing::row {name} {
+    variable rows
+    foreach {key type dimension devices} $rows {
+        if {$key eq $name} {
+            return [dict create type $type dimension $dimension devices $devices]
+        }
+    }
+    error "unknown size '$name'"
+}
+
+proc botari::sizing::names {} {
+    variable rows
+    set names {}
+    foreach {name type dimension devices} $rows {
+        lappend names $name
+    }
+    return $names
 }
 
 # ---- equations ---------------------------------------------------
@@ -26,16 +47,15 @@ namespace eval botari::sizing {
 proc botari::sizing::solve {kit fit} {
     variable rows
     variable widest
-    set minimum_width  [botari::kit::get $kit minimum_width]
-    set minimum_length [botari::kit::get $kit minimum_length]
-    set vdd            [dict get $fit nfet vdd]
-    set goal           [expr {$vdd / 2.0}]
+    set vdd  [dict get $fit nfet vdd]
+    set goal [expr {$vdd / 2.0}]
 
     # minimum sizes
     set sizes [dict create]
-    foreach {name devices} $rows {
-        dict set sizes $name [expr {[string match l_* $name] ? $minimum_length : $minimum_width}]
+    foreach {name type dimension devices} $rows {
+        dict set sizes $name [lindex [botari::kit::bounds $kit $type $dimension] 0]
     }
+    set minimum_width [dict get $sizes wp_in]
 
     # pull-up width
     set function [list botari::sizing::trip_error $fit $sizes $goal]
@@ -53,8 +73,8 @@ proc botari::sizing::solve {kit fit} {
 
     # equation terms
     set terms [dict create]
-    foreach {name devices} $rows {
-        dict set terms $name [expr {[string match l_* $name] ? "kit minimum length" : "kit minimum width"}]
+    foreach {name type dimension devices} $rows {
+        dict set terms $name "kit minimum $dimension"
     }
     dict set terms wp_in  [format "trip(tt) = vdd/2 = %.3f V at %.4f um, rounded to %.2f um, trip %.4f V" \
         $goal $exact $width $trip]
@@ -78,7 +98,7 @@ proc botari::sizing::write {path solution command} {
         "# brstage.sizing   widths and lengths of the ring stage" \
         "# ------------------------------------------------------------------" \
         [format "# %-9s %-28s %-9s %-6s %-5s %s" name devices equation final unit terms]]
-    foreach {name devices} $rows {
+    foreach {name type dimension devices} $rows {
         set value [format %.2f [dict get $solution sizes $name]]
         lappend lines [format "%-11s %-28s %-9s %-6s %-5s %s" $name [list $devices] $value $value um \
             [list [dict get $solution terms $name]]]
@@ -87,8 +107,8 @@ proc botari::sizing::write {path solution command} {
 }
 
 # strict record reader
-proc botari::sizing::load {path} {
-    variable rows
+proc botari::sizing::load {path kit} {
+    botari::kit::check $kit
     if {![file isfile $path]} {
         error "sizing record $path is missing"
     }
@@ -103,14 +123,15 @@ proc botari::sizing::load {path} {
             error "$path:$number: expected name, devices, equation, final, unit and terms, got '$line'"
         }
         lassign $line name devices equation final unit terms
-        if {![dict exists $rows $name]} {
+        if {$name ni [names]} {
             error "$path:$number: unknown size '$name'"
         }
         if {[dict exists $record $name]} {
             error "$path:$number: size '$name' is given twice"
         }
-        if {$devices ne [dict get $rows $name]} {
-            error "$path:$number: $name sets {$devices}, but the stage has {[dict get $rows $name]}"
+        set row [row $name]
+        if {$devices ne [dict get $row devices]} {
+            error "$path:$number: $name sets {$devices}, but the stage has {[dict get $row devices]}"
         }
         foreach column {equation final} {
             set value [set $column]
@@ -121,14 +142,39 @@ proc botari::sizing::load {path} {
         if {$unit ne "um"} {
             error "$path:$number: unit of $name is '$unit', not um"
         }
+        check_size "$path:$number" $kit $name $final
         dict set record $name [dict create equation $equation final $final terms $terms]
     }
-    foreach {name devices} $rows {
+    foreach name [names] {
         if {![dict exists $record $name]} {
             error "$path lacks size '$name'"
         }
     }
     return $record
+}
+
+# A drawn size must lie on the kit's grid and inside the range that the
+# kit's rules and model bins allow for its device.
+proc botari::sizing::check_size {where kit name value} {
+    set row       [row $name]
+    set type      [dict get $row type]
+    set dimension [dict get $row dimension]
+    set model     [botari::kit::get $kit $type]
+    lassign [botari::kit::bounds $kit $type $dimension] least greatest
+
+    set grid  [botari::kit::get $kit grid]
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$where: $name = $value um is off the $kit grid of $grid um"
+    }
+    if {$value < $least - 1e-9} {
+        error "$where: $name = $value um is below the least $dimension of $model, $least um\
+            ([dict get [botari::kit::get $kit rules] $dimension])"
+    }
+    if {$value > $greatest + 1e-9} {
+        error "$where: $name = $value um is above the greatest $dimension of $model, $greatest um\
+            (top of the model bins)"
+    }
 }
 
 proc botari::sizing::column {record column} {

@@ -174,3 +174,34 @@ misses the 40 to 60 % row with about 14 % of seed sets. The figure came from 8 c
 specification's 16 may lower it. The population and its seeds are fixed, so this is an open risk for the ring
 bench and no row was changed. Reset, the held inputs, hang states, leakage and the nor_pulldown_4x fault gave no
 failing case in the same runs.
+
+5. Repairs from a trial on a clean clone
+========================================
+
+A bad sizing record was tried on a clean clone of commit e2e85e8, as a new user would, and two inputs passed that
+must fail. Both were reproduced with the same record (wn_in set to 0.2 um) before the repair. The cases and their
+repairs are listed in the table below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   R1, "``magic -dnull -noconsole -rcfile ... layout/brstage.tcl`` printed ``can't read ""y_last"": no such
+   variable`` and exited 0, and ``make layout`` then exited 0 with the GDS of the previous build in place. Any error
+   in a generator ended the same way, so a local ``make`` could sign off a stale layout.", high, "Every generator
+   runs under layout/run.tcl, which sources it under catch, removes the cell's GDS and .mag before the run and after
+   a failure, fails when either view is missing at the end, and exits 1. The Makefile deletes a target whose recipe
+   fails.", "tests/layout.test: a generator that raises after writing its GDS, one that writes nothing, and the stage
+   with a bad record, each with stale views in place beforehand."
+   R2, "``tclsh botari/botari.tcl netlist brstage`` wrote ``w=0.2`` and exited 0. The record reader refused only a
+   value that was not a positive number.", high, "The reader refuses a size off the 5 nm grid or outside the kit's
+   range for the device (widths 0.42 to 1010 um, lengths 0.15 to 20.2 um, from the periphery rules difftap.2 and
+   poly.1a and the top model bins), naming the file, line and bound. The layout generator reads the record through
+   the same reader.", "tests/sizing.test: a width and a length one grid step past each bound, sizes on the bounds,
+   and a size off the grid. tests/kit.test compares the bounds with the bins in the kit's model file. tests/layout.test
+   requires the same message from the layout and the netlist paths."
+
+The same repair moved the layout rules that the netlist writer also uses (the strip end and the gap between two
+gates) into one table, botari/rules.tcl, which the generator and the writer both read. The limits files are now read
+by Python's tomllib, because the hand-written reader took only a subset of TOML (no multi-line arrays and no dotted
+keys). tests/corners.test keeps every earlier failing case and adds a file in those forms.

@@ -4,58 +4,36 @@
 
 # ---- inputs ------------------------------------------------------
 
-# BRSTAGE_SIZING and BRSTAGE_BUILD override the record and the output folder.
+# Sizes come through Botari's record reader, so a record that the netlist
+# writer refuses is refused here with the same message. BRSTAGE_SIZING
+# overrides the record, and run.tcl sets build_dir.
+source [file join [file dirname [file dirname [file normalize [info script]]]] botari botari.tcl]
+
 set sizing_file cells/brstage.sizing
-set build_dir   build
 if {[info exists env(BRSTAGE_SIZING)]} { set sizing_file $env(BRSTAGE_SIZING) }
-if {[info exists env(BRSTAGE_BUILD)]}  { set build_dir   $env(BRSTAGE_BUILD) }
+
+set kit  [botari::project_kit]
+set grid [expr {round([botari::kit::get $kit grid] * 1000)}]
 
 # Every length below is in nm, and x is measured from the cell's centre.
 proc nanometres {value} {
+    global grid
     set length [expr {round($value * 1000.0)}]
-    if {$length % 5 != 0} { error "$value um is off the 5 nm grid" }
+    if {$length % $grid != 0} { error "$value um is off the $grid nm grid" }
     return $length
 }
 
-set channel [open $sizing_file]
-while {[gets $channel line] >= 0} {
-    if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} { continue }
-    lassign $line name devices equation final unit terms
-    if {$unit ne "um"} { error "$name is in $unit, not um" }
-    set size($name) [nanometres $final]
-}
-close $channel
-
-foreach name {wp_in wp_rst wp_hold wp_tg wn_in wn_rst wn_foot wn_tg l_p l_n} {
-    if {![info exists size($name)]} { error "$sizing_file has no $name" }
+dict for {name value} [botari::sizes $sizing_file] {
+    set size($name) [nanometres $value]
 }
 
 # ---- rules -------------------------------------------------------
 
-set contact        170   ;# licon and mcon
-set contact_rise   210   ;# diffusion edge to the first contact's centre
-set contact_gate    80   ;# contact to gate inside a strip
-set diff_reach      60   ;# diffusion past a contact, one axis
-set contact_step   340   ;# contacts stacked in a tall region
-set notch_space     75   ;# tall diffusion to a short gate's poly
-set field_space     75   ;# poly on field to diffusion
-set endcap         130   ;# poly past diffusion
-set pad_half_x     135   ;# poly pad around a poly contact
-set pad_half_y     165
-set li_reach        80   ;# li past a contact, one axis
-set li_space       170
-set poly_space     210
-set diff_space     270
-set npoly_contact  190   ;# poly contact to n diffusion
-set ppoly_contact  235   ;# poly contact to p diffusion
-set well_margin    180
-set rail_height    480
-set via_half       130   ;# via1 as Magic draws it
-set metal_reach     30
-set mcon_reach      60   ;# metal1 past an mcon, one axis
-
-set gate_gap [expr {2 * $contact_gate + $contact}]
-set end_run  [expr {$contact_gate + $contact + $diff_reach}]
+dict for {name value} [botari::rules::values] {
+    set $name $value
+}
+set gate_gap [botari::rules::gate_gap]
+set end_run  [botari::rules::strip_end]
 set pitch    [expr {max($size(l_p), $size(l_n)) + $gate_gap}]
 
 # ---- floor plan --------------------------------------------------
@@ -68,7 +46,7 @@ set p_width      [expr {max($size(wp_in), $size(wp_rst), $size(wp_hold), $size(w
 # The p-tap and the gate poly stay half a spacing clear of the rail
 # edges, so that copies flipped about either rail abut cleanly.
 set tap_bottom   [expr {$diff_space / 2}]
-set tap_top      [expr {$tap_bottom + 250}]
+set tap_top      [expr {$tap_bottom + $tap_height}]
 set top_margin   [expr {max($well_margin, $endcap + $poly_space / 2)}]
 set core_base    [expr {$tap_top + $diff_space}]
 set core_top     [expr {$core_base + $n_core_width}]
@@ -98,15 +76,17 @@ set width     [expr {2 * $half}]
 
 # ---- painting ----------------------------------------------------
 
+# Magic's internal unit is 5 nm in the sky130A technology.
 proc rect {layer x1 y1 x2 y2} {
-    global half
+    global half grid
+    set unit 5
     foreach value [list $x1 $y1 $x2 $y2] {
-        if {$value != int($value) || int($value) % 5 != 0} { error "$layer edge $value is off grid" }
+        if {$value != int($value) || int($value) % $grid != 0} { error "$layer edge $value is off grid" }
     }
-    set left   [expr {(int(min($x1, $x2)) + $half) / 5}]
-    set right  [expr {(int(max($x1, $x2)) + $half) / 5}]
-    set bottom [expr {int(min($y1, $y2)) / 5}]
-    set top    [expr {int(max($y1, $y2)) / 5}]
+    set left   [expr {(int(min($x1, $x2)) + $half) / $unit}]
+    set right  [expr {(int(max($x1, $x2)) + $half) / $unit}]
+    set bottom [expr {int(min($y1, $y2)) / $unit}]
+    set top    [expr {int(max($y1, $y2)) / $unit}]
     box values ${left}i ${bottom}i ${right}i ${top}i
     paint $layer
 }
@@ -456,4 +436,3 @@ drc catchup
 puts [format "brstage %.3f x %.3f um, %.2f um2, DRC %s" \
           [expr {$width / 1000.0}] [expr {$height / 1000.0}] \
           [expr {$width * $height / 1.0e6}] [drc listall count total]]
-quit -noprompt

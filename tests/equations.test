@@ -16,7 +16,7 @@ botari::ngspice::configure -base [file join $scratch runs] -limit 3
 set corner [dict get [botari::corners::load $limits] tt]
 set header [dict create lines [botari::kit::header sky130 $corner]]
 set table  [dict get [botari::capacitance::load [file join $root botari capacitance.table]] tt]
-set record [botari::sizing::column [botari::sizing::load [file join $root cells brstage.sizing]] final]
+set record [botari::sizing::column [botari::sizing::load [file join $root cells brstage.sizing] sky130] final]
 
 # The delay point has twice-wide nfets in the NOR and minimum pfets, so the
 # rise is about twice the fall and a swap of the two shows.

@@ -33,6 +33,45 @@ test kit-1.2 {the command line fails on a limits file of kit nokit} -body {
     list $code [string match "*botari: kit 'nokit' is not known*" $output]
 } -result {1 1}
 
+# ---- size bounds -------------------------------------------------
+
+# least lmin and wmin, greatest lmax and wmax of a device's bins, um
+proc model_bins {model} {
+    set lines [botari::kit::models sky130 [dict get $::corners tt]]
+    set path  [lindex [lsearch -inline -glob $lines "*/models_fet.spice"] 1]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set start [string first ".subckt  $model " $text]
+    set end   [string first ".ends $model" $text $start]
+    if {$start < 0 || $end < 0} {
+        error "no subcircuit $model in $path"
+    }
+    set body [string range $text $start $end]
+    set found [dict create]
+    foreach key {lmin lmax wmin wmax} {
+        set values [lmap {-> value} [regexp -all -inline "\\m$key\\s*=\\s*(\\S+)" $body] { expr {$value * 1e6} }]
+        dict set found $key [format %.6g [expr {[string match *min $key] ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]]
+    }
+    return $found
+}
+
+test kit-4.1 {the size bounds are the edges of the nfet model bins} -body {
+    set bins [model_bins sky130_fd_pr__nfet_01v8]
+    list [dict get $bins wmin] [dict get $bins wmax] [dict get $bins lmin] [dict get $bins lmax] \
+        {*}[botari::kit::bounds sky130 nfet width] {*}[botari::kit::bounds sky130 nfet length]
+} -result {0.42 1010 0.15 20.2 0.42 1010.0 0.15 20.2}
+
+test kit-4.2 {the size bounds are the edges of the pfet model bins} -body {
+    set bins [model_bins sky130_fd_pr__pfet_01v8]
+    list [dict get $bins wmin] [dict get $bins wmax] [dict get $bins lmin] [dict get $bins lmax] \
+        {*}[botari::kit::bounds sky130 pfet width] {*}[botari::kit::bounds sky130 pfet length]
+} -result {0.42 1010 0.15 20.2 0.42 1010.0 0.15 20.2}
+
+test kit-4.3 {a device type the kit lacks has no bounds} -body {
+    botari::kit::bounds sky130 resistor width
+} -returnCodes error -result "the sky130 kit has no width bounds for a resistor"
+
 # ---- header ------------------------------------------------------
 
 test kit-2.1 {the typical header includes whole paths and no .lib} -body {

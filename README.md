@@ -28,6 +28,20 @@ The committed sizing record (cells/brstage.sizing) is the source of the netlist 
 layout, so a change of size goes through `make size` and is committed with the regenerated
 netlist.
 
+The netlist writer and the layout generators read the record through the same reader, which
+refuses a size off the kit's 5 nm grid or outside the range that the devices are drawn and
+modelled for. The ranges for both sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 are given
+in the table below.
+
+| size | least | greatest | source |
+|---|---|---|---|
+| width | 0.42 um | 1010 um | SKY130 periphery rule difftap.2, and the top model bin |
+| length | 0.15 um | 20.2 um | SKY130 periphery rule poly.1a, and the top model bin |
+
+ngspice accepts both bin edges and finds no model 5 nm beyond either. The layout rules that the
+netlist writer also uses for diffusion geometry (the strip end and the gap between two gates)
+are kept once, in botari/rules.tcl, with the rest of the rules that the generators paint by.
+
 ## 2. Use
 
 Two commands do all the work on a fresh clone.
@@ -39,6 +53,10 @@ Two commands do all the work on a fresh clone.
 
 CI also prints the stage bench's figures on the extracted netlist at tt, ss and ff with
 `signoff sim signoff/brpuf.toml stage`. No row of the specification judges them yet.
+
+Every layout generator runs under layout/run.tcl, which makes Magic exit non-zero when the
+generator raises an error and removes the cell's GDS and .mag, so a failed build stops `make` and
+leaves no earlier view behind.
 
 Other targets are `make size` (runs the sizing equations and rewrites the sizing record; not
 run in CI), `make crossings` (runs the stage bench at the corner crossings, doc/crossings.rst)
@@ -62,6 +80,7 @@ installs nothing.
 | tool | used for | Debian package |
 |---|---|---|
 | tclsh 8.6 with tcllib | Botari itself and its tcltest suites | tcl8.6, tcllib |
+| Python 3.11 or later ($PYTHON_EXE, else python3) | reads the limits files with its standard tomllib | python3 |
 | ngspice 45 | every simulation, in batch mode with one thread | ngspice (Debian serves 44.2, the nearest version) |
 | Magic 8.3 | layout generators, extraction | none served; .ci/run stops with a message when Magic is missing |
 | netgen | LVS, run by signoff | netgen-lvs |
