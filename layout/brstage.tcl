@@ -9,7 +9,7 @@
 # overrides the record, and run.tcl sets build_dir.
 source [file join [file dirname [file dirname [file normalize [info script]]]] botari botari.tcl]
 
-set sizing_file cells/brstage.sizing
+set sizing_file [botari::default_path cells/brstage.sizing]
 if {[info exists env(BRSTAGE_SIZING)]} { set sizing_file $env(BRSTAGE_SIZING) }
 
 set kit  [botari::project_kit]
