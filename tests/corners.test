@@ -76,6 +76,10 @@ test corners-2.9 {a key given twice in one table is rejected} -body {
     botari::corners::load [file join $cases twice_key.toml]
 } -returnCodes error -match glob -result "*twice_key.toml:7: cannot overwrite a value * in 'vdd     = 1.9'"
 
+test corners-2.10 {a vdd of nan, which TOML allows, is rejected} -body {
+    botari::corners::load [file join $cases nan_vdd.toml]
+} -returnCodes error -match glob -result "*nan_vdd.toml: corner 1: 'vdd' must be a number"
+
 # ---- forms -------------------------------------------------------
 
 test corners-3.1 {inline and dotted params are read into the corners} -body {

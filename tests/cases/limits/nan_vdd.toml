@@ -1,0 +1,7 @@
+kit = "sky130"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = nan
+temp    = 27
