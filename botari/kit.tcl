@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 
 # Sizes in um. The lower bounds are the SKY130 periphery rules difftap.2
-# (channel width) and poly.1a (poly width). The upper bounds are the top
-# edges of the model bins of the two devices in the kit's continuous
-# models, which ngspice accepts inclusive and refuses 5 nm beyond.
+# (channel width) and poly.1a (poly width). The upper bounds lie one grid
+# step inside the top edges of the model bins in the kit's continuous
+# models, because with ngbehavior=hsa ngspice finds no model on the edge.
 namespace eval botari::kit {
     variable kits {
         sky130 {
@@ -14,8 +14,8 @@ namespace eval botari::kit {
             pfet     sky130_fd_pr__pfet_01v8
             grid     0.005
             bounds {
-                nfet {width {0.42 1010.0} length {0.15 20.2}}
-                pfet {width {0.42 1010.0} length {0.15 20.2}}
+                nfet {width {0.42 1009.995} length {0.15 20.195}}
+                pfet {width {0.42 1009.995} length {0.15 20.195}}
             }
             rules {
                 width  "periphery rule difftap.2"

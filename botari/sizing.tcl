@@ -173,7 +173,7 @@ proc botari::sizing::check_size {where kit name value} {
     }
     if {$value > $greatest + 1e-9} {
         error "$where: $name = $value um is above the greatest $dimension of $model, $greatest um\
-            (top of the model bins)"
+            (inside the top model bin)"
     }
 }
 

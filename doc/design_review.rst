@@ -195,10 +195,12 @@ repairs are listed in the table below.
    with a bad record, each with stale views in place beforehand."
    R2, "``tclsh botari/botari.tcl netlist brstage`` wrote ``w=0.2`` and exited 0. The record reader refused only a
    value that was not a positive number.", high, "The reader refuses a size off the 5 nm grid or outside the kit's
-   range for the device (widths 0.42 to 1010 um, lengths 0.15 to 20.2 um, from the periphery rules difftap.2 and
-   poly.1a and the top model bins), naming the file, line and bound. The layout generator reads the record through
+   range for the device (widths 0.42 to 1009.995 um, lengths 0.15 to 20.195 um, from the periphery rules difftap.2
+   and poly.1a and one grid step inside the top model bins, whose edges ngspice refuses under ngbehavior=hsa),
+   naming the file, line and bound. The layout generator reads the record through
    the same reader.", "tests/sizing.test: a width and a length one grid step past each bound, sizes on the bounds,
-   and a size off the grid. tests/kit.test compares the bounds with the bins in the kit's model file. tests/layout.test
+   and a size off the grid. tests/kit.test compares the bounds with the bins in the kit's model file and simulates
+   both devices on every bound and one grid step beyond. tests/layout.test
    requires the same message from the layout and the netlist paths."
 
 The same repair moved the layout rules that the netlist writer also uses (the strip end and the gap between two

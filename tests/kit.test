@@ -56,17 +56,48 @@ proc model_bins {model} {
     return $found
 }
 
-test kit-4.1 {the size bounds are the edges of the nfet model bins} -body {
+test kit-4.1 {the size bounds lie on and one grid step inside the edges of the nfet model bins} -body {
     set bins [model_bins sky130_fd_pr__nfet_01v8]
     list [dict get $bins wmin] [dict get $bins wmax] [dict get $bins lmin] [dict get $bins lmax] \
         {*}[botari::kit::bounds sky130 nfet width] {*}[botari::kit::bounds sky130 nfet length]
-} -result {0.42 1010 0.15 20.2 0.42 1010.0 0.15 20.2}
+} -result {0.42 1010 0.15 20.2 0.42 1009.995 0.15 20.195}
 
-test kit-4.2 {the size bounds are the edges of the pfet model bins} -body {
+test kit-4.2 {the size bounds lie on and one grid step inside the edges of the pfet model bins} -body {
     set bins [model_bins sky130_fd_pr__pfet_01v8]
     list [dict get $bins wmin] [dict get $bins wmax] [dict get $bins lmin] [dict get $bins lmax] \
         {*}[botari::kit::bounds sky130 pfet width] {*}[botari::kit::bounds sky130 pfet length]
-} -result {0.42 1010 0.15 20.2 0.42 1010.0 0.15 20.2}
+} -result {0.42 1010 0.15 20.2 0.42 1009.995 0.15 20.195}
+
+# One operating point a size, at the bounds and one grid step beyond.
+test kit-4.4 {ngspice models every size on the bounds and none one grid step beyond} -body {
+    botari::ngspice::configure -base [file join $root build tests kit runs] -limit 3
+    set corner [dict get $corners tt]
+    set header [botari::kit::header sky130 $corner]
+    set jobs   {}
+    set labels {}
+    foreach type {nfet pfet} sign {1 -1} {
+        lassign [botari::kit::bounds sky130 $type width] least_width greatest_width
+        lassign [botari::kit::bounds sky130 $type length] least_length greatest_length
+        set step [botari::kit::get sky130 grid]
+        foreach {label width length} [list \
+                on_least     $least_width                      $least_length \
+                on_greatest  $greatest_width                   $greatest_length \
+                narrow       [expr {$least_width - $step}]     $least_length \
+                wide         [expr {$greatest_width + $step}]  $least_length \
+                short        $least_width                      [expr {$least_length - $step}] \
+                long         $least_width                      [expr {$greatest_length + $step}]] {
+            lappend labels $type:$label
+            lappend jobs [dict create tag bounds corner $corner header $header \
+                circuit [list "X1 d g 0 0 [botari::kit::get sky130 $type] w=$width l=$length" \
+                              "Vd d 0 [expr {$sign * 0.1}]" "Vg g 0 [expr {$sign * 1.8}]"] \
+                control {op "let current = i(Vd)"} results current]
+        }
+    }
+    lmap label $labels outcome [botari::ngspice::outcomes $jobs] {
+        lassign $outcome kind message
+        expr {$kind eq "ok" ? "$label ok" : [string match "*could not find a valid modelname*" $message] ? "$label no_model" : "$label $message"}
+    }
+} -result {{nfet:on_least ok} {nfet:on_greatest ok} {nfet:narrow no_model} {nfet:wide no_model} {nfet:short no_model} {nfet:long no_model} {pfet:on_least ok} {pfet:on_greatest ok} {pfet:narrow no_model} {pfet:wide no_model} {pfet:short no_model} {pfet:long no_model}}
 
 test kit-4.3 {a device type the kit lacks has no bounds} -body {
     botari::kit::bounds sky130 resistor width

@@ -35,10 +35,12 @@ in the table below.
 
 | size | least | greatest | source |
 |---|---|---|---|
-| width | 0.42 um | 1010 um | SKY130 periphery rule difftap.2, and the top model bin |
-| length | 0.15 um | 20.2 um | SKY130 periphery rule poly.1a, and the top model bin |
+| width | 0.42 um | 1009.995 um | SKY130 periphery rule difftap.2, and the top model bin |
+| length | 0.15 um | 20.195 um | SKY130 periphery rule poly.1a, and the top model bin |
 
-ngspice accepts both bin edges and finds no model 5 nm beyond either. The layout rules that the
+The top model bins end at 1010 um and 20.2 um, but with `ngbehavior=hsa`, which every Botari run
+sets, ngspice finds no model on those edges, so the greatest sizes lie one grid step inside them.
+tests/kit.test simulates both devices on every bound and one grid step beyond it. The layout rules that the
 netlist writer also uses for diffusion geometry (the strip end and the gap between two gates)
 are kept once, in botari/rules.tcl, with the rest of the rules that the generators paint by.
 
