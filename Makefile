@@ -7,8 +7,9 @@ MAGIC   ?= magic
 BOTARI  := $(TCLSH) botari/botari.tcl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS   := brstage
+CELLS   := brstage brbuf brring8
 GDS     := $(CELLS:%=build/gds/%.gds)
+LAYOUT  := layout/run.tcl layout/paint.tcl botari/*.tcl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
@@ -21,17 +22,29 @@ all: equations netlist layout geometry signoff
 equations:
 	$(BOTARI) equations brstage
 
-netlist: cells/brstage.spice
+netlist: cells/brstage.spice cells/brring8.spice
 
 cells/brstage.spice: cells/brstage.sizing botari/*.tcl
 	$(BOTARI) netlist brstage
 
+cells/brring8.spice: botari/*.tcl
+	$(BOTARI) netlist brring8
+
 layout: $(GDS)
 
 # run.tcl makes Magic exit non-zero on a generator error and removes the
-# cell's outputs, so a failed build leaves no stale GDS behind.
-build/gds/%.gds build/mag/%.mag &: layout/%.tcl layout/run.tcl cells/%.sizing botari/*.tcl
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl layout/$*.tcl </dev/null
+# cell's outputs, so a failed build leaves no stale GDS behind. The
+# buffer and the ring read the views of the cells they place.
+DRAW = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl layout/$(1).tcl </dev/null
+
+build/gds/brstage.gds build/mag/brstage.mag &: layout/brstage.tcl cells/brstage.sizing $(LAYOUT)
+	$(call DRAW,brstage)
+
+build/gds/brbuf.gds build/mag/brbuf.mag &: layout/brbuf.tcl build/mag/brstage.mag $(LAYOUT)
+	$(call DRAW,brbuf)
+
+build/gds/brring8.gds build/mag/brring8.mag &: layout/brring8.tcl build/mag/brstage.mag build/mag/brbuf.mag $(LAYOUT)
+	$(call DRAW,brring8)
 
 # Schematic diffusion geometry against Magic's extraction of the layout
 geometry: netlist layout

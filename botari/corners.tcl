@@ -13,6 +13,26 @@ namespace eval botari::corners {
 
 # ---- toml reader -------------------------------------------------
 
+# $PYTHON_EXE, else python3, as a command and its name. The reason
+# names what fails without it.
+proc botari::corners::python {reason} {
+    global env
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set program $env(PYTHON_EXE)
+        set python  [auto_execok $program]
+        if {$python eq ""} {
+            error "PYTHON_EXE is $program, which is not an executable program, so $reason"
+        }
+    } else {
+        set program python3
+        set python  [auto_execok $program]
+        if {$python eq ""} {
+            error "no Python, so $reason: set PYTHON_EXE or put python3 (3.11 or later) on PATH"
+        }
+    }
+    return [list $program $python]
+}
+
 # Python's tomllib parses the file and botari/toml.py prints it as JSON
 # with every value tagged {type value}, so 1.80 stays apart from "1.80".
 proc botari::corners::read_toml {path} {
@@ -23,21 +43,7 @@ proc botari::corners::read_toml {path} {
     }
     package require json
 
-    # python
-    global env
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        set program $env(PYTHON_EXE)
-        set python  [auto_execok $program]
-        if {$python eq ""} {
-            error "PYTHON_EXE is $program, which is not an executable program, so $path can't be read"
-        }
-    } else {
-        set program python3
-        set python  [auto_execok $program]
-        if {$python eq ""} {
-            error "no Python to read $path: set PYTHON_EXE or put python3 (3.11 or later, for tomllib) on PATH"
-        }
-    }
+    lassign [botari::corners::python "$path can't be read"] program python
 
     # run toml.py
     set script [file join $here toml.py]

@@ -29,6 +29,14 @@ namespace eval botari::rules {
         via_half      130     "via1 as Magic draws it, half side"
         metal_reach    30     "metal past a via, one axis"
         mcon_reach     60     "metal1 past an mcon, one axis"
+        via2_half     140     "via2 as Magic draws it, half side"
+        via3_half     160     "via3 as Magic draws it, half side"
+        via2_reach     60     "metal2 past a via2 along its pad"
+        wire_width    400     "ring wire on metal3 and metal4"
+        wire_space    300     "metal3 or metal4 to the same layer"
+        ring_width    290     "guard-ring tap width"
+        ring_pitch    510     "contact pitch along the guard ring"
+        nwell_tap     130     "nwell to a p tap"
     }
 }
 

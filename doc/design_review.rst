@@ -7,9 +7,9 @@ Design review
 
 The Botari architecture was reviewed once before any design work, with only the requirements and the architecture
 as input. Every finding came with a failing case and was fixed in the architecture, and no limit of the
-specification was eased. Only the ring stage brstage is built so far, with its netlist, sizing record, Magic layout,
-tcltest suites and ``signoff run`` in CI. The runs that cover 1.1, the area check and the record check of 3.4 are
-therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
+specification was eased. The ring stage brstage and the folded ring brring8 are built so far, with their netlists,
+Magic layouts, LEF views, tcltest suites and ``signoff run`` in CI. The runs that cover 1.1, 2.4, the area check and
+the record check of 3.4 are therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
 row of signoff/pending until it is built.
 
 Severity is high when a row could pass or fail wrongly or CI could not finish, medium for a gap in cost or coverage,
@@ -57,8 +57,9 @@ and low when no failing case was found. The findings are listed in the table bel
    and ff.", "``signoff run`` judges each sampled row at tt, ss and ff. Comes with the ring bench."
    2.4, "Under a layout fault signoff probes only nets labelled in the top cell, so the noise sources and probes on
    the ring nodes would void every run of the nor_pulldown_4x copy.", high, "The eight ring nets and the response
-   are labelled on metal in the top cell of brring8 with the schematic's net names.", "The nor_pulldown_4x fault.
-   Comes with the ring layout brring8."
+   are labelled on metal in the top cell of brring8 with the schematic's net names.", "The labels are in place in
+   layout/brring8.tcl, and the layout bench traces every ring net from its label in each ``signoff run``. The
+   nor_pulldown_4x fault, which comes with the ring bench, covers the probes."
    2.5, "At ss, 125 C and 1.62 V a 50 mV ripple leaves 170 mV above the 1.4 V output, while the dropout row allows
    200 mV at 1 mA. The clocked load draws more at its edges, so a passing sizing drops out at every
    trough.", high, "The optimiser holds its own dropout goal of 150 mV at ss, 125 C and the peak load
@@ -153,7 +154,8 @@ below.
    S2, "Hamming weight moves about 6 points for each 0.1 fF on the response node (44 % to 38 % at tt for 0.1 fF).
    That is 1 to 2 um of metal, finer than the 5 % wire-length check holds.", medium, "An identical buffer on all
    eight ring nodes, and a check of the spread of extracted capacitance per ring net beside the wire-length
-   check.", "Not built yet. The rule is in the pending row of brring8."
+   check.", "brring8 has one buffer on every ring node. The layout bench prints ring_cap_spread_ff from the
+   extracted netlist, and the project's row ring_cap_match in signoff/brpuf.toml holds it to 0.05 fF. See Sec. 6."
    S3, "The schematic netlist had no diffusion geometry, so schematic runs were optimistic. At ss the mean latch
    time went from 5.4 to 8.2 ns and the unlatched fraction at 56 ns from 0.6 % to 3.1 % once geometry was
    added.", medium, "The netlist writer gives every device the diffusion geometry of the layout's strips.", "Fixed.
@@ -207,3 +209,32 @@ The same repair moved the layout rules that the netlist writer also uses (the st
 gates) into one table, botari/rules.tcl, which the generator and the writer both read. The limits files are now read
 by Python's tomllib, because the hand-written reader took only a subset of TOML (no multi-line arrays and no dotted
 keys). tests/corners.test keeps every earlier failing case and adds a file in those forms.
+
+6. Balance of the ring wires
+============================
+
+The ring wires of brring8 were drawn to one length first, and the extracted capacitance of each ring net was then
+compared with the others, because S2 makes that the figure that moves Hamming weight. Three drafts of
+layout/brring8.tcl, none of them committed, were measured on 2026-12-24 with ``signoff extract`` and
+layout/ring_geometry.py. The cases and their fixes are listed in the table below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   B1, "A ring of eight folded into rows of four changes rows between stages 3 and 4 and between stages 7 and 0, so
+   both crossing wires are odd ring nets. With a metal4 jog on the shared vdd rail they carried 5.84 and 5.86 fF
+   against 5.75 to 5.80 fF for the rest, and the odd nodes 0.13 fF more than the even ones.", medium, "A crossing
+   wire rises to its own row's track height and crosses the rail on metal4 beside the tracks. The crossing nets
+   then carry 0.028 fF more than the others.", "The row ring_cap_match in every ``signoff run``."
+   B2, "The rst wire that joins the two rows' tracks ran beside one crossing wire only, which gave that net 0.18 fF
+   more coupling to rst than its mirror image had.", medium, "rst joins the tracks at the outer end of both end
+   dummies, so both crossing wires see the same rst wire.", "The row ring_cap_match."
+   B3, "Only ring0's buffer drove a wire (resp), and that wire added 0.22 fF of coupling to ring0 that ring4 did not
+   have.", medium, "Every buffer output drops to the edge of its row on the same metal3 wire, the dummy buffers'
+   too. Ring net k and ring net k+4 now extract to equal capacitance.", "The row ring_cap_match."
+
+The remaining spread is 0.028 fF, on the two crossing nets, so the odd nodes still carry 0.056 fF more than the even
+ones. By S2 that could move Hamming weight by about 3 points. The ring bench measures the weight on the extracted
+ring, and until then this stays an open risk of the hamming_weight row.
+

@@ -108,4 +108,51 @@ test layout-2.3 {a size off the grid is refused by the generator} -body {
     list $code [present grid brstage] [failure $output]
 } -match glob -result {1 {0 0} {run.tcl: layout/brstage.tcl failed: *off_grid.sizing:13: wn_tg = 0.4225 um is off the sky130 grid*}}
 
+# ---- ring generators ---------------------------------------------
+
+# The buffer and the ring read the stage view of layout-2.1's folder.
+proc ring_lengths {output} {
+    set lengths [dict create]
+    foreach {line net length} [regexp -all -line -inline {^brring8 (ring\d) ([0-9.]+) um$} $output] {
+        dict set lengths $net $length
+    }
+    return $lengths
+}
+
+test layout-3.1 {the buffer and the ring are drawn beside the stage, with eight equal ring wires} -body {
+    lassign [generate layout/brbuf.tcl good] buffer_code buffer_output
+    lassign [generate layout/brring8.tcl good] code output
+    set lengths [ring_lengths $output]
+    list $buffer_code $code [present good brbuf] [present good brring8] [dict size $lengths] \
+        [llength [lsort -unique [dict values $lengths]]] [regexp {brring8 [0-9.]+ x [0-9.]+ um, [0-9.]+ um2, DRC 0} $output]
+} -result {0 0 {1 1} {1 1} 8 1 1}
+
+# Hand calculation of the drawn length of one ring net from its centre
+# line: each of the three metal3 and metal4 segments runs 0.200 um past
+# both end vias (3 x 0.400 um), the input via2 pad is 0.400 um of metal2,
+# and the output via2 pad with the stub to the stage edge is a 0.525 um
+# strip 0.28 then 0.26 um high, whose centre line by area and perimeter
+# is 0.535 um. So the bench must read 2.135 um more than the centre line.
+test layout-3.2 {the geometry bench reads the generator's own ring lengths plus the drawn ends} -body {
+    lassign [generate layout/brring8.tcl good] code output
+    set lengths [ring_lengths $output]
+    set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
+    set figures [exec $python [file join $root layout ring_geometry.py] \
+                     --gds [file join $scratch good gds brring8.gds]]
+    set worst 0.0
+    dict for {net centre} $lengths {
+        regexp -line "^${net}_length_um = (\\S+)$" $figures -> drawn
+        set worst [expr {max($worst, abs($drawn - $centre - 2.135))}]
+    }
+    list [expr {$worst < 0.01}] [regexp -line {^ring_wire_spread_pct = 0.000$} $figures] \
+        [regexp -line {^guard_ring_closed = 1$} $figures]
+} -result {1 1 1}
+
+test layout-3.3 {the ring generator without the buffer view fails and leaves no views} -body {
+    file mkdir [file join $scratch alone mag]
+    file copy -force [file join $scratch good mag brstage.mag] [file join $scratch alone mag brstage.mag]
+    lassign [generate layout/brring8.tcl alone] code output
+    list $code [present alone brring8] [failure $output]
+} -match glob -result {1 {0 0} {run.tcl: layout/brring8.tcl failed: Magic view */alone/mag/brbuf.mag is missing}}
+
 cleanupTests

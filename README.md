@@ -13,7 +13,8 @@ signoff/pending until it is built.
 
 | cell | contents | views |
 |---|---|---|
-| brstage | one ring stage of 16 transistors: two NOR2 gates, an input demultiplexer with hold devices, and footers that select the output | sizing record, netlist, Magic layout |
+| brstage | one ring stage of 16 transistors: two NOR2 gates, an input demultiplexer with hold devices, and footers that select the output | sizing record, netlist, Magic layout, LEF |
+| brring8 | eight brstage cells in a ring folded into two rows, a buffer on every ring node, dummy stages and buffers at the row ends, and a substrate-tap guard ring | netlist, Magic layout, LEF |
 
 The stage routes the ring signal through one of two NOR2 gates, chosen by the challenge bit c
 and its complement cb. A transmission gate passes the ring input to the selected gate, and a
@@ -44,17 +45,60 @@ tests/kit.test simulates both devices on every bound and one grid step beyond it
 netlist writer also uses for diffusion geometry (the strip end and the gap between two gates)
 are kept once, in botari/rules.tcl, with the rest of the rules that the generators paint by.
 
+### 1.1 The folded ring
+
+brring8 holds two rows that share the vdd rail. Row B is row A turned by 180 degrees, so ring
+net k and ring net k+4 are drawn alike. Stage k drives ring net ringk, which is the input of
+stage k+1, and stages 3 and 7 hand the signal from one row to the other. Each stage has its own
+buffer (brbuf, two inverters of the kit's smallest devices) on its output, placed beside it in
+the row, so every ring node carries the same load. Only the buffer on ring0 drives the port
+resp, but every buffer output drops to the edge of its row on the same metal3 wire. A dummy
+stage closes each row end, with a dummy buffer beside the one on the left of row A and on the
+right of row B, so that every stage has a buffer on both sides. The dummy stages hold their
+inputs low and c high, so each drives its output to the inverse of rst and draws no static
+current.
+
+The ports are listed below.
+
+| port | direction | function |
+|---|---|---|
+| rst | input | ring reset, active high |
+| c0 to c7, cb0 to cb7 | input | challenge bit of each stage and its complement |
+| resp | output | ring0 through its buffer |
+| vdd, vss | supply | 1.8 V supply and ground; vss is also the guard ring |
+
+The ring wires use metal3 and metal4 only. A wire between neighbours in a row rises on metal3 from
+the out bar of its stage to a metal4 track, runs along the track and drops on metal3 to the next
+stage's input. The two wires that change rows rise to their own row's track height, cross the
+shared rail on metal4 and drop from the other row's track. The track height is chosen so that
+both kinds have the same centre-line length, and the generator prints each wire's length. rst
+joins the two rows' tracks at both outer ends, so the two crossing wires see the same rst wire.
+The eight ring nets and resp are labelled on metal in the top cell with the schematic's names.
+
+The layout bench (`tclsh botari/botari.tcl bench layout`, layout/ring_geometry.py run by
+$PYTHON_EXE) traces each ring net from its label, measures the length of its wiring drawn in
+the top cell, and prints the spread as (longest - shortest) / shortest. It prints
+guard_ring_closed as 1 only when the top cell's tap merges into one polygon with one hole that
+holds every device. From the extracted netlist that signoff hands it, it sums each ring net's
+capacitance and prints the spread in fF. Hamming weight moves by about 6 points for each 0.1 fF on
+one ring node (doc/design_review.rst, S2), so signoff/brpuf.toml adds its own row ring_cap_match,
+which holds that spread to 0.05 fF.
+
 ## 2. Use
 
 Two commands do all the work on a fresh clone.
 
 | command | what it does |
 |---|---|
-| `make` | prints the equations, writes the netlists from the sizing records, draws the layouts in Magic, compares the schematic diffusion geometry with the extracted layout, and runs `signoff run` on every configuration in signoff/ |
+| `make` | prints the equations, writes the netlists, draws the layouts and writes their LEF views in Magic, compares the stage's schematic diffusion geometry with its extracted layout, and runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs every tcltest suite in tests/ and ends with a line `N passed, N failed` |
 
 CI also prints the stage bench's figures on the extracted netlist at tt, ss and ff with
 `signoff sim signoff/brpuf.toml stage`. No row of the specification judges them yet.
+
+The committed LEF views in lef/ are Magic's `lef write` of the built layouts. `signoff run`
+checks each against its layout and compares it with the one just built (`[[rebuilt]]`), so a
+layout change must be committed with its new LEF from build/lef/.
 
 Every layout generator runs under layout/run.tcl, which makes Magic exit non-zero when the
 generator raises an error and removes the cell's GDS and .mag, so a failed build stops `make` and
@@ -86,7 +130,7 @@ installs nothing.
 | ngspice 45 | every simulation, in batch mode with one thread | ngspice (Debian serves 44.2, the nearest version) |
 | Magic 8.3 | layout generators, extraction | none served; .ci/run stops with a message when Magic is missing |
 | netgen | LVS, run by signoff | netgen-lvs |
-| KLayout with $PYTHON_EXE | the kit's DRC deck, run by signoff, and the ring's geometry bench | klayout |
+| KLayout with $PYTHON_EXE | the kit's DRC deck, run by signoff, and the ring's geometry bench | klayout; the Python module from PyPI (klayout) when $PYTHON_EXE lacks it |
 | Verilator, Icarus Verilog | the controller brctl (later issues) | verilator, iverilog |
 | signoff | sign-off | installed on the machine, not a package |
 
