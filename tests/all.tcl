@@ -8,6 +8,7 @@ set here [file dirname [file normalize [info script]]]
 
 # known misses and reasons
 set known_misses {
+    ring_geometry-1.7 "the geometry bench measures a branched wire 0.15 um short, because its length formula holds for unbranched wires; brring8 has none"
 }
 
 # ---- run files ---------------------------------------------------

@@ -97,6 +97,15 @@ test ring_geometry-1.5 {L and U wires measure along their centre lines} -body {
         [expr {abs([figure ring_wire_spread_pct $output] - (13.40 - 7.70) / 7.70 * 100) < 5e-4}]
 } -result {0 7.700 13.400 1}
 
+# ring0 is a T: its 10.00 um wire plus a 3.00 um stub that starts at the
+# wire's edge, 0.15 um from its centre line, so 13.15 um of centre line.
+# The area and perimeter formula holds for unbranched wires only and
+# gives 13.00 um here.
+test ring_geometry-1.7 {a branched wire measures along all its centre lines} -body {
+    lassign [measure --gds [gds branch] --nets ring0,ring1] code output
+    list $code [expr {abs([figure ring0_length_um $output] - 13.15) < 0.01}]
+} -result {0 1}
+
 # ring0: 4.00 um met3 and 6.00 um met4 joined by via3, ring1: 9.70 um met3
 test ring_geometry-1.6 {lengths on several metal layers add up} -body {
     lassign [measure --gds [gds layers] --nets ring0,ring1] code output

@@ -169,6 +169,16 @@ def hole():
     return case
 
 
+# A T: ring0's wire gets a 3.00 um stub up from its top edge, as a
+# branch to a probe or a load would be drawn.
+def branch():
+    case = Case("branch")
+    case.ring_wire("ring0", 0, 0, 10000)
+    case.box(MET3, 5000, WIDTH, 5000 + WIDTH, WIDTH + 3000)
+    case.ring_wire("ring1", 0, 6000, 10000)
+    return case
+
+
 def no_metal():
     case = Case("no_metal")
     case.box(DIFF, 0, 0, 1000, 1000)
@@ -200,6 +210,7 @@ def cases():
         short(),
         subcell_only(),
         hole(),
+        branch(),
         no_metal(),
         no_diff(),
     ]

@@ -84,6 +84,20 @@ capacitance and prints the spread in fF. Hamming weight moves by about 6 points 
 one ring node (doc/design_review.rst, S2), so signoff/brpuf.toml adds its own row ring_cap_match,
 which holds that spread to 0.05 fF.
 
+The figures of the committed layouts are given below, from the `signoff run` in .ci/run on a
+clean clone of commit 05f5574. Each ring net's length is the wiring drawn in the top cell, with
+the wire ends and via pads, and the generator's centre line from via to via is 9.615 um for each.
+
+| figure | value | limit |
+|---|---|---|
+| brstage.area_um2 (row stage_area) | 24.67 um2 | at most 60 um2 |
+| brring8.area_um2 (stretch row ring_area_per_stage) | 439.59 um2 (36.36 x 12.09 um with the implant edges) | at most 480 um2 |
+| ring0 to ring7 drawn length | 11.750 um each | none |
+| layout.ring_wire_spread_pct (row wire_match) | 0 % | at most 5 % |
+| layout.guard_ring_closed (row guard_ring) | 1 | at least 1 |
+| ring net capacitance, ring0 to ring3 and ring4 to ring7 | 5.8218, 5.8226, 5.8230, 5.8502 fF | none |
+| layout.ring_cap_spread_ff (own row ring_cap_match) | 0.0285 fF | at most 0.05 fF |
+
 ## 2. Use
 
 Two commands do all the work on a fresh clone.
