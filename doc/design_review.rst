@@ -235,6 +235,10 @@ layout/ring_geometry.py. The cases and their fixes are listed in the table below
    too. Ring net k and ring net k+4 now extract to equal capacitance.", "The row ring_cap_match."
 
 The remaining spread is 0.028 fF, on the two crossing nets, so the odd nodes still carry 0.056 fF more than the even
-ones. By S2 that could move Hamming weight by about 3 points. The ring bench measures the weight on the extracted
-ring, and until then this stays an open risk of the hamming_weight row.
+ones. By S2 that could move Hamming weight by about 3 points. Without mismatch the extracted ring of commit 05f5574
+latched with ring0 high in all 9 runs of a probe outside CI (three challenges at tt, ss and ff), so this imbalance
+decides a ring that has no mismatch. With the kit's mismatch, a second probe of 12 seeds and 4 challenges at tt gave
+ring0 high in 22 of 48 runs (45.8 %), all latched within 55 ns of release, so mismatch outweighs it there. The ring
+bench measures the weight on 20 instances at three corners, and until then this stays an open risk of the
+hamming_weight row.
 
