@@ -238,7 +238,8 @@ The remaining spread is 0.028 fF, on the two crossing nets, so the odd nodes sti
 ones. By S2 that could move Hamming weight by about 3 points. Without mismatch the extracted ring of commit 05f5574
 latched with ring0 high in all 9 runs of a probe outside CI (three challenges at tt, ss and ff), so this imbalance
 decides a ring that has no mismatch. With the kit's mismatch, a second probe of 12 seeds and 4 challenges at tt gave
-ring0 high in 22 of 48 runs (45.8 %), all latched within 55 ns of release, so mismatch outweighs it there. The ring
+ring0 high in 22 of 48 runs (45.8 %), each with ring0 and ring1 at opposite rails 55 ns after release, so mismatch
+outweighs it there. The ring
 bench measures the weight on 20 instances at three corners, and until then this stays an open risk of the
 hamming_weight row.
 
