@@ -86,7 +86,7 @@ proc pin_point {name pin} {
 set stage [view brstage]
 lassign [botari::mag::pin $stage out] stage_centre out_y
 lassign [botari::mag::pin $stage in] - in_y
-lassign [botari::mag::pin $stage c] c_x pad_y
+lassign [botari::mag::pin $stage c] c_x
 lassign [botari::mag::pin $stage rst] - reset_y
 
 # The ring wire leaves each stage over the out bar's outer via1, which
@@ -111,18 +111,20 @@ if {$buffer_in_y != $out_y} {
 
 # ---- ring tracks -------------------------------------------------
 
-# A net between neighbours in a row runs up from the out via to a
-# metal4 track and down to the next input. The two nets that cross
-# between the rows run straight over the shared rail with a jog at its
-# centre. The row track is placed so that both kinds have one length:
+# A net between neighbours in a row runs up from the out via to its
+# row's metal4 track and down to the next input. A net that changes rows
+# rises to its own row's track, crosses the shared rail on metal4 to the
+# other row's track at 2H - track, and drops to the input there, so its
+# length is (H - out) + offset + (H - in) wherever the tracks lie. The
+# row track is placed so that both kinds have one length:
 # (track - out) + (pitch - offset) + (track - in) = (H - out) + offset + (H - in).
 lassign [pin_point XS0 in] x0
 lassign [pin_point XS1 in] x1
 set pitch [expr {$x1 - $x0}]
 set track [expr {$height + $out_offset - $pitch / 2}]
 set track [expr {$track / $grid * $grid}]
-if {$height - $track < $wire_width + $wire_space} {
-    error "the row track at $track nm comes too close to the crossing jog at $height nm"
+if {2 * ($height - $track) < $wire_width + $wire_space} {
+    error "the row tracks at $track and [expr {2 * $height - $track}] nm are closer than a wire and a space"
 }
 
 # ---- painting ----------------------------------------------------
@@ -202,7 +204,6 @@ proc ring_net {net from to source_y sink_y} {
 
 # a pin held at a rail, through a metal3 drop and stacked vias
 proc tie {name pin rail_y} {
-    global stage
     lassign [pin_point $name $pin] x y
     lassign [place_point $name 0 $rail_y] - rail
     via2_pad $x $y
@@ -275,7 +276,6 @@ foreach side $sides {
 }
 
 set ring_centre [expr {$ring_width / 2}]
-set contact_half [expr {$contact / 2}]
 for {set x [expr {$outer_x1 + $ring_pitch}]} {$x <= $outer_x2 - $ring_pitch} {incr x $ring_pitch} {
     foreach y [list [expr {$outer_y1 + $ring_centre}] [expr {$outer_y2 - $ring_centre}]] {
         cut psubdiffcont $x $y
@@ -352,7 +352,7 @@ place_cuts
 # ---- labels and ports --------------------------------------------
 
 set pins {}
-foreach port {rst c0 c1 c2 c3 c4 c5 c6 c7 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 resp vdd vss} {
+foreach port $botari::ring::ports {
     set at [lsearch -exact $ports $port]
     if {$at < 0 || $at % 4 != 0} {
         error "port $port was not drawn"
