@@ -18,11 +18,12 @@ namespace eval botari {
   equations brstage [CORNER] [-sizing FILE] trip point and delays from the record
   compare brstage [CORNER ...] [-sizing FILE] equations against simulation
   bench stage|layout                        sign-off command benches
+  noise [-o FILE]                           measure botari/noise.table
   study crossings [-netlist FILE] [-o FILE] stage bench at the corner crossings
   geometry brstage EXTRACTED [-netlist FILE] diffusion against the extraction}
 }
 
-foreach part {kit rules corners ngspice fit capacitance equations sizing netlist ring mag bench_stage bench_layout study geometry} {
+foreach part {kit rules corners ngspice fit capacitance equations sizing netlist ring mag noise noise_runs bench_stage bench_layout study geometry} {
     source [file join $botari::here $part.tcl]
 }
 
@@ -184,6 +185,17 @@ proc botari::do_ring_netlist {words} {
     puts "wrote $path"
 }
 
+proc botari::do_noise {words} {
+    lassign [options $words {-o}] options rest
+    if {[llength $rest]} {
+        error "noise takes no arguments but -o"
+    }
+    lassign [setup] kit corners
+    set path [option $options -o [default_path botari/noise.table]]
+    botari::noise::command $kit $corners $path [command_line {noise}]
+    puts "wrote $path"
+}
+
 # recorded sizes at corners
 proc botari::evaluate {kit corners names sizing} {
     set sizes  [botari::sizing::column [botari::sizing::load $sizing $kit] final]
@@ -276,6 +288,7 @@ proc botari::main {words} {
         equations   { do_equations $words }
         compare     { do_compare $words }
         bench       { do_bench $words }
+        noise       { do_noise $words }
         study       { botari::study::command $words }
         geometry    { botari::geometry::command $words }
         help        { puts $usage }

@@ -8,8 +8,8 @@ Design review
 The Botari architecture was reviewed once before any design work, with only the requirements and the architecture
 as input. Every finding came with a failing case and was fixed in the architecture, and no limit of the
 specification was eased. The ring stage brstage and the folded ring brring8 are built so far, with their netlists,
-Magic layouts, LEF views, tcltest suites and ``signoff run`` in CI. The runs that cover 1.1, 2.4, the area check and
-the record check of 3.4 are therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
+Magic layouts, LEF views, noise sources, tcltest suites and ``signoff run`` in CI. The runs that cover 1.1, 1.4,
+2.4, the area check and the record check of 3.4 are therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
 row of signoff/pending until it is built.
 
 Severity is high when a row could pass or fail wrongly or CI could not finish, medium for a gap in cost or coverage,
@@ -37,9 +37,13 @@ and low when no failing case was found. The findings are listed in the table bel
    the settling monitor brctl."
    1.4, "The trrandom stream runs on between transients, so a response at noise seed 3 depends on the challenges
    simulated before it.", high, "``setseed`` is called from the noise seed and challenge index before every
-   transient, each ring has one set of sources, and challenges are applied with ``alter``.", "A test of one
-   challenge run alone and after a full-length run of another, and a test that ``setseed`` keeps the mismatch of the
-   sample. Both come with the noise-source study."
+   transient, each ring has one set of sources, and challenges are applied with ``alter``. ``setseed`` alone left
+   each source holding its last value into the next run's operating point, which moved ring0 by 12.7 mV and resp
+   by 0.135 V, so every source's trrandom parameters are also given again before the seed
+   (botari/noise_runs.tcl).", "tests/noise_runs.test: challenge 5 at noise seed 3 alone and after a full-length run
+   of challenge 2 give equal waveforms on all eight ring nodes and resp (1.1), and differ without ``setseed``
+   (1.2). A chain with mismatch on keeps its stage delay after ``setseed`` and after a whole challenge run (2.1),
+   and two mismatch seeds give different delays (2.2)."
    1.5, "The counter's test read raw files from build/, which is empty in a fresh clone, so it could not run in
    CI.", high, "The counter is tested on files in tests/cases, and after ``signoff run`` CI runs it over the run
    folders and report.json and fails on a differing figure or a missing file.", "Comes with the counter."

@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------
+# noise.test   noise density, source and its comparison with .noise
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set cases   [file join $root tests cases noise]
+set scratch [file join $root build tests noise]
+
+file delete -force $scratch
+file mkdir $scratch
+source [file join $root botari botari.tcl]
+botari::ngspice::configure -base [file join $scratch runs] -limit 3
+
+set kit     [botari::project_kit]
+set corners [botari::corners::load $botari::limits]
+set table   [botari::noise::load [file join $root botari noise.table]]
+set sample  [dict get $table sample_ps]
+
+# ---- simulations -------------------------------------------------
+
+# The table was measured on the extracted stage, which `make geometry`
+# writes, so these tests need it too and fail without it.
+set netlist [botari::noise::netlist]
+set devices [botari::noise::input_devices $netlist $kit]
+
+proc header {name} {
+    global kit corners
+    return [dict create lines [botari::kit::header $kit [dict get $corners $name]]]
+}
+
+set spectra [dict create]
+set jobs {}
+foreach name {tt ss ff} {
+    lappend jobs [botari::noise::spectrum_job [dict get $corners $name] [header $name] $netlist $devices]
+}
+foreach name {tt ss ff} result [botari::ngspice::batch $jobs] {
+    dict set spectra $name [dict merge [dict get $result values] \
+        [botari::noise::spectra [dict get $result tables voltage] [dict get $result tables impedance]]]
+}
+
+# transient variance over .noise variance, with the source's density
+# scaled by gain (1 as the table gives it)
+set runs {}
+set jobs {}
+foreach {name time gain} [list tt $sample 1 tt [expr {$sample / 2}] 1 ff $sample 1 ff [expr {$sample / 2}] 1 \
+                               tt $sample 2] {
+    set row [dict get $spectra $name]
+    set sigma [botari::noise::sigma [expr {$gain * [dict get $row white]}] $time]
+    lappend jobs [botari::noise::transient_job [dict get $corners $name] [header $name] $netlist \
+        [dict get $row trip_v] $sigma $time]
+    lappend runs [list $name $time $gain]
+}
+set ratios [dict create]
+foreach run $runs result [botari::ngspice::batch $jobs] {
+    lassign $run name time gain
+    dict set ratios $name $time $gain [expr {[dict get $result values variance] / [dict get $spectra $name variance]}]
+}
+
+proc within {ratio} {
+    expr {$ratio >= $botari::noise::low_ratio && $ratio <= $botari::noise::high_ratio}
+}
+
+# ---- table -------------------------------------------------------
+
+test noise-1.1 {the table's densities match a fresh .noise run at every corner} -body {
+    lmap name {tt ss ff} {
+        set fresh [dict get $spectra $name white]
+        set kept  [dict get $table corners $name density_a2hz]
+        expr {abs($fresh / $kept - 1.0) < 0.01}
+    }
+} -result {1 1 1}
+
+test noise-1.2 {the table's sample time and sigma follow from its density} -body {
+    set row [dict get $table corners tt]
+    list $sample [expr {abs([botari::noise::sigma [dict get $row density_a2hz] $sample] * 1e9 / [dict get $row sigma_na] - 1.0) < 0.001}]
+} -result {100 1}
+
+# ---- comparison --------------------------------------------------
+
+# The chosen sample time and half of it hold at tt and at ff, whose
+# wider node bandwidth sets the choice. Doubling the source's power
+# must leave the tolerance, so a factor of 2 is caught.
+test noise-2.1 {the source reproduces the .noise variance at the chosen sample time and at half of it} -body {
+    lmap name {tt ff} {
+        list $name [within [dict get $ratios $name $sample 1]] [within [dict get $ratios $name [expr {$sample / 2}] 1]]
+    }
+} -result {{tt 1 1} {ff 1 1}}
+
+test noise-2.2 {a source of twice the power falls outside the tolerance} -body {
+    set ratio [dict get $ratios tt $sample 2]
+    list [within $ratio] [expr {$ratio > $botari::noise::high_ratio}]
+} -result {0 1}
+
+# Hand calculation: the drain-noise floor of the current density, where
+# the inner nodes' noise no longer reaches the output, against
+# 4 k T (gm_n + gm_p) of the two input devices with gamma 1. Within a
+# factor of sqrt 2 either way, so a factor of 2, or multiplying by |Z|^2
+# where it divides, falls outside.
+test noise-3.1 {the current density floor matches 4 k T gm at every corner} -body {
+    lmap name {tt ss ff} {
+        set row [dict get $spectra $name]
+        lassign [botari::noise::floor [dict get $row current]] - floor
+        set hand [botari::noise::hand [dict get $corners $name temp] [dict get $row gm_n] [dict get $row gm_p]]
+        set ratio [expr {$floor / $hand}]
+        expr {$ratio > 1.0 / sqrt(2.0) && $ratio < sqrt(2.0)}
+    }
+} -result {1 1 1}
+
+# ---- procedures --------------------------------------------------
+
+test noise-4.1 {the integral of a flat density is its width times its height} -body {
+    set points [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {
+        list [expr {1e6 * 10 ** ($k / 10.0)}] 2.0
+    }]
+    expr {abs([botari::noise::integral $points] / (2.0 * (1e8 - 1e6)) - 1.0) < 0.01}
+} -result 1
+
+test noise-4.2 {falling frequencies fail} -body {
+    botari::noise::integral {{1e6 1.0} {1e5 1.0}}
+} -returnCodes error -result {frequencies must rise from a positive start, got 1e6 then 1e5}
+
+test noise-4.3 {sweeps of different frequencies or a zero impedance fail} -body {
+    list [catch {botari::noise::spectra {{1e6 1e-6} {1e7 1e-6}} {{1e6 1e4} {2e7 1e4}}} first] $first \
+         [catch {botari::noise::spectra {{1e6 1e-6} {1e7 1e-6}} {{1e6 1e4} {1e7 0.0}}} second] $second
+} -result {1 {the .noise and AC sweeps differ at 1e7 Hz and 2e7 Hz} 1 {the output impedance is 0.0 ohm at 1e7 Hz}}
+
+test noise-4.4 {the floor is the least density in its band, in either order} -body {
+    set rising  {{1e8 9.0} {2e9 3.0} {5e9 2.0} {4e10 1.0}}
+    set falling {{1e8 9.0} {2e9 2.0} {5e9 3.0} {4e10 1.0}}
+    list [botari::noise::floor $rising] [botari::noise::floor $falling]
+} -result {{5e9 2.0} {2e9 2.0}}
+
+test noise-4.5 {the sample time is the longest whose ratio holds at every corner, limits just past fail} -body {
+    proc rows {ratios} {
+        set rows [dict create]
+        foreach {name values} $ratios {
+            foreach time $botari::noise::sample_ps value $values {
+                dict set rows $name ratio $time $value
+            }
+        }
+        return $rows
+    }
+    list [botari::noise::choose [rows {tt {1.0 0.9 0.8 0.799 0.7} ff {1.0 1.0 1.0 1.0 1.0}}]] \
+         [botari::noise::choose [rows {tt {1.0 1.0 1.0 1.0 1.0} ff {1.0 1.25 1.251 1.0 1.0}}]] \
+         [botari::noise::choose [rows {tt {0.799 1.0 1.0 1.0 1.0} ff {1.0 1.0 1.0 1.0 1.0}}]]
+} -result {200 100 {}}
+
+test noise-4.6 {a missing or garbled table fails} -body {
+    list [catch {botari::noise::load [file join $cases absent.table]} first] $first \
+         [catch {botari::noise::load [file join $cases garbled.table]} second] $second \
+         [catch {botari::noise::load [file join $cases no_sample.table]} third] $third
+} -match glob -result {1 {noise table */absent.table is missing*} 1 {*garbled.table:3: density_a2hz 'x1.7e-23' is not a positive number} 1 {noise table */no_sample.table has no sample time or no corner}}
+
+test noise-4.7 {a netlist without both input devices fails} -body {
+    botari::noise::input_devices [file join $cases one_input.spice] $kit
+} -returnCodes error -match glob -result {netlist */one_input.spice has no pfet device with its gate on ina}
+
+cleanupTests

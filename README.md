@@ -98,6 +98,37 @@ the wire ends and via pads, and the generator's centre line from via to via is 9
 | ring net capacitance, ring0 to ring3 and ring4 to ring7 | 5.8218, 5.8226, 5.8230, 5.8502 fF | none |
 | layout.ring_cap_spread_ff (own row ring_cap_match) | 0.0285 fF | at most 0.05 fF |
 
+### 1.2 Noise sources
+
+ngspice devices make no noise in a transient, so the ring benches put a current source on every
+ring node. `tclsh botari/botari.tcl noise` measures its density and writes botari/noise.table.
+One stage (the extracted one once `make geometry` has run, else the schematic) has NOR A
+selected and its input held at the trip point by an ideal source. .noise gives the output voltage
+density, and a unit AC current into the output gives the output impedance. Their ratio squared
+is the stage's current density over frequency, and the density of the source is the white
+current that gives the output node the same variance as the stage's own noise.
+
+The source is a Gaussian trrandom source, whose value is held for one sample time, so its
+density is 2 sigma^2 T at low frequency and falls as sinc^2 above. trnoise is not used, because
+it does not repeat under a fixed seed, while trrandom does. The sample time is the longest of 50,
+100, 200, 400 and 800 ps at which a transient of the stage driven by the source alone gives an
+output variance within 0.8 to 1.25 of the .noise variance at tt, ss and ff. At ff the output node
+is widest (1.3 GHz of noise bandwidth), and 200 ps there loses 30 % of the node's variance, so
+the sample time is 100 ps. The densities and sample time of the committed table are given below,
+from the run of `tclsh botari/botari.tcl noise` on the extracted stage as built from commit 0e91786.
+
+| corner | trip point | density | noise bandwidth | sigma at 100 ps | transient over .noise at 100 ps, 50 ps |
+|---|---|---|---|---|---|
+| tt | 0.900 V | 1.74e-23 A^2/Hz | 515 MHz | 295 nA | 0.891, 0.924 |
+| ss | 0.891 V | 1.54e-23 A^2/Hz | 230 MHz | 277 nA | 0.933, 0.935 |
+| ff | 0.934 V | 1.54e-23 A^2/Hz | 1,299 MHz | 277 nA | 0.820, 0.899 |
+
+tests/noise.test repeats the comparison at tt and ff at 100 ps and 50 ps, shows that a source of
+twice the power falls outside the tolerance, and compares the density's floor between 1 and
+30 GHz with 4 k T (gm_n + gm_p) of the two input devices. The random stream of trrandom runs on
+from one transient to the next, so every bench calls `setseed` with a number formed from the noise
+seed and the challenge index before each transient (botari/noise_runs.tcl).
+
 ## 2. Use
 
 Two commands do all the work on a fresh clone.
@@ -118,7 +149,9 @@ Every layout generator runs under layout/run.tcl, which makes Magic exit non-zer
 generator raises an error and removes the cell's GDS and .mag, so a failed build stops `make` and
 leaves no earlier view behind.
 
-Other targets are `make size` (runs the sizing equations and rewrites the sizing record; not
+`tclsh botari/botari.tcl noise` rewrites botari/noise.table (about 60 core-seconds, not run in
+CI, which compares the committed table with fresh .noise runs instead). Other targets are
+`make size` (runs the sizing equations and rewrites the sizing record; not
 run in CI), `make crossings` (runs the stage bench at the corner crossings, doc/crossings.rst)
 and `make lock` (copies the locked specification into signoff/).
 
