@@ -15,6 +15,7 @@ namespace eval botari::noise {
     variable high_ratio  1.25
     variable floor_band  {1e9 3e10}
     variable stage_seed  11
+    variable bias_error  0.005
 }
 
 # ---- netlist -----------------------------------------------------
@@ -109,7 +110,7 @@ proc botari::noise::transient_job {corner header netlist trip sigma sample_ps} {
     variable stage_seed
     set sample  [expr {$sample_ps * 1e-12}]
     set circuit [stage_circuit $netlist $trip]
-    lappend circuit [format "Inoise 0 out dc 0 trrandom(2 %g 0 %.6g 0)" $sample $sigma]
+    lappend circuit {*}[source_lines {out} $sigma $sample]
     set stop [expr {$settle_ns + $record_ns}]
     set control [list \
         "setseed $stage_seed" \
@@ -120,6 +121,17 @@ proc botari::noise::transient_job {corner header netlist trip sigma sample_ps} {
     set job [dict create tag noise-$sample_ps corner $corner circuit $circuit control $control \
         results {mean rms_v variance}]
     return [botari::bench::source_of $job $header]
+}
+
+# The operating point must sit on the trip point, where the output
+# equals the input, or the densities belong to another bias.
+proc botari::noise::check_bias {values where} {
+    variable bias_error
+    set offset [expr {[dict get $values out_v] - [dict get $values trip_v]}]
+    if {abs($offset) > $bias_error} {
+        error "$where: the output sits [format %.4f $offset] V from the input, more than $bias_error V off the trip point"
+    }
+    return $values
 }
 
 # ---- spectra -----------------------------------------------------
@@ -226,7 +238,7 @@ proc botari::noise::measure {kit corners names} {
     }
     set rows [dict create]
     foreach name $names result [botari::ngspice::batch $jobs] {
-        set values  [dict get $result values]
+        set values  [check_bias [dict get $result values] "noise at $name"]
         set spectra [spectra [dict get $result tables voltage] [dict get $result tables impedance]]
         set corner  [dict get $corners $name]
         lassign [floor [dict get $spectra current]] floor_hz floor_density

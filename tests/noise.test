@@ -37,7 +37,7 @@ foreach name {tt ss ff} {
     lappend jobs [botari::noise::spectrum_job [dict get $corners $name] [header $name] $netlist $devices]
 }
 foreach name {tt ss ff} result [botari::ngspice::batch $jobs] {
-    dict set spectra $name [dict merge [dict get $result values] \
+    dict set spectra $name [dict merge [botari::noise::check_bias [dict get $result values] "noise at $name"] \
         [botari::noise::spectra [dict get $result tables voltage] [dict get $result tables impedance]]]
 }
 
@@ -153,6 +153,12 @@ test noise-4.6 {a missing or garbled table fails} -body {
          [catch {botari::noise::load [file join $cases garbled.table]} second] $second \
          [catch {botari::noise::load [file join $cases no_sample.table]} third] $third
 } -match glob -result {1 {noise table */absent.table is missing*} 1 {*garbled.table:3: density_a2hz 'x1.7e-23' is not a positive number} 1 {noise table */no_sample.table has no sample time or no corner}}
+
+test noise-4.8 {an output off the trip point by just over 5 mV fails, in either direction} -body {
+    list [catch {botari::noise::check_bias {trip_v 0.9 out_v 0.9051} tt} first] $first \
+         [catch {botari::noise::check_bias {trip_v 0.9 out_v 0.8949} tt} second] \
+         [catch {botari::noise::check_bias {trip_v 0.9 out_v 0.9049} tt}]
+} -result {1 {tt: the output sits 0.0051 V from the input, more than 0.005 V off the trip point} 1 0}
 
 test noise-4.7 {a netlist without both input devices fails} -body {
     botari::noise::input_devices [file join $cases one_input.spice] $kit

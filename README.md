@@ -115,13 +115,14 @@ it does not repeat under a fixed seed, while trrandom does. The sample time is t
 output variance within 0.8 to 1.25 of the .noise variance at tt, ss and ff. At ff the output node
 is widest (1.3 GHz of noise bandwidth), and 200 ps there loses 30 % of the node's variance, so
 the sample time is 100 ps. The densities and sample time of the committed table are given below,
-from the run of `tclsh botari/botari.tcl noise` on the extracted stage as built from commit 0e91786.
+from the run of `tclsh botari/botari.tcl noise` on the extracted stage (unchanged since commit 0e91786) that
+wrote the table committed after commit 79337ef.
 
 | corner | trip point | density | noise bandwidth | sigma at 100 ps | transient over .noise at 100 ps, 50 ps |
 |---|---|---|---|---|---|
-| tt | 0.900 V | 1.74e-23 A^2/Hz | 515 MHz | 295 nA | 0.891, 0.924 |
-| ss | 0.891 V | 1.54e-23 A^2/Hz | 230 MHz | 277 nA | 0.933, 0.935 |
-| ff | 0.934 V | 1.54e-23 A^2/Hz | 1,299 MHz | 277 nA | 0.820, 0.899 |
+| tt | 0.900 V | 1.74e-23 A^2/Hz | 515 MHz | 295 nA | 0.894, 0.926 |
+| ss | 0.891 V | 1.54e-23 A^2/Hz | 230 MHz | 277 nA | 0.933, 0.936 |
+| ff | 0.934 V | 1.54e-23 A^2/Hz | 1,299 MHz | 277 nA | 0.820, 0.893 |
 
 tests/noise.test repeats the comparison at tt and ff at 100 ps and 50 ps, shows that a source of
 twice the power falls outside the tolerance, and compares the density's floor between 1 and
