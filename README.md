@@ -116,7 +116,7 @@ output variance within 0.8 to 1.25 of the .noise variance at tt, ss and ff. At f
 is widest (1.3 GHz of noise bandwidth), and 200 ps there loses 30 % of the node's variance, so
 the sample time is 100 ps. The densities and sample time of the committed table are given below,
 from the run of `tclsh botari/botari.tcl noise` on the extracted stage (unchanged since commit 0e91786) that
-wrote the table committed after commit 79337ef.
+wrote the table committed in 84057fd.
 
 | corner | trip point | density | noise bandwidth | sigma at 100 ps | transient over .noise at 100 ps, 50 ps |
 |---|---|---|---|---|---|
