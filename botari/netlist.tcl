@@ -79,8 +79,11 @@ proc botari::netlist::write {path kit cell sizes command} {
 
 # A netlist for a bench must define the cell with its ports in order and
 # close it. The devices are left to ngspice, which rejects a bad line.
-proc botari::netlist::check {path cell} {
+proc botari::netlist::check {path cell {expected {}}} {
     variable ports
+    if {$expected eq ""} {
+        set expected $ports
+    }
     if {![file isfile $path]} {
         error "netlist $path is missing"
     }
@@ -91,8 +94,8 @@ proc botari::netlist::check {path cell} {
         incr number
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
-            if {[lrange $words 2 end] ne $ports} {
-                error "netlist $path:$number: $cell has ports '[lrange $words 2 end]', not '$ports'"
+            if {[lrange $words 2 end] ne $expected} {
+                error "netlist $path:$number: $cell has ports '[lrange $words 2 end]', not '$expected'"
             }
             set opened 1
         } elseif {$opened && !$closed && [lindex $words 0] eq ".ends"} {

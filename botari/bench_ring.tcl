@@ -1,0 +1,627 @@
+# ------------------------------------------------------------------
+# bench_ring.tcl   two-ring response bench with early stopping
+# ------------------------------------------------------------------
+
+namespace eval botari::ring_bench {
+    variable challenge_seed  2012
+    variable challenge_count 16
+    variable noise_seed      1
+    variable start           0.5e-9
+    variable reset           4e-9
+    variable evaluation      996e-9
+    variable window          900e-9
+    variable bridge          1e-9
+    variable hold            5e-9
+    variable rail            0.1
+    variable pull            1e-3
+    variable step            50e-12
+    variable agree           0.25e-9
+    variable rings           {a b}
+    variable stages          {0 1 2 3 4 5 6 7}
+    variable header          {corner sample ring challenge noise_seed condition response settled settle_ps}
+}
+
+# ---- cycle -------------------------------------------------------
+
+# Times from t = 0. Each transient opens with the previous latched
+# state, asserts reset at START for RESET and then evaluates.
+proc botari::ring_bench::cycle {{reset_length {}}} {
+    variable start
+    variable reset
+    variable evaluation
+    variable window
+    variable bridge
+    if {$reset_length eq ""} {
+        set reset_length $reset
+    }
+    set release [expr {$start + $reset_length}]
+    set open    [expr {$start + $reset + $window}]
+    return [dict create start $start release $release open $open \
+        limit [expr {$open - $bridge}] end [expr {$start + $reset + $evaluation}]]
+}
+
+# ---- challenges --------------------------------------------------
+
+# COUNT distinct 8-bit challenges, bit k for stage k, from Tcl's seeded
+# generator, which is the same on every platform.
+proc botari::ring_bench::challenges {{seed {}} {count {}}} {
+    variable challenge_seed
+    variable challenge_count
+    if {$seed eq ""}  { set seed $challenge_seed }
+    if {$count eq ""} { set count $challenge_count }
+    expr {srand($seed)}
+    set values {}
+    while {[llength $values] < $count} {
+        set value [expr {int(rand() * 256)}]
+        if {$value ni $values} {
+            lappend values $value
+        }
+    }
+    set result {}
+    foreach value $values {
+        set bits {}
+        for {set stage 0} {$stage < 8} {incr stage} {
+            lappend bits [expr {($value >> $stage) & 1}]
+        }
+        lappend result $bits
+    }
+    return $result
+}
+
+# ---- deck --------------------------------------------------------
+
+proc botari::ring_bench::nodes {ring} {
+    variable stages
+    set nodes {}
+    foreach stage $stages {
+        lappend nodes x$ring.ring$stage
+    }
+    return $nodes
+}
+
+# 1 where the ring's node is high in the latched state whose ring0 is RESPONSE
+proc botari::ring_bench::pattern {response} {
+    variable stages
+    set levels {}
+    foreach stage $stages {
+        lappend levels [expr {($response + $stage) % 2 == 1}]
+    }
+    return $levels
+}
+
+# B-source expression, 1 while RING sits in either alternating state
+proc botari::ring_bench::valid_expression {ring vdd} {
+    variable rail
+    set low  [format %.6g [expr {$rail * $vdd}]]
+    set high [format %.6g [expr {(1.0 - $rail) * $vdd}]]
+    set terms {}
+    foreach response {1 0} {
+        set factors {}
+        foreach node [nodes $ring] level [pattern $response] {
+            lappend factors [expr {$level ? "(v($node)>$high)" : "(v($node)<$low)"}]
+        }
+        lappend terms "([join $factors *])"
+    }
+    return [join $terms +]
+}
+
+# ACTIVE lists the rings that evaluate; any other ring is held in reset
+# with its noise off. The monitor charges node hold at 1 V/ns while
+# every active ring is valid between release and the limit, and
+# discharges it at once otherwise, so hold > 5 is the stop rule. The
+# rings start latched, so the monitor must ignore the time before release.
+proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing} {
+    variable rings
+    variable stages
+    variable pull
+    variable hold
+    set circuit [list ".include \"$netlist\"" "Vdd vdd 0 {vdd}"]
+
+    # reset and challenge sources
+    set start [dict get $timing start]
+    set width [expr {[dict get $timing release] - $start - 20e-12}]
+    foreach ring $rings {
+        if {$ring in $active} {
+            lappend circuit [format "Vrst%s rst%s 0 PULSE(0 {vdd} %.6g 20p 20p %.6g 2u)" $ring $ring $start $width]
+        } else {
+            lappend circuit "Vrst$ring rst$ring 0 {vdd}"
+        }
+    }
+    foreach stage $stages {
+        lappend circuit "Vc$stage c$stage 0 0" "Vcb$stage cb$stage 0 {vdd}"
+    }
+    set selects {}
+    foreach stage $stages { lappend selects c$stage }
+    foreach stage $stages { lappend selects cb$stage }
+    foreach ring $rings {
+        lappend circuit "X$ring rst$ring [join $selects] resp$ring vdd 0 brring8"
+    }
+
+    # noise and the previous latched state
+    foreach ring $rings {
+        lappend circuit {*}[ring_sources $ring $sigma $sample_time $active]
+    }
+    foreach ring $active {
+        lappend circuit "Vlevel${ring}_even level${ring}_even 0 0" "Vlevel${ring}_odd level${ring}_odd 0 {vdd}"
+        foreach node [nodes $ring] stage $stages {
+            set level level${ring}_[expr {$stage % 2 ? "odd" : "even"}]
+            lappend circuit "Bpre_[string map {. _} $node] 0 $node I = (v($level) - v($node)) *\
+                [format %.6g $pull] * max(0, 1 - time / 50p)"
+        }
+    }
+
+    # stop monitor
+    set valid {}
+    foreach ring $rings {
+        lappend circuit "Bvalid$ring valid$ring 0 V = [valid_expression $ring $vdd]"
+        if {$ring in $active} {
+            lappend valid v(valid$ring)
+        }
+    }
+    set release [format %.6g [dict get $timing release]]
+    set limit   [format %.6g [dict get $timing limit]]
+    lappend circuit "Chold hold 0 1n" "Rhold hold 0 1e12" \
+        "Bhold 0 hold I = ([join $valid *]*(time>$release)*(time<$limit) > 0.5) ? 1 : -1000*v(hold)"
+    return $circuit
+}
+
+# A ring held in reset keeps its sources at zero sigma, so that they
+# still draw from the random stream and the active ring sees the same
+# noise as in a joint run.
+proc botari::ring_bench::ring_sources {ring sigma sample_time active} {
+    set lines [botari::noise::source_lines [nodes $ring] $sigma $sample_time]
+    if {$ring in $active} {
+        return $lines
+    }
+    return [lmap line $lines {
+        regsub {trrandom\((\S+) (\S+) (\S+) \S+ (\S+)\)$} $line {trrandom(\1 \2 \3 0 \4)}
+    }]
+}
+
+# source lines as the deck holds them, for the restart before each seed
+proc botari::ring_bench::source_lines {sigma sample_time active} {
+    variable rings
+    set lines {}
+    foreach ring $rings {
+        lappend lines {*}[ring_sources $ring $sigma $sample_time $active]
+    }
+    return $lines
+}
+
+# Control lines for CHALLENGES, a list of {index bits}. The state before
+# each challenge is the latched state of the ring's previous response,
+# into which each node is pulled through 1 kOhm until 50 ps after t = 0;
+# the first challenge starts from response 0. A pull this strong leaves
+# the operating point no other state, and it draws no current once the
+# node sits at its level.
+proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time active timing stop} {
+    variable rings
+    variable stages
+    variable step
+    variable hold
+    set end     [format %.6g [dict get $timing end]]
+    set tran    "tran [format %.6g $step] $end"
+    set sources [source_lines $sigma $sample_time $active]
+    set probes  {}
+    foreach ring $rings {
+        lappend probes {*}[lmap node [nodes $ring] {string cat v( $node )}]
+    }
+    foreach ring $rings {
+        lappend probes v(resp$ring)
+    }
+    lappend probes v(hold)
+
+    # Only the probes are kept, because a plot of every node of two
+    # extracted rings takes up to 250 MB and each challenge adds one.
+    set lines [list "option klu" "set wr_singlescale" "set wr_vecnames" "save [join $probes]"]
+    if {$stop} {
+        lappend lines [format "stop when v(hold) > %.6g" [expr {$hold / 1e-9}]]
+    }
+    foreach ring $rings {
+        lappend lines "let previous_$ring = 0"
+    }
+    foreach item $challenges {
+        lassign $item index bits
+        foreach ring $rings {
+            if {$ring ni $active} {
+                continue
+            }
+            lappend lines "let level_${ring}_even = previous_$ring * [format %.6g $vdd]" \
+                "let level_${ring}_odd = (1 - previous_$ring) * [format %.6g $vdd]" \
+                "alter vlevel${ring}_even dc = \$&level_${ring}_even" \
+                "alter vlevel${ring}_odd dc = \$&level_${ring}_odd"
+        }
+        lappend lines {*}[botari::noise::challenge_lines $index $bits $noise_seed $tran $vdd $sources]
+        lappend lines "wrdata challenge$index.dat [join $probes]"
+        foreach ring $rings {
+            if {$ring in $active} {
+                lappend lines "let previous_$ring = v(resp$ring)\[length(time)-1\] gt [format %.6g [expr {$vdd / 2.0}]]"
+            }
+        }
+    }
+    return $lines
+}
+
+# One ngspice job: every challenge of CHALLENGES in one deck.
+proc botari::ring_bench::job {tag corner header netlist sigma sample_time challenges args} {
+    variable rings
+    variable noise_seed
+    set options [dict merge [dict create -active $rings -stop 1 -reset {} -noise_seed $noise_seed] $args]
+    set active  [dict get $options -active]
+    set timing  [cycle [dict get $options -reset]]
+    set vdd     [dict get $corner vdd]
+    set job [dict create tag $tag corner $corner \
+        circuit [circuit $netlist $vdd $sigma $sample_time $active $timing] \
+        control [control $challenges [dict get $options -noise_seed] $vdd $sigma $sample_time $active $timing \
+            [dict get $options -stop]] \
+        results {}]
+    dict set job active $active
+    dict set job stop [dict get $options -stop]
+    dict set job timing $timing
+    dict set job challenges $challenges
+    return [botari::bench::source_of $job $header]
+}
+
+# ---- waveforms ---------------------------------------------------
+
+# wrdata table with one time column and a header line of vector names
+proc botari::ring_bench::read_waveform {path} {
+    if {![file isfile $path]} {
+        error "waveform [file tail $path] is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [split [string trim $text] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "waveform [file tail $path] has no header line of vector names"
+    }
+    set width [llength $names]
+    set rows  {}
+    set count 1
+    foreach line [lrange $lines 1 end] {
+        incr count
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != $width} {
+            error "waveform [file tail $path] line $count has [llength $row] values, not $width"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "waveform [file tail $path] line $count holds '$value'"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "waveform [file tail $path] holds fewer than two time points"
+    }
+    return [dict create names [lmap name $names {string tolower $name}] rows $rows]
+}
+
+proc botari::ring_bench::columns {waveform vectors} {
+    set names [dict get $waveform names]
+    set result {}
+    foreach vector $vectors {
+        set index [lsearch -exact $names [string tolower $vector]]
+        if {$index < 0} {
+            error "waveform has no vector $vector"
+        }
+        lappend result $index
+    }
+    return $result
+}
+
+# 1 when every node of every ring is within RAIL of a rail and
+# alternates around its ring
+proc botari::ring_bench::valid {row ring_columns vdd} {
+    variable rail
+    set low  [expr {$rail * $vdd}]
+    set high [expr {(1.0 - $rail) * $vdd}]
+    foreach indices $ring_columns {
+        set levels {}
+        foreach index $indices {
+            set value [lindex $row $index]
+            if {$value > $high} {
+                lappend levels 1
+            } elseif {$value < $low} {
+                lappend levels 0
+            } else {
+                return 0
+            }
+        }
+        set count [llength $levels]
+        for {set stage 0} {$stage < $count} {incr stage} {
+            if {[lindex $levels $stage] == [lindex $levels [expr {($stage + 1) % $count}]]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# The stop rule on a waveform: the first time point at which every ring
+# of RINGS has been valid for HOLD, where the valid state began at least
+# HOLD before LIMIT. Empty when there is none.
+proc botari::ring_bench::stop_time {waveform rings vdd limit} {
+    variable hold
+    set columns [ring_columns $waveform $rings]
+    set since {}
+    foreach row [dict get $waveform rows] {
+        set time [lindex $row 0]
+        if {![valid $row $columns $vdd]} {
+            set since {}
+            continue
+        }
+        if {$since eq ""} {
+            set since $time
+        }
+        if {$since + $hold > $limit} {
+            return {}
+        }
+        if {$time - $since >= $hold} {
+            return $time
+        }
+    }
+    return {}
+}
+
+# Start of the valid state that holds at the last time point, or empty
+proc botari::ring_bench::valid_since {waveform rings vdd} {
+    set columns [ring_columns $waveform $rings]
+    set since {}
+    foreach row [dict get $waveform rows] {
+        if {[valid $row $columns $vdd]} {
+            if {$since eq ""} {
+                set since [lindex $row 0]
+            }
+        } else {
+            set since {}
+        }
+    }
+    return $since
+}
+
+proc botari::ring_bench::ring_columns {waveform rings} {
+    set result {}
+    foreach ring $rings {
+        lappend result [columns $waveform [lmap node [nodes $ring] {string cat v( $node )}]]
+    }
+    return $result
+}
+
+# Rows of the waveform up to and including time UNTIL
+proc botari::ring_bench::truncated {waveform until} {
+    set rows {}
+    foreach row [dict get $waveform rows] {
+        if {[lindex $row 0] > $until} {
+            break
+        }
+        lappend rows $row
+    }
+    dict set waveform rows $rows
+    return $waveform
+}
+
+# Response, settled flag and settle time of RING. The settle time is the
+# last crossing of half the supply on any ring node after release, in
+# ps from release. A run that stopped early is settled; a full-length
+# run is settled when the response node does not cross after the window
+# opens.
+proc botari::ring_bench::outcome {waveform ring vdd timing stopped} {
+    set half    [expr {$vdd / 2.0}]
+    set release [dict get $timing release]
+    set open    [dict get $timing open]
+    set nodes   [columns $waveform [lmap node [nodes $ring] {string cat v( $node )}]]
+    set resp    [lindex [columns $waveform [list v(resp$ring)]] 0]
+    set rows    [dict get $waveform rows]
+
+    set last     {}
+    set previous {}
+    set crossed  0
+    foreach row $rows {
+        set time [lindex $row 0]
+        set above [lmap index $nodes {expr {[lindex $row $index] > $half}}]
+        set output [expr {[lindex $row $resp] > $half}]
+        if {$previous ne ""} {
+            lassign $previous was_above was_output
+            if {$time > $release && $above ne $was_above} {
+                set last $time
+            }
+            if {$time > $open && $output != $was_output} {
+                set crossed 1
+            }
+        }
+        set previous [list $above $output]
+    }
+    set final [lindex $rows end]
+    set settle_ps [expr {$last eq "" ? 0 : round(($last - $release) * 1e12)}]
+    return [dict create response [expr {[lindex $final $resp] > $half}] \
+        settled [expr {$stopped ? 1 : !$crossed}] settle_ps $settle_ps end [lindex $final 0]]
+}
+
+# The ring must sit in the latched state of its previous response just
+# before reset is asserted.
+proc botari::ring_bench::check_start {waveform ring vdd timing previous where} {
+    set before [expr {[dict get $timing start] - 50e-12}]
+    set row {}
+    foreach candidate [dict get $waveform rows] {
+        if {[lindex $candidate 0] > $before} {
+            break
+        }
+        set row $candidate
+    }
+    if {$row eq "" || ![valid $row [list [columns $waveform [lmap node [nodes $ring] {string cat v( $node )}]]] $vdd]} {
+        error "$where: ring $ring is not in a latched state before reset"
+    }
+    set level [lindex $row [lindex [columns $waveform [list v(x$ring.ring0)]] 0]]
+    if {($level > $vdd / 2.0) != $previous} {
+        error "$where: ring $ring starts from response [expr {!$previous}], not $previous"
+    }
+}
+
+# ---- results -----------------------------------------------------
+
+# Outcomes of one finished job: a dict of ring -> list of outcome dicts in
+# challenge order, and the run's counts. Every run must end where the
+# stop rule applied here to its waveform ends it, within AGREE: the
+# monitor credits half of the step in which the state turns valid, so
+# it may stop one step early.
+proc botari::ring_bench::outcomes {job result} {
+    variable agree
+    variable hold
+    set vdd      [dict get $job corner vdd]
+    set timing   [dict get $job timing]
+    set active   [dict get $job active]
+    set end      [dict get $timing end]
+    set limit    [dict get $timing limit]
+    set folder   [dict get $result folder]
+    set previous [dict create]
+    foreach ring $active {
+        dict set previous $ring 0
+    }
+
+    set outcomes [dict create]
+    set full 0
+    set simulated 0.0
+    foreach item [dict get $job challenges] {
+        set index [lindex $item 0]
+        set where "challenge $index in $folder"
+        set waveform [read_waveform [file join $folder challenge$index.dat]]
+        set last [lindex [dict get $waveform rows] end 0]
+        set stopped [expr {$last < $end - 1e-12}]
+        set simulated [expr {$simulated + $last}]
+        if {!$stopped} {
+            incr full
+        }
+        set rule [expr {[dict get $job stop] ? [stop_time $waveform $active $vdd $limit] : ""}]
+        if {$rule ne "" && $rule < $last - $agree} {
+            error "$where: the run went on to [format %.4g [expr {$last * 1e9}]] ns although the stop rule holds at\
+                [format %.4g [expr {$rule * 1e9}]] ns"
+        }
+        if {$stopped} {
+            set since [valid_since $waveform $active $vdd]
+            if {$since eq "" || abs($last - $since - $hold) > $agree || $since + $hold > $limit + $agree} {
+                error "$where: the run stopped at [format %.4g [expr {$last * 1e9}]] ns, where the rings have not\
+                    been valid for [format %.3g [expr {$hold * 1e9}]] ns before the limit"
+            }
+        }
+        foreach ring $active {
+            check_start $waveform $ring $vdd $timing [dict get $previous $ring] $where
+            set outcome [outcome $waveform $ring $vdd $timing $stopped]
+            dict lappend outcomes $ring $outcome
+            dict set previous $ring [dict get $outcome response]
+        }
+    }
+    return [dict create outcomes $outcomes full_length_runs $full \
+        transients [llength [dict get $job challenges]] sim_ns [expr {$simulated * 1e9}] \
+        core_seconds [dict get $result core_seconds]]
+}
+
+# HD between rings a and b, weight and settled share of both, in percent
+proc botari::ring_bench::figures {outcomes} {
+    set first  [dict get $outcomes a]
+    set second [dict get $outcomes b]
+    if {[llength $first] != [llength $second] || ![llength $first]} {
+        error "rings a and b have [llength $first] and [llength $second] responses"
+    }
+    set distance 0
+    set ones     0
+    set settled  0
+    foreach one $first other $second {
+        incr distance [expr {[dict get $one response] != [dict get $other response]}]
+        foreach outcome [list $one $other] {
+            incr ones    [dict get $outcome response]
+            incr settled [dict get $outcome settled]
+        }
+    }
+    set count [llength $first]
+    return [dict create \
+        inter_hd_pct         [expr {100.0 * $distance / $count}] \
+        hw_pct               [expr {100.0 * $ones / (2 * $count)}] \
+        waveform_settled_pct [expr {100.0 * $settled / (2 * $count)}]]
+}
+
+proc botari::ring_bench::write_responses {path corner sample outcomes noise_seed condition} {
+    variable header
+    set lines [list [join $header ,]]
+    foreach ring [lsort [dict keys $outcomes]] {
+        set challenge 0
+        foreach outcome [dict get $outcomes $ring] {
+            lappend lines [join [list $corner $sample [string toupper $ring] $challenge $noise_seed $condition \
+                [dict get $outcome response] [dict get $outcome settled] [dict get $outcome settle_ps]] ,]
+            incr challenge
+        }
+    }
+    botari::ngspice::write_lines $path $lines
+}
+
+# ---- sign-off command bench --------------------------------------
+
+proc botari::ring_bench::noise_of {corner_name} {
+    set path  [botari::default_path botari/noise.table]
+    set table [botari::noise::load $path]
+    if {![dict exists $table corners $corner_name]} {
+        error "noise table $path has no corner $corner_name"
+    }
+    set sigma [expr {[dict get $table corners $corner_name sigma_na] * 1e-9}]
+    return [list $sigma [expr {[dict get $table sample_ps] * 1e-12}]]
+}
+
+proc botari::ring_bench::command {} {
+    global env
+    variable noise_seed
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set: bench ring runs under the sign-off tool's command bench"
+        }
+    }
+    foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![string is double -strict $env($name)]} {
+            error "$name is '$env($name)', not a number"
+        }
+    }
+    if {![string is integer -strict $env(SIGNOFF_SEED)]} {
+        error "SIGNOFF_SEED is '$env(SIGNOFF_SEED)', not a whole number"
+    }
+    if {![file isdirectory $env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR $env(SIGNOFF_DIR) is not a folder"
+    }
+    botari::netlist::check $env(SIGNOFF_NETLIST) brring8 $botari::ring::ports
+
+    # The sign-off tool runs samples side by side, so one deck holds
+    # every challenge of the sample.
+    botari::ngspice::configure -base [file join $env(SIGNOFF_DIR) botari] -limit 1
+    set corner [dict create name $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)]
+    lassign [noise_of $env(SIGNOFF_CORNER)] sigma sample_time
+    set items {}
+    set index 0
+    foreach bits [challenges] {
+        lappend items [list $index $bits]
+        incr index
+    }
+    set job [job ring $corner [dict create file [file normalize $env(SIGNOFF_HEADER)]] \
+        [file normalize $env(SIGNOFF_NETLIST)] $sigma $sample_time $items]
+    set result [botari::ngspice::run $job]
+    set counts [outcomes $job $result]
+
+    write_responses [file join $env(SIGNOFF_DIR) responses.csv] $env(SIGNOFF_CORNER) $env(SIGNOFF_SEED) \
+        [dict get $counts outcomes] $noise_seed nominal
+    set figures [figures [dict get $counts outcomes]]
+    set settle 0
+    foreach ring [dict keys [dict get $counts outcomes]] {
+        foreach outcome [dict get $counts outcomes $ring] {
+            set settle [expr {max($settle, [dict get $outcome settle_ps])}]
+        }
+    }
+    dict set figures settle_max_ns [expr {$settle / 1000.0}]
+    dict set figures early_stop_pct [expr {100.0 * ([dict get $counts transients] - [dict get $counts full_length_runs]) \
+        / [dict get $counts transients]}]
+    foreach name {core_seconds sim_ns full_length_runs transients} {
+        dict set figures $name [dict get $counts $name]
+    }
+    foreach name {inter_hd_pct hw_pct waveform_settled_pct settle_max_ns early_stop_pct core_seconds sim_ns \
+            full_length_runs transients} {
+        puts [format "%s = %.6g" $name [dict get $figures $name]]
+    }
+}

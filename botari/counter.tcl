@@ -1,0 +1,578 @@
+# ------------------------------------------------------------------
+# counter.tcl   independent recount of ring bench figures
+# ------------------------------------------------------------------
+
+package require Tcl 8.6
+package require json
+package require csv
+
+namespace eval counter {
+    variable header     corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps
+    variable rings      {A B}
+    variable challenges 16
+    variable figures    {inter_hd_pct hw_pct waveform_settled_pct}
+    variable rows       {inter_hd inter_hd_pct hamming_weight hw_pct}
+    variable condition  nominal
+    variable noise_seed 1
+
+    # A printed figure must agree within its %.6g rounding. values.csv
+    # may round its means, so a mean agrees within 5e-4 plus 1e-6 of
+    # its size.
+    variable printed_relative 1e-5
+    variable listed_absolute  5e-4
+    variable listed_relative  1e-6
+    variable pairs_least      40
+    variable pairs_greatest   60
+
+    variable problems {}
+}
+
+# ---- checks ------------------------------------------------------
+
+# Plain decimal only, because Tcl reads 010 as octal 8.
+proc counter::whole {value least greatest what} {
+    if {![regexp {^(0|[1-9][0-9]{0,11})$} $value]} {
+        error "$what '$value' is not a whole number"
+    }
+    if {$value < $least || $value > $greatest} {
+        error "$what $value lies outside $least to $greatest"
+    }
+    return $value
+}
+
+proc counter::bit {value what} {
+    if {$value ni {0 1}} {
+        error "$what '$value' is not 0 or 1"
+    }
+    return $value
+}
+
+# Decimal numbers only, so inf, nan and 0x10 do not pass.
+proc counter::number {value what} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$what '$value' is not a number"
+    }
+    scan $value %g number
+    return $number
+}
+
+# Relative to the larger magnitude, so the order of the two never matters.
+proc counter::agrees {first second relative {absolute 0.0}} {
+    set limit [expr {$absolute + $relative * max(abs($first), abs($second))}]
+    return [expr {abs($first - $second) <= $limit}]
+}
+
+proc counter::range {values} {
+    set least    [lindex $values 0]
+    set greatest [lindex $values 0]
+    foreach value $values {
+        if {$value < $least} {
+            set least $value
+        }
+        if {$value > $greatest} {
+            set greatest $value
+        }
+    }
+    return [list $least $greatest]
+}
+
+proc counter::mean {values} {
+    set total 0.0
+    foreach value $values {
+        set total [expr {$total + $value}]
+    }
+    return [expr {$total / [llength $values]}]
+}
+
+proc counter::shown {value} {
+    set text [format %.4f $value]
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
+}
+
+proc counter::quantity {count noun} {
+    return [expr {$count == 1 ? "1 $noun" : "$count ${noun}s"}]
+}
+
+proc counter::problem {message} {
+    variable problems
+    lappend problems $message
+}
+
+# ---- files -------------------------------------------------------
+
+proc counter::read_lines {path} {
+    if {![file isfile $path]} {
+        error "[file tail $path] is missing"
+    }
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return $lines
+}
+
+# read_responses PATH CORNER SAMPLE -> dict of ring -> {responses settled}
+#
+# Every row is checked, whatever its condition and seed. Only the
+# nominal rows at seed 1 are counted, and each ring must have exactly
+# one of those for every challenge.
+proc counter::read_responses {path corner sample} {
+    variable header
+    variable rings
+    variable challenges
+    variable condition
+    variable noise_seed
+
+    set lines [read_lines $path]
+    if {![llength $lines]} {
+        error "responses.csv is empty"
+    }
+    if {[lindex $lines 0] ne $header} {
+        error "responses.csv has the header '[lindex $lines 0]', not '$header'"
+    }
+
+    # rows
+    set seen   [dict create]
+    set kept   [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {$line eq ""} {
+            error "responses.csv line $number is garbled: the line is blank"
+        }
+        if {[llength $fields] != 9} {
+            error "responses.csv line $number is garbled: [llength $fields] fields, not 9"
+        }
+        lassign $fields row_corner row_sample ring challenge row_seed row_condition response settled settle_ps
+        if {[catch {
+            if {$row_corner ne $corner} {
+                error "corner '$row_corner' is not the folder's corner $corner"
+            }
+            if {[whole $row_sample 0 999999 sample] != $sample} {
+                error "sample $row_sample is not the folder's sample $sample"
+            }
+            if {$ring ni $rings} {
+                error "ring '$ring' is not one of [join $rings {, }]"
+            }
+            whole $challenge 0 [expr {$challenges - 1}] challenge
+            whole $row_seed 0 999999999 "noise seed"
+            if {![regexp {^[a-z][a-z0-9_]*$} $row_condition]} {
+                error "condition '$row_condition' is not a word"
+            }
+            bit $response response
+            bit $settled settled
+            whole $settle_ps 0 999999999999 settle_ps
+        } message]} {
+            error "responses.csv line $number is garbled: $message"
+        }
+
+        set key [list $corner $row_sample $ring $challenge $row_seed $row_condition]
+        if {[dict exists $seen $key]} {
+            error "responses.csv line $number duplicates line [dict get $seen $key]\
+                (ring $ring, challenge $challenge, noise seed $row_seed, $row_condition)"
+        }
+        dict set seen $key $number
+        if {$row_condition eq $condition && $row_seed == $noise_seed} {
+            dict set kept $ring $challenge [list $response $settled]
+        }
+    }
+
+    # missing rows
+    set found [dict create]
+    foreach ring $rings {
+        set responses {}
+        set settles   {}
+        set missing   {}
+        for {set challenge 0} {$challenge < $challenges} {incr challenge} {
+            if {![dict exists $kept $ring $challenge]} {
+                lappend missing $challenge
+                continue
+            }
+            lassign [dict get $kept $ring $challenge] response settled
+            lappend responses $response
+            lappend settles   $settled
+        }
+        if {[llength $missing]} {
+            error "responses.csv is missing ring $ring rows ($condition, noise seed $noise_seed)\
+                for challenge [join $missing {, }]"
+        }
+        dict set found $ring [dict create responses $responses settled $settles]
+    }
+    return $found
+}
+
+# read_log PATH -> dict of figure -> value
+#
+# A line that starts as NAME = is a figure line, and its value must
+# parse. Other lines are the bench's own chatter.
+proc counter::read_log {path} {
+    set found  [dict create]
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=(.*)$} $line -> name text]} {
+            continue
+        }
+        set text [string trim $text]
+        if {[catch {number $text $name} value]} {
+            error "command.log line $number: $value"
+        }
+        if {[dict exists $found $name] && [dict get $found $name] != $value} {
+            error "command.log line $number prints $name again as $text, after [dict get $found $name]"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# read_values PATH -> dict of row -> corner -> {value samples}
+proc counter::read_values {path} {
+    variable rows
+    set lines [read_lines $path]
+    set expected row,where,value,unit,netlist
+    if {[lindex $lines 0] ne $expected} {
+        error "values.csv has the header '[lindex $lines 0]', not '$expected'"
+    }
+
+    set found  [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+            error "values.csv line $number is garbled"
+        }
+        lassign $fields row where value unit
+        if {![dict exists $rows $row]} {
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+), mean of ([1-9][0-9]*) samples$} $where -> corner samples]} {
+            error "values.csv line $number: $row at '$where' is not 'CORNER, mean of N samples'"
+        }
+        if {$unit ne "%"} {
+            error "values.csv line $number: $row is in '$unit', not %"
+        }
+        if {[catch {number $value "$row value"} value]} {
+            error "values.csv line $number: $value"
+        }
+        if {[dict exists $found $row $corner]} {
+            error "values.csv line $number: $row at $corner is listed twice"
+        }
+        dict set found $row $corner [list $value $samples]
+    }
+    return $found
+}
+
+# read_report PATH -> dict of spec item name -> status
+proc counter::read_report {path} {
+    set text [join [read_lines $path] \n]
+    if {[catch {json::json2dict $text} report]} {
+        error "report.json is not readable JSON"
+    }
+    if {[catch {dict get $report checks spec items} items]} {
+        error "report.json has no checks.spec.items"
+    }
+
+    set found [dict create]
+    foreach item $items {
+        if {[catch {dict get $item name} name] || [catch {dict get $item status} status]} {
+            error "report.json has a spec item without a name or status"
+        }
+        if {[dict exists $found $name]} {
+            error "report.json lists spec item $name twice"
+        }
+        dict set found $name $status
+    }
+    foreach name {inter_hd hamming_weight} {
+        if {![dict exists $found $name]} {
+            error "report.json has no spec item $name"
+        }
+    }
+    return $found
+}
+
+# ---- figures -----------------------------------------------------
+
+proc counter::hamming {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "responses of [llength $first] and [llength $second] bits cannot be compared"
+    }
+    set distance 0
+    foreach one $first two $second {
+        if {$one != $two} {
+            incr distance
+        }
+    }
+    return $distance
+}
+
+proc counter::ones {bits} {
+    set count 0
+    foreach bit $bits {
+        incr count $bit
+    }
+    return $count
+}
+
+# figures RINGS -> dict of figure -> value, for one run
+proc counter::figures {rings} {
+    set first  [dict get $rings A responses]
+    set second [dict get $rings B responses]
+    set bits   [llength $first]
+    set total  [expr {2 * $bits}]
+    set ones   [expr {[ones $first] + [ones $second]}]
+    set held   [expr {[ones [dict get $rings A settled]] + [ones [dict get $rings B settled]]}]
+    return [dict create \
+        inter_hd_pct         [expr {100.0 * [hamming $first $second] / $bits}] \
+        hw_pct               [expr {100.0 * $ones / $total}] \
+        waveform_settled_pct [expr {100.0 * $held / $total}]]
+}
+
+# all_pairs INSTANCES -> mean inter-instance HD in %, Eq. 1 of Cui et al.
+#
+# 2 / (k (k - 1)) x sum over i < j of HD(Ri, Rj) / n x 100. The
+# distances are summed as integers and divided once, so a mean of
+# exactly 40 or 60 % is not pushed past its limit by rounding.
+proc counter::all_pairs {instances} {
+    set count [llength $instances]
+    if {$count < 2} {
+        error "all-pairs HD needs two instances or more, not $count"
+    }
+    set bits  [llength [lindex $instances 0]]
+    set total 0
+    for {set first 0} {$first < $count - 1} {incr first} {
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            incr total [hamming [lindex $instances $first] [lindex $instances $second]]
+        }
+    }
+    return [expr {200.0 * $total / ($count * ($count - 1) * $bits)}]
+}
+
+# ---- runs --------------------------------------------------------
+
+# check_run RUNDIR CORNER SAMPLE -> dict {figures instances}, or an error
+proc counter::check_run {rundir corner sample} {
+    variable figures
+    variable printed_relative
+    set folder [file join $rundir spec ring ${corner}_sample_$sample]
+    set name   spec/ring/${corner}_sample_$sample
+
+    if {[catch {read_responses [file join $folder responses.csv] $corner $sample} rings]} {
+        error "$name: $rings"
+    }
+    if {[catch {read_log [file join $folder command.log]} printed]} {
+        error "$name: $printed"
+    }
+
+    set counted [figures $rings]
+    set wrong   {}
+    foreach figure $figures {
+        if {![dict exists $printed $figure]} {
+            lappend wrong "command.log does not print $figure"
+            continue
+        }
+        set value [dict get $counted $figure]
+        set shown [dict get $printed $figure]
+        if {![agrees $value $shown $printed_relative]} {
+            lappend wrong "$figure is [shown $value] from responses.csv, but command.log prints [shown $shown]"
+        }
+    }
+    if {[llength $wrong]} {
+        error "$name: [join $wrong {; }]"
+    }
+    return [dict create figures $counted \
+        instances [list [dict get $rings A responses] [dict get $rings B responses]]]
+}
+
+# ---- count -------------------------------------------------------
+
+# count RUNDIR -> dict {runs corners problems}
+#
+# Every check runs that can, and each failure is kept as one problem.
+# A check that cannot run for want of an earlier file is a problem too.
+proc counter::count {rundir} {
+    variable problems
+    variable rows
+    variable listed_absolute
+    variable listed_relative
+    variable pairs_least
+    variable pairs_greatest
+    set problems {}
+    set summary  [dict create]
+
+    if {![file isdirectory $rundir]} {
+        problem "run folder $rundir does not exist"
+        return [dict create runs 0 corners $summary problems $problems]
+    }
+
+    # report and values
+    if {[catch {read_report [file join $rundir report.json]} message]} {
+        problem $message
+    }
+    set values [dict create]
+    set listed 1
+    if {[catch {read_values [file join $rundir spec values.csv]} values]} {
+        problem "spec/$values"
+        set values [dict create]
+        set listed 0
+    }
+
+    # run folders
+    set folders [dict create]
+    foreach path [lsort [glob -nocomplain -directory [file join $rundir spec ring] *]] {
+        set tail [file tail $path]
+        if {![file isdirectory $path] || ![regexp {^([A-Za-z0-9_]+)_sample_([1-9][0-9]{0,5})$} $tail -> corner sample]} {
+            problem "spec/ring/$tail is not a CORNER_sample_N run folder"
+            continue
+        }
+        dict lappend folders $corner $sample
+    }
+    if {![dict size $folders]} {
+        problem "spec/ring holds no run folders"
+    }
+
+    # corners in values.csv order, then the rest
+    set corners {}
+    dict for {row figure} $rows {
+        if {[dict exists $values $row]} {
+            foreach corner [dict keys [dict get $values $row]] {
+                if {$corner ni $corners} {
+                    lappend corners $corner
+                }
+            }
+        }
+    }
+    foreach corner [lsort [dict keys $folders]] {
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+    }
+
+    set runs 0
+    foreach corner $corners {
+        if {![dict exists $folders $corner]} {
+            problem "$corner is listed in values.csv but has no run folders"
+            continue
+        }
+        set samples [lsort -integer [dict get $folders $corner]]
+        set count   [llength $samples]
+        incr runs $count
+
+        # sample numbering
+        set expected {}
+        for {set sample 1} {$sample <= $count} {incr sample} {
+            lappend expected $sample
+        }
+        if {$samples ne $expected} {
+            problem "$corner: run folders are samples [join $samples {, }], not 1 to $count"
+        }
+
+        # runs
+        set found     [dict create]
+        set instances {}
+        set unread    0
+        foreach sample $samples {
+            if {[catch {check_run $rundir $corner $sample} run]} {
+                problem $run
+                incr unread
+                continue
+            }
+            dict for {figure value} [dict get $run figures] {
+                dict lappend found $figure $value
+            }
+            lappend instances {*}[dict get $run instances]
+        }
+
+        # values.csv rows
+        dict for {row figure} $rows {
+            if {![dict exists $values $row $corner]} {
+                if {$listed} {
+                    problem "values.csv has no $row row at $corner"
+                }
+                continue
+            }
+            lassign [dict get $values $row $corner] value stated
+            if {$stated != $count} {
+                problem "$corner: values.csv gives $row as a mean of $stated samples, but spec/ring holds [quantity $count {run folder}]"
+                continue
+            }
+            if {$unread} {
+                problem "$corner: $row in values.csv was not checked, because $unread of $count runs could not be read"
+                continue
+            }
+            set counted [mean [dict get $found $figure]]
+            if {![agrees $counted $value $listed_relative $listed_absolute]} {
+                problem "$corner: values.csv gives $row as [shown $value] %, but the $count runs give a mean $figure of [shown $counted] %"
+            }
+        }
+
+        # all pairs
+        if {$unread} {
+            problem "$corner: all-pairs HD was not checked, because $unread of $count runs could not be read"
+            continue
+        }
+        set pairs [all_pairs $instances]
+        if {$pairs < $pairs_least || $pairs > $pairs_greatest} {
+            problem "$corner: all-pairs HD of the [llength $instances] instances is [shown $pairs] %,\
+                outside $pairs_least to $pairs_greatest %"
+        }
+
+        set entry [dict create instances [llength $instances] pairs $pairs]
+        foreach figure {inter_hd_pct hw_pct waveform_settled_pct} {
+            set list [dict get $found $figure]
+            dict set entry $figure [list [mean $list] {*}[range $list]]
+        }
+        dict set summary $corner $entry
+    }
+    return [dict create runs $runs corners $summary problems $problems]
+}
+
+# ---- output ------------------------------------------------------
+
+proc counter::table {summary} {
+    set layout "%-8s %-10s %-24s %-24s %-11s %s"
+    set lines  [list [format $layout corner instances "inter_hd % (min..max)" "hw % (min..max)" "settled %" "all-pairs HD %"]]
+    dict for {corner entry} $summary {
+        set cells {}
+        foreach figure {inter_hd_pct hw_pct} {
+            lassign [dict get $entry $figure] mean least greatest
+            lappend cells "[shown $mean] ([shown $least]..[shown $greatest])"
+        }
+        lappend lines [format $layout $corner [dict get $entry instances] {*}$cells \
+            [shown [lindex [dict get $entry waveform_settled_pct] 0]] [shown [dict get $entry pairs]]]
+    }
+    return $lines
+}
+
+proc counter::main {arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh botari/counter.tcl RUNDIR"
+        return 2
+    }
+    set rundir [lindex $arguments 0]
+    set result [count $rundir]
+    if {[dict size [dict get $result corners]]} {
+        puts [join [table [dict get $result corners]] \n]
+    }
+    set problems [dict get $result problems]
+    if {[llength $problems]} {
+        foreach message $problems {
+            puts stderr "counter: $message"
+        }
+        puts stderr "counter: [quantity [llength $problems] problem] in $rundir"
+        return 1
+    }
+    puts "counter: [dict get $result runs] runs agree"
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [counter::main $argv]
+}

@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------
+# runs.tcl   writes the counter test run folders
+# ------------------------------------------------------------------
+
+# The run folders are written into the test's scratch folder on every
+# run and are never kept here, because the project ignores *.log files
+# and command.log would be lost from a fresh clone.
+
+namespace eval fixture {
+    # Each case maps a corner to its samples in order, and each sample
+    # to its ring A and ring B responses, challenge 0 first, with an
+    # optional list of {ring challenge} pairs that did not settle.
+    variable cases {
+        good {
+            tt {
+                {0110100110010110 0110111110010000}
+                {1100101001110011 1100101001111011 {{B 5}}}
+            }
+            ss {
+                {1010010111000011 1110000111001011}
+                {0101101001111000 1010010110000111}
+            }
+        }
+        pairs_over {
+            tt {
+                {1110001110001100 0101100101100000}
+                {1001011001011010 0010110010110000}
+            }
+        }
+        pairs_under_60 {
+            tt {
+                {1110001110001000 0101100101100010}
+                {1001011001010100 0010110010110000}
+            }
+        }
+        pairs_under {
+            tt {
+                {1110001110010101 0101100100010101}
+                {1001011001010101 0010110000010101}
+            }
+        }
+        pairs_over_40 {
+            tt {
+                {1110001111010101 0101100100010101}
+                {1001011000010101 0010110010010101}
+            }
+        }
+        clustered {
+            tt {
+                {1111111100000000 0000000011111111}
+                {1111111100000000 0000000011111111}
+                {1111111100000000 0000000011111111}
+                {1111111100000000 0000000011111111}
+                {0000000011111111 0000000011111111}
+                {0000000011111111 0000000011111111}
+                {0000000011111111 0000000011111111}
+                {0000000011111111 0000000011111111}
+                {0000000011111111 0000000011111111}
+                {0000000011111111 0000000011111111}
+            }
+        }
+    }
+}
+
+proc fixture::write_file {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc fixture::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# ---- run folders -------------------------------------------------
+
+# write RUNDIR CASE -> RUNDIR, replacing whatever was there
+proc fixture::write {rundir name} {
+    variable cases
+    file delete -force $rundir
+    file mkdir [file join $rundir spec ring]
+    set values {row,where,value,unit,netlist {stage_area,the bounding box of brstage,24.67255,um2,layout}}
+
+    dict for {corner samples} [dict get $cases $name] {
+        set inter_hd {}
+        set weight   {}
+        set sample   0
+        foreach run $samples {
+            incr sample
+            lassign $run first second unsettled
+            set folder [file join $rundir spec ring ${corner}_sample_$sample]
+            file mkdir $folder
+
+            # responses
+            set lines  {corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps}
+            set ones   0
+            set held   0
+            set differ 0
+            foreach ring {A B} bits [list $first $second] {
+                for {set challenge 0} {$challenge < 16} {incr challenge} {
+                    set response [string index $bits $challenge]
+                    set settled  [expr {[list $ring $challenge] in $unsettled ? 0 : 1}]
+                    lappend lines "$corner,$sample,$ring,$challenge,1,nominal,$response,$settled,[expr {2000 + 75 * $challenge}]"
+                    incr ones $response
+                    incr held $settled
+                }
+            }
+            for {set challenge 0} {$challenge < 16} {incr challenge} {
+                if {[string index $first $challenge] ne [string index $second $challenge]} {
+                    incr differ
+                }
+            }
+
+            # Ripple rows hold the opposite responses, so counting them would show.
+            foreach ring {A B} bits [list $first $second] {
+                for {set challenge 0} {$challenge < 16} {incr challenge} {
+                    set response [expr {1 - [string index $bits $challenge]}]
+                    lappend lines "$corner,$sample,$ring,$challenge,2,ripple,$response,1,2400"
+                }
+            }
+            write_file [file join $folder responses.csv] $lines
+
+            # printed figures
+            lappend inter_hd [expr {100.0 * $differ / 16}]
+            lappend weight   [expr {100.0 * $ones / 32}]
+            write_file [file join $folder command.log] [list \
+                "ring bench at $corner, sample $sample" \
+                "ngspice: 32 runs, 0 failed" \
+                "settle_ps_max = 3125" \
+                "inter_hd_pct = [format %.6g [lindex $inter_hd end]]" \
+                "hw_pct = [format %.6g [lindex $weight end]]" \
+                "waveform_settled_pct = [format %.6g [expr {100.0 * $held / 32}]]" \
+                "monitor_agrees = 1"]
+        }
+
+        # means
+        set count [llength $samples]
+        lappend values "inter_hd,\"$corner, mean of $count samples\",[mean $inter_hd],%,layout"
+        lappend values "hamming_weight,\"$corner, mean of $count samples\",[mean $weight],%,layout"
+    }
+    write_file [file join $rundir spec values.csv] $values
+
+    # report
+    write_file [file join $rundir report.json] [split [string trim {
+{
+  "name": "brpuf",
+  "checks": {
+    "spec": {
+      "status": "pass",
+      "items": [
+        {"name": "inter_hd", "status": "pass", "text": "from the ring bench"},
+        {"name": "hamming_weight", "status": "pass", "text": "from the ring bench"},
+        {"name": "stage_area", "status": "pass", "text": "24.67255 um2"}
+      ]
+    }
+  }
+}
+    }] \n]
+    return $rundir
+}

@@ -1,0 +1,365 @@
+# ------------------------------------------------------------------
+# ring_bench.test   stop rule, outcomes and figures of the ring bench
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests ring_bench]
+source [file join $root botari botari.tcl]
+
+file delete -force $scratch
+file mkdir $scratch
+
+set vdd    1.8
+set timing [botari::ring_bench::cycle]
+set probes {}
+foreach ring {a b} {
+    foreach stage {0 1 2 3 4 5 6 7} {
+        lappend probes v(x$ring.ring$stage)
+    }
+}
+lappend probes v(respa) v(respb) v(hold)
+
+# ---- synthetic waveforms -----------------------------------------
+
+# A row from the ring0 levels of rings a and b; each ring alternates
+# from its ring0. OVERRIDES is a list of column index and value.
+proc row {time level_a level_b {overrides {}}} {
+    global vdd
+    set row [list $time]
+    foreach level [list $level_a $level_b] {
+        foreach stage {0 1 2 3 4 5 6 7} {
+            lappend row [expr {(($level + $stage) % 2 == 1) ? $vdd : 0.0}]
+        }
+    }
+    lappend row [expr {$level_a ? $vdd : 0.0}] [expr {$level_b ? $vdd : 0.0}] 0.0
+    foreach {index value} $overrides {
+        lset row $index $value
+    }
+    return $row
+}
+
+# all nodes low, as in reset
+proc reset_row {time} {
+    return [list $time {*}[lrepeat 16 0.0] 0.0 0.0 0.0]
+}
+
+proc waveform {rows} {
+    global probes
+    return [dict create names [list time {*}$probes] rows $rows]
+}
+
+# Rows every 0.5 ns from FROM to TO with both rings latched to LEVEL_A, LEVEL_B
+proc latched {from to level_a level_b} {
+    set rows {}
+    for {set step [expr {round($from * 2e9)}]} {$step <= round($to * 2e9)} {incr step} {
+        lappend rows [row [expr {$step * 0.5e-9}] $level_a $level_b]
+    }
+    return $rows
+}
+
+proc write_waveform {path rows} {
+    global probes
+    set lines [list [join [list time {*}$probes]]]
+    foreach row $rows {
+        lappend lines [join $row]
+    }
+    botari::ngspice::write_lines $path $lines
+}
+
+# ---- challenges --------------------------------------------------
+
+test ring_bench-1.1 {sixteen distinct 8-bit challenges, the same on every call} -body {
+    set first  [botari::ring_bench::challenges]
+    set second [botari::ring_bench::challenges]
+    set bits   [lsort -unique [concat {*}$first]]
+    list [llength $first] [llength [lsort -unique $first]] [lsort -unique [lmap c $first {llength $c}]] $bits \
+        [expr {$first eq $second}]
+} -result {16 16 8 {0 1} 1}
+
+test ring_bench-1.2 {another seed gives other challenges} -body {
+    expr {[botari::ring_bench::challenges 7] ne [botari::ring_bench::challenges]}
+} -result 1
+
+# ---- valid state -------------------------------------------------
+
+test ring_bench-2.1 {a node just inside 10 % of the rail is valid} -body {
+    set columns [list {1 2 3 4 5 6 7 8}]
+    botari::ring_bench::valid [row 0 1 1 {2 0.1799}] $columns $vdd
+} -result 1
+
+test ring_bench-2.2 {a node just past 10 % of the rail is not} -body {
+    set columns [list {1 2 3 4 5 6 7 8}]
+    list [botari::ring_bench::valid [row 0 1 1 {2 0.1801}] $columns $vdd] \
+        [botari::ring_bench::valid [row 0 1 1 {1 1.6199}] $columns $vdd]
+} -result {0 0}
+
+test ring_bench-2.3 {two equal neighbours are not an alternating state} -body {
+    set columns [list {1 2 3 4 5 6 7 8}]
+    list [botari::ring_bench::valid [row 0 1 1 {8 1.8}] $columns $vdd] \
+        [botari::ring_bench::valid [row 0 0 1 {1 1.8}] $columns $vdd]
+} -result {0 0}
+
+# ---- stop rule ---------------------------------------------------
+
+test ring_bench-3.1 {a ring valid from 10 ns stops 5 ns later} -body {
+    set rows [list [reset_row 0] [reset_row 9.5e-9] {*}[latched 10e-9 30e-9 1 0]]
+    format %.3g [botari::ring_bench::stop_time [waveform $rows] {a b} $vdd [dict get $timing limit]]
+} -result 1.5e-08
+
+test ring_bench-3.2 {a glitch restarts the hold} -body {
+    set rows [list [reset_row 0] {*}[latched 10e-9 12e-9 1 0] [row 12.5e-9 1 0 {3 0.9}] {*}[latched 13e-9 30e-9 1 0]]
+    format %.3g [botari::ring_bench::stop_time [waveform $rows] {a b} $vdd [dict get $timing limit]]
+} -result 1.8e-08
+
+test ring_bench-3.3 {the later of two rings decides, in both orders} -body {
+    set rows [list [reset_row 0] [row 10e-9 1 0 {9 0.9}] [row 14e-9 1 0 {9 0.9}] {*}[latched 14.5e-9 30e-9 1 0]]
+    set late_b [botari::ring_bench::stop_time [waveform $rows] {a b} $vdd [dict get $timing limit]]
+    set rows [list [reset_row 0] [row 10e-9 1 0 {1 0.9}] [row 14e-9 1 0 {1 0.9}] {*}[latched 14.5e-9 30e-9 1 0]]
+    set late_a [botari::ring_bench::stop_time [waveform $rows] {a b} $vdd [dict get $timing limit]]
+    list [format %.3g $late_b] [format %.3g $late_a]
+} -result {1.95e-08 1.95e-08}
+
+test ring_bench-3.4 {a held ring that is not active does not delay the stop} -body {
+    set rows [list [reset_row 0] {*}[lmap r [latched 10e-9 30e-9 1 0] {lset r 9 0.9}]]
+    format %.3g [botari::ring_bench::stop_time [waveform $rows] {a} $vdd [dict get $timing limit]]
+} -result 1.5e-08
+
+test ring_bench-3.5 {a valid state that begins just too late to hold before the limit gives no stop} -body {
+    set limit [dict get $timing limit]
+    set begin [expr {$limit - 5e-9 + 0.1e-9}]
+    set rows [list [reset_row 0] [reset_row [expr {$begin - 0.1e-9}]]]
+    foreach offset {0 1 2 3 4 5 6} {
+        lappend rows [row [expr {$begin + $offset * 1e-9}] 1 0]
+    }
+    botari::ring_bench::stop_time [waveform $rows] {a b} $vdd $limit
+} -result {}
+
+test ring_bench-3.6 {one that begins just early enough stops} -body {
+    set limit [dict get $timing limit]
+    set begin [expr {$limit - 5e-9 - 0.1e-9}]
+    set rows [list [reset_row 0] [reset_row [expr {$begin - 0.1e-9}]]]
+    foreach offset {0 1 2 3 4 5 6} {
+        lappend rows [row [expr {$begin + $offset * 1e-9}] 1 0]
+    }
+    expr {[botari::ring_bench::stop_time [waveform $rows] {a b} $vdd $limit] ne ""}
+} -result 1
+
+test ring_bench-3.7 {the cycle puts the limit 1 ns before the window and the window 900 ns after release} -body {
+    lmap key {start release open limit end} {format %.5g [expr {[dict get $timing $key] * 1e9}]}
+} -result {0.5 4.5 904.5 903.5 1000.5}
+
+# ---- outcomes ----------------------------------------------------
+
+test ring_bench-4.1 {settle time is the last crossing on any node, whichever node it is} -body {
+    set release [dict get $timing release]
+    set rows [list [row 0 0 0] [reset_row 1e-9]]
+    lappend rows [row 6e-9 1 1 {1 0.0}] [row 7e-9 1 1] {*}[latched 8e-9 10e-9 1 1]
+    set first [dict get [botari::ring_bench::outcome [waveform $rows] a $vdd $timing 1] settle_ps]
+    set rows [list [row 0 0 0] [reset_row 1e-9]]
+    lappend rows [row 6e-9 1 1 {8 1.8}] [row 7e-9 1 1] {*}[latched 8e-9 10e-9 1 1]
+    set last [dict get [botari::ring_bench::outcome [waveform $rows] a $vdd $timing 1] settle_ps]
+    list $first $last
+} -result {2500 2500}
+
+test ring_bench-4.2 {response from the buffered node, and the waveform's settled flag} -body {
+    set open [dict get $timing open]
+    set rows [list [reset_row 0] [row 5e-9 0 1] [row [expr {$open - 1e-9}] 0 1] [row [expr {$open + 1e-9}] 1 0] \
+        [row [dict get $timing end] 1 0]]
+    set a [botari::ring_bench::outcome [waveform $rows] a $vdd $timing 0]
+    set rows [list [reset_row 0] [row 5e-9 0 1] [row [expr {$open - 1e-9}] 1 0] [row [dict get $timing end] 1 0]]
+    set b [botari::ring_bench::outcome [waveform $rows] a $vdd $timing 0]
+    list [dict get $a response] [dict get $a settled] [dict get $b response] [dict get $b settled]
+} -result {1 0 1 1}
+
+test ring_bench-4.3 {HD, weight and settled share by hand} -body {
+    set a {}
+    set b {}
+    foreach x {1 0 1 1} y {1 1 0 1} s {1 1 0 1} {
+        lappend a [dict create response $x settled 1 settle_ps 0]
+        lappend b [dict create response $y settled $s settle_ps 0]
+    }
+    botari::ring_bench::figures [dict create a $a b $b]
+} -result {inter_hd_pct 50.0 hw_pct 75.0 waveform_settled_pct 87.5}
+
+test ring_bench-4.4 {rings with unequal counts fail} -body {
+    botari::ring_bench::figures [dict create a [list [dict create response 1 settled 1]] b {}]
+} -returnCodes error -match glob -result {rings a and b have 1 and 0 responses}
+
+test ring_bench-4.5 {responses.csv holds one row a ring and challenge} -body {
+    set outcomes [dict create a [list [dict create response 1 settled 1 settle_ps 2500]] \
+        b [list [dict create response 0 settled 0 settle_ps 930000]]]
+    set path [file join $::scratch responses.csv]
+    botari::ring_bench::write_responses $path tt 3 $outcomes 1 nominal
+    string trim [botari::ngspice::read_text $path]
+} -result "corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps\ntt,3,A,0,1,nominal,1,1,2500\ntt,3,B,0,1,nominal,0,0,930000"
+
+# ---- waveform files ----------------------------------------------
+
+test ring_bench-5.1 {a missing waveform fails} -body {
+    botari::ring_bench::read_waveform [file join $::scratch none.dat]
+} -returnCodes error -match glob -result {waveform none.dat is missing}
+
+test ring_bench-5.2 {a garbled value fails} -body {
+    set path [file join $::scratch garbled.dat]
+    botari::ngspice::write_lines $path [list "time v(x)" "0 1.0" "1e-9 nan?"]
+    botari::ring_bench::read_waveform $path
+} -returnCodes error -match glob -result {*line 3 holds 'nan?'}
+
+test ring_bench-5.3 {a short line fails} -body {
+    set path [file join $::scratch short.dat]
+    botari::ngspice::write_lines $path [list "time v(x)" "0 1.0" "1e-9"]
+    botari::ring_bench::read_waveform $path
+} -returnCodes error -match glob -result {*line 3 has 1 values, not 2}
+
+test ring_bench-5.4 {a table without its header line fails} -body {
+    set path [file join $::scratch bare.dat]
+    botari::ngspice::write_lines $path [list "0 1.0" "1e-9 1.0"]
+    botari::ring_bench::read_waveform $path
+} -returnCodes error -match glob -result {*no header line*}
+
+# ---- run checks --------------------------------------------------
+
+# A finished job of one challenge whose waveform is ROWS
+proc finished {name rows {active {a b}}} {
+    global scratch vdd timing
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    write_waveform [file join $folder challenge0.dat] $rows
+    set job [dict create corner [dict create name tt vdd $vdd temp 27] timing $timing active $active stop 1 \
+        challenges [list [list 0 {0 0 0 0 0 0 0 0}]]]
+    return [list $job [dict create folder $folder core_seconds 1.0]]
+}
+
+test ring_bench-6.1 {a run that stopped where the rule holds gives its outcomes} -body {
+    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 10e-9 1 0]]
+    lassign [finished stopped $rows] job result
+    set counts [botari::ring_bench::outcomes $job $result]
+    list [dict get $counts full_length_runs] [dict get $counts transients] [format %.3g [dict get $counts sim_ns]] \
+        [dict get [lindex [dict get $counts outcomes a] 0] response] [dict get [lindex [dict get $counts outcomes b] 0] response]
+} -result {0 1 10 1 0}
+
+test ring_bench-6.2 {a run that stopped where the rule does not hold fails} -body {
+    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 8e-9 1 0]]
+    lassign [finished early $rows] job result
+    botari::ring_bench::outcomes $job $result
+} -returnCodes error -match glob -result {*stopped at 8 ns, where the rings have not been valid for 5 ns before the limit}
+
+test ring_bench-6.3 {a full-length run whose rule holds early fails} -body {
+    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 20e-9 1 0] [row [dict get $timing end] 1 0]]
+    lassign [finished missed $rows] job result
+    botari::ring_bench::outcomes $job $result
+} -returnCodes error -match glob -result {*went on to 1000 ns although the stop rule holds at 10 ns}
+
+test ring_bench-6.4 {a ring that does not start from its previous latched state fails} -body {
+    set rows [list [row 0 1 0] [reset_row 1e-9] {*}[latched 5e-9 10e-9 1 0]]
+    lassign [finished start $rows] job result
+    botari::ring_bench::outcomes $job $result
+} -returnCodes error -match glob -result {*ring a starts from response 1, not 0}
+
+test ring_bench-6.5 {a ring not latched before reset fails} -body {
+    set rows [list [row 0 0 0 {3 0.9}] [reset_row 1e-9] {*}[latched 5e-9 10e-9 1 0]]
+    lassign [finished unlatched $rows] job result
+    botari::ring_bench::outcomes $job $result
+} -returnCodes error -match glob -result {*ring a is not in a latched state before reset}
+
+test ring_bench-6.6 {a run that stops one step before the rule would is accepted} -body {
+    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 9.5e-9 1 0] [row 9.9e-9 1 0]]
+    lassign [finished credited $rows] job result
+    dict get [botari::ring_bench::outcomes $job $result] full_length_runs
+} -result 0
+
+# ---- simulated rings ---------------------------------------------
+
+# One mismatch sample of the schematic ring at tt, run four ways at
+# once: the first three challenges jointly and one ring at a time with
+# the monitor, and challenge 0 at full length with reset released at
+# the usual time and 925 ns later, so that the rings latch inside the
+# window.
+set kit     [botari::project_kit]
+set corner  [dict get [botari::corners::load $botari::limits] tt]
+set netlist [file join $scratch brring8.spice]
+botari::ngspice::write_lines $netlist [split [string cat \
+    [botari::ngspice::read_text [file join $root cells brstage.spice]] \
+    [botari::ngspice::read_text [file join $root cells brring8.spice]]] \n]
+set header [dict create lines [botari::kit::header $kit $corner 21]]
+lassign [botari::ring_bench::noise_of tt] sigma sample_time
+set items {}
+foreach bits [lrange [botari::ring_bench::challenges] 0 2] {
+    lappend items [list [llength $items] $bits]
+}
+botari::ngspice::configure -base [file join $scratch runs] -limit 4
+set jobs [list \
+    [botari::ring_bench::job full $corner $header $netlist $sigma $sample_time [lrange $items 0 0] -stop 0] \
+    [botari::ring_bench::job late $corner $header $netlist $sigma $sample_time [lrange $items 0 0] -stop 0 \
+        -reset 925e-9] \
+    [botari::ring_bench::job joint $corner $header $netlist $sigma $sample_time $items] \
+    [botari::ring_bench::job ring_a $corner $header $netlist $sigma $sample_time $items -active a] \
+    [botari::ring_bench::job ring_b $corner $header $netlist $sigma $sample_time $items -active b]]
+set simulated [dict create]
+foreach job $jobs result [botari::ngspice::batch $jobs] {
+    dict set simulated [dict get $job tag] [list $job $result]
+}
+
+proc responses {tag ring} {
+    lassign [dict get $::simulated $tag] job result
+    set counts [botari::ring_bench::outcomes $job $result]
+    return [lmap outcome [dict get $counts outcomes $ring] {dict get $outcome response}]
+}
+
+proc full_waveform {tag} {
+    lassign [dict get $::simulated $tag] job result
+    return [botari::ring_bench::read_waveform [file join [dict get $result folder] challenge0.dat]]
+}
+
+test ring_bench-7.1 {one ring at a time gives the responses of the joint run} -body {
+    list [expr {[responses joint a] eq [responses ring_a a]}] [expr {[responses joint b] eq [responses ring_b b]}]
+} -result {1 1}
+
+test ring_bench-7.2 {the stop rule applied to a full-length run gives its responses and settle times} -body {
+    set waveform [full_waveform full]
+    set stop [botari::ring_bench::stop_time $waveform {a b} $vdd [dict get $timing limit]]
+    set kept [botari::ring_bench::truncated $waveform $stop]
+    set same {}
+    foreach ring {a b} {
+        set whole [botari::ring_bench::outcome $waveform $ring $vdd $timing 0]
+        set early [botari::ring_bench::outcome $kept $ring $vdd $timing 1]
+        foreach key {response settled settle_ps} {
+            lappend same [expr {[dict get $whole $key] == [dict get $early $key]}]
+        }
+    }
+    list [expr {$stop ne ""}] $same
+} -result {1 {1 1 1 1 1 1}}
+
+test ring_bench-7.3 {the monitor stops the joint run where the rule stops the full-length run, with its outcomes} -body {
+    lassign [dict get $::simulated joint] job result
+    set stopped [botari::ring_bench::read_waveform [file join [dict get $result folder] challenge0.dat]]
+    set waveform [full_waveform full]
+    set stop [botari::ring_bench::stop_time $waveform {a b} $vdd [dict get $timing limit]]
+    set last [lindex [dict get $stopped rows] end 0]
+    set counts [botari::ring_bench::outcomes $job $result]
+    set same {}
+    foreach ring {a b} {
+        set whole [botari::ring_bench::outcome $waveform $ring $vdd $timing 0]
+        set early [lindex [dict get $counts outcomes $ring] 0]
+        lappend same [expr {[dict get $whole response] == [dict get $early response]}] \
+            [expr {[dict get $whole settle_ps] == [dict get $early settle_ps]}]
+    }
+    list [expr {abs($last - $stop) <= $botari::ring_bench::agree}] $same
+} -result {1 {1 1 1 1}}
+
+test ring_bench-7.4 {rings released 925 ns late latch inside the window and are not stopped} -body {
+    set late [botari::ring_bench::cycle 925e-9]
+    set waveform [full_waveform late]
+    set stop [botari::ring_bench::stop_time $waveform {a b} $vdd [dict get $late limit]]
+    set inside {}
+    foreach ring {a b} {
+        set whole [botari::ring_bench::outcome $waveform $ring $vdd $late 0]
+        lappend inside [expr {[dict get $late release] + [dict get $whole settle_ps] * 1e-12 > [dict get $late open]}]
+    }
+    list $stop $inside
+} -result {{} {1 1}}
+
+cleanupTests
