@@ -8,8 +8,9 @@ Design review
 The Botari architecture was reviewed once before any design work, with only the requirements and the architecture
 as input. Every finding came with a failing case and was fixed in the architecture, and no limit of the
 specification was eased. The ring stage brstage and the folded ring brring8 are built so far, with their netlists,
-Magic layouts, LEF views, noise sources, tcltest suites and ``signoff run`` in CI. The runs that cover 1.1, 1.4,
-2.4, the area check and the record check of 3.4 are therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
+Magic layouts, LEF views, noise sources, the ring bench, the counter, tcltest suites and ``signoff run`` in CI. The
+runs that cover 1.1, 1.2, 1.4, 1.5, 2.1, 2.3, 2.4, 3.1, 3.5, the area check and the record check of 3.4 are
+therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
 row of signoff/pending until it is built.
 
 Severity is high when a row could pass or fail wrongly or CI could not finish, medium for a gap in cost or coverage,
@@ -28,8 +29,10 @@ and low when no failing case was found. The findings are listed in the table bel
    against 47 s for an active one. About 12,500 ring transients at a settled fraction of 0.9 need
    67,000 core-seconds (140 minutes on 8 cores).", high, "Every run is counted (Botari architecture, Sec. 10). A
    held ring runs without noise, the rings may run one at a time, and the first ring bench measures the early-stop
-   fraction and cost at three corners on extracted netlists before any wider bench.", "The budget table written by
-   the ring bench. Comes with the ring bench."
+   fraction and cost at three corners on extracted netlists before any wider bench.", "doc/budget.rst, Sec. 1, from
+   the ring bench's runs at tt, ss and ff in CI. Both rings share one transient, which measured cheaper than one
+   ring at a time (tests/ring_bench.test, 7.1). The projected whole run is over its budget, and the table names the
+   lever tried next."
    1.3, "A halved confirmation window is more lenient, so the monitor flags more responses settled and the settled
    row still passes. A run that only crashes is no catch.", high, "A second monitor checks known-answer references
    in every run (last edges before 904 ns, at 904 to 952 ns and at 952 to 1000 ns). A wrong flag sets settled_pct to
@@ -46,24 +49,30 @@ and low when no failing case was found. The findings are listed in the table bel
    and two mismatch seeds give different delays (2.2)."
    1.5, "The counter's test read raw files from build/, which is empty in a fresh clone, so it could not run in
    CI.", high, "The counter is tested on files in tests/cases, and after ``signoff run`` CI runs it over the run
-   folders and report.json and fails on a differing figure or a missing file.", "Comes with the counter."
+   folders and report.json and fails on a differing figure or a missing file.", "tests/counter.test, on run folders
+   that tests/cases/counter/runs.tcl writes into build/tests, and the counter step of .ci/run after ``signoff
+   run``."
    2.1, "At ss a ring with its last edge at 930 ns has held for 5 ns at 935 ns, so the run stopped and its implied
    flag disagreed with the waveform, which zeroed a sample of a good design. At p = 0.99 about one response a corner
    latches inside 904 to 1000 ns.", high, "A run stops early only when the stable state is reached before the window
    opens, less the ADC bridge delay (1 ns by default). Otherwise it runs to 1000 ns and the monitor gives its own
-   flag.", "The early-stop test, with a ring that latches inside the window. Comes with the ring bench."
+   flag.", "tests/ring_bench.test: the stop rule one step either side of the limit (3.5, 3.6), and rings released
+   925 ns late, which latch inside the window and are run to full length (7.4). Every bench run checks each early
+   stop against the rule applied to its waveform."
    2.2, "The settled row is a mean over 10 samples. Nine samples at 95 % and one zeroed sample give 85.5 %, which
    passes the 80 % limit.", high, "Every run prints monitor_agrees, and a locked row holds it at 1 in every sample.
    The reference results go into responses.csv for the counter.", "The monitor_agrees row. Comes with the settling
    monitor brctl."
    2.3, "A sampled row with no corners ran at tt alone (``tt, mean of 2 samples`` on a scratch project), so five
    binding ring rows went unjudged at ss and ff.", high, "Every sampled row of the locked specification lists tt, ss
-   and ff.", "``signoff run`` judges each sampled row at tt, ss and ff. Comes with the ring bench."
+   and ff.", "report.json of the CI run gives inter_hd and hamming_weight as ``mean of 10 samples`` at tt, ss and
+   ff, and the counter requires 10 run folders at each corner."
    2.4, "Under a layout fault signoff probes only nets labelled in the top cell, so the noise sources and probes on
    the ring nodes would void every run of the nor_pulldown_4x copy.", high, "The eight ring nets and the response
    are labelled on metal in the top cell of brring8 with the schematic's net names.", "The labels are in place in
    layout/brring8.tcl, and the layout bench traces every ring net from its label in each ``signoff run``. The
-   nor_pulldown_4x fault, which comes with the ring bench, covers the probes."
+   nor_pulldown_4x fault, whose rerun probes every ring node of the patched layout, fails spec:inter_hd in
+   every ``signoff run``."
    2.5, "At ss, 125 C and 1.62 V a 50 mV ripple leaves 170 mV above the 1.4 V output, while the dropout row allows
    200 mV at 1 mA. The clocked load draws more at its edges, so a passing sizing drops out at every
    trough.", high, "The optimiser holds its own dropout goal of 150 mV at ss, 125 C and the peak load
@@ -71,13 +80,15 @@ and low when no failing case was found. The findings are listed in the table bel
    3.1, "The cost table came from one schematic ring of minimum devices, while CI simulates two extracted rings with
    buffer, dummy loads and brctl. A shared transient stops early with probability p squared, and the loads add at
    least 12 %.", medium, "The first ring bench measures every line again on the CI deck at ss, with a line for a
-   held ring without noise, and replaces the table.", "Comes with the ring bench."
+   held ring without noise, and replaces the table.", "doc/budget.rst, Sec. 1, measured on the CI deck (two
+   extracted rings with buffers and dummy loads; brctl is not built yet) at tt, ss and ff."
    3.2, "A stopped run of 1.5 s implies settling within about 28 ns, but the search rewarded settling within 100 ns
    (a 109 ns run costs 4.4 s, so CI takes 124 minutes on 8 cores). At 80 % settled, ring_noise takes 34 minutes,
    past the 30-minute run limit of signoff.", high, "Settling is a hard constraint of the search. At ss at most 1 %
    of the population may be unlatched 100 ns after release, and the mean latch time must stay within 10 ns. Every
    bench prints its simulated time and full-length count, and its ``minutes`` is set from its worst measured
-   run.", "Comes with the sizing optimiser."
+   run.", "The ring bench prints core_seconds, sim_ns, full_length_runs and early_stop_pct, and its ``minutes`` is
+   set from its longest measured run. The hard constraint comes with the sizing optimiser."
    3.3, "Three microseconds of held rings in every run cost about 39 s at the noise-free rate, 5,850 core-seconds
    over 150 runs, with no line in the budget.", medium, "The cycles run once before the first challenge of each
    bench run, with noise idle and a maximum step for the digital edges. Their measured cost has its own
@@ -90,7 +101,8 @@ and low when no failing case was found. The findings are listed in the table bel
    3.5, "The early-stop test needed 32 full-length runs twice over, about 21 minutes in sequence, and the 150
    ngspice starts add 750 core-seconds. Neither was counted.", medium, "Each test case is simulated once at full
    length and the stop rule is applied to its waveform. The transients run in parallel, and the tests and starts
-   have their own budget lines.", "Comes with the ring bench."
+   have their own budget lines.", "tests/ring_bench.test runs its five decks as parallel processes, two of them at
+   full length once each (7.2 to 7.4), and doc/budget.rst has lines for the test suites and the ngspice start."
    Area, "16 transistors against the stage limit of 60 um2 gave no failing case.", low, "None needed.", "The
    stage_area row in ``signoff run``. In place now."
 
@@ -108,8 +120,8 @@ They are listed in the table below.
    challenges answered 1 by 4 of 20 instances, 8 answered 1 by 16 of 20, and the four deviating instances in four
    different samples, the row reads 40 % and passes, the Hamming weight of 50 % passes, and the all-pairs mean is
    4 x 16 / 190 = 33.7 %.", high, "The locked row stays. The counter fails CI when the all-pairs mean HD of the
-   20 instances lies outside 40 to 60 % at any corner.", "Not built yet. The rule is in the counter's pending row
-   (unbuilt:tool:counter), and the counter's tests must include this case."
+   20 instances lies outside 40 to 60 % at any corner.", "The counter (botari/counter.tcl) after ``signoff run`` in
+   CI. tests/counter.test holds this case over 20 instances, where the counter fails at 33.7 %."
    B, "The ring latches within nanoseconds and then draws only leakage. Dropout is held at 1 mA and PSRR with a
    100 MHz clocked load, and phase margin has no floor or stated load. A PSRR of 30 dB at 1 MHz needs a loop
    bandwidth near 30 MHz. At 1 uA the pass device gm is about 25 uS, which with 1 pF puts the output pole near 4 MHz
@@ -167,8 +179,10 @@ below.
    within 5 %."
    S4, "A transient started from the DC operating point is not the state that a real cycle leaves. After a latched
    evaluation and 4 ns of reset at ss the inner pull-up nodes differ by up to 0.2 V, and 1 of 156 responses
-   changed.", low, "Each challenge's transient starts from the state that a reset after a latched evaluation
-   leaves.", "Not built yet. The rule is in the pending row of the ring bench (brpuf:spec:inter_hd)."
+   changed.", low, "Each challenge's transient starts from the latched state of the ring's previous response, into
+   which every ring node is pulled through 1 kOhm until 50 ps, and then asserts reset for 4 ns.", "Every ring bench
+   run checks that each ring sits in the state of its previous response before reset (tests/ring_bench.test,
+   6.4 and 6.5)."
    S5, "With c = cb = 0 and reset asserted, every hold device pulls the previous ring net high through its
    transmission gate and both footers are off, so all ring nodes sit at VDD.", low, "brctl drives cb as the inverse
    of c from one flop, with an assertion, from power-up and through the known-answer cycles.", "Not built yet. The
@@ -244,6 +258,8 @@ latched with ring0 high in all 9 runs of a probe outside CI (three challenges at
 decides a ring that has no mismatch. With the kit's mismatch, a second probe of 12 seeds and 4 challenges at tt gave
 ring0 high in 22 of 48 runs (45.8 %), each with ring0 and ring1 at opposite rails 55 ns after release, so mismatch
 outweighs it there. The ring
-bench measures the weight on 20 instances at three corners, and until then this stays an open risk of the
-hamming_weight row.
+bench then measured the weight on 20 instances at each corner (README, Sec. 1.3). It lies within the row at tt and
+ss and 1.9 points above it at ff, and the row stays in signoff/pending with those figures. The same three samples
+(2, 6 and 7) give mean weights of 84 to 100 % at every corner, so the excess at ff comes from a few strongly biased
+instances, and whether the 0.056 fF imbalance adds to it has not been measured.
 

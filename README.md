@@ -130,6 +130,114 @@ twice the power falls outside the tolerance, and compares the density's floor be
 from one transient to the next, so every bench calls `setseed` with a number formed from the noise
 seed and the challenge index before each transient (botari/noise_runs.tcl).
 
+### 1.3 Ring bench
+
+The ring bench (`tclsh botari/botari.tcl bench ring`, botari/bench_ring.tcl) is the command bench
+that the ring rows of the specification are judged on. signoff runs it once for each corner and
+mismatch sample, 10 samples at each of tt, ss and ff. Its deck includes $SIGNOFF_HEADER and the
+extracted $SIGNOFF_NETLIST and holds two brring8 instances (rings A and B) that share the
+supply and the challenge sources, so each sample gives two instances and the 10 samples give 20.
+The 16 challenges are drawn once from Tcl's generator with seed 2012 and are the same for every
+instance and corner. Every ring node carries the noise source of Sec. 1.2 at noise seed 1, and
+`setseed` runs before every transient.
+
+Each challenge is its own transient in the one deck. The times of one transient are given below,
+after the cycle of the Botari architecture, Sec. 5, shifted by 0.5 ns.
+
+| time | event |
+|---|---|
+| 0 | the rings sit in the latched state of their previous response |
+| 0.5 ns | reset asserted for 4 ns |
+| 4.5 ns | release, the evaluation starts |
+| 903.5 ns | last time at which a run may stop early (the window less the 1 ns ADC bridge delay) |
+| 904.5 ns | the confirmation window opens |
+| 1000.5 ns | end of a full-length run |
+
+Before each challenge every ring node is pulled through 1 kOhm to the level of the latched state
+that the ring's previous response leaves (response 0 before the first), and the pull fades out
+by 50 ps. The inner nodes of the stages therefore start from a real reset after a latched
+evaluation, not from a DC operating point (doc/design_review.rst, S4).
+
+A run stops early once both rings have sat in a valid state for 5 ns, where every ring node lies
+within 10 % of a rail and the nodes alternate round the ring, and only when that state began at
+least 5 ns before 903.5 ns. A monitor in the deck does this: a B source is 1 while a ring is
+valid, a 1 nF capacitor charges at 1 A while both are valid after release and before the limit
+and discharges at once otherwise, and `stop when v(hold) > 5` ends the transient. The bench
+applies the same rule in Tcl to every waveform it reads and fails the run when the two disagree
+by more than 0.25 ns. A run that does not stop goes to 1000.5 ns.
+
+The response of a ring is its buffered ring0 (resp) at the end of the run. Its settle time is
+the last crossing of half the supply on any of its ring nodes after release. A run that stops
+early counts as settled, and a full-length run counts as settled when resp does not cross after
+the window opens. This is the waveform's flag. The settled row waits for the settling monitor of
+brctl, so the bench prints the flag's share as waveform_settled_pct, not settled_pct. The figures printed by
+each run are listed below.
+
+| figure | meaning |
+|---|---|
+| inter_hd_pct | HD between rings A and B over the 16 challenges (row inter_hd) |
+| hw_pct | ones among the 32 responses of both rings (row hamming_weight) |
+| waveform_settled_pct | responses settled by the waveform's flag |
+| settle_max_ns | the longest settle time of the run |
+| early_stop_pct, full_length_runs, transients | transients that stopped early, and the count that went to full length |
+| sim_ns, core_seconds | simulated time summed over the transients, and the user and system seconds of ngspice |
+
+Every run writes responses.csv in its run folder, one row a ring and challenge, with the
+columns corner, sample, ring, challenge, noise_seed, condition, response, settled and settle_ps.
+The counter (`tclsh botari/counter.tcl build/signoff/brpuf`) shares no code with the bench. It
+reads every run folder, recomputes inter_hd_pct, hw_pct and waveform_settled_pct, compares them
+with each run's printed figures, with spec/values.csv and with report.json, and gives the HD over
+all pairs of the 20 instances of each corner, as Eq. 1 of "Ultra-Lightweight and Reconfigurable
+Tristate Inverter Based Physical Unclonable Function Design" (Sec. III-B-1). It fails on a
+missing or garbled file, a duplicated or missing row, a figure that differs, or an all-pairs HD
+outside 40 to 60 %. .ci/run runs it after `signoff run`. The cost figures are not recomputed by
+the counter, as responses.csv does not hold them.
+
+The two rings share one transient. A test on one schematic sample showed that ring A or B run
+alone, with the other held in reset and its sources at zero sigma, gives the same responses,
+and the joint run cost 25.9 core-seconds for three challenges against 30.4 for the two rings
+one at a time (tests/ring_bench.test, 7.1, in the CI run below). doc/budget.rst gives the same
+comparison on the extracted deck. The held sources keep drawing
+from the random stream, so the active ring sees the same noise either way.
+
+tests/ring_bench.test also runs challenge 0 of that sample at full length, applies the stop rule
+to its waveform and requires the responses, flags and settle times of the stopped part to equal
+those of the whole run, and requires the joint run's monitor to stop where the rule does. A
+third full-length run releases reset 925 ns late, so that both rings latch inside the window,
+and the rule must not stop it.
+
+The figures below are from the `signoff run` in .ci/run on a clean clone of commit fa2c20c, on
+2026-12-24. Each is the mean over the 10 samples of a corner, with the least and greatest
+sample in brackets. The all-pairs HD is the counter's, over the 20 instances of each corner.
+
+| corner | inter_hd_pct (row inter_hd, 40 to 60 %) | hw_pct (row hamming_weight, 40 to 60 %) | all-pairs HD | waveform settled | longest settle time |
+|---|---|---|---|---|---|
+| tt | 44.4 % (0 to 87.5) | 57.2 % (12.5 to 100) | 50.1 % | 100 % | 75 ns |
+| ss | 46.9 % (0 to 87.5) | 56.6 % (6.25 to 100) | 50.4 % | 100 % | 168 ns |
+| ff | 43.8 % (0 to 81.25) | 61.9 % (31.25 to 100), unmet | 48.6 % | 100 % | 54 ns |
+
+Every one of the 480 transients stopped early. The Hamming weight misses its row at ff by 1.9
+points and stays in signoff/pending with these figures. In three of the ten samples (2, 6 and 7)
+the mean weight of the two rings is 84 to 100 % at every corner, and single rings reach 75 to
+100 %, while the other seven samples average 41.5 % (tt), 42.0 % (ss) and 48.2 % (ff). The row's
+mean therefore rests on a few strongly biased instances (doc/design_review.rst, Sec. 6).
+
+The fault nor_pulldown_4x (tests/faults/nor_pulldown_4x.patch) widens the two NOR pull-downs
+of stage XS3 to four times wn_in in the ring netlist and the layout. Its rerun must fail the
+inter_hd row. Its rerun in the same CI run gave an inter-HD of 8.75 % at ff and 8.75 to
+21.25 % over the three corners, so signoff counts it caught. Run outside CI with all rows, the
+patched design gave the figures below. Both rows leave their limits at every corner, and the
+fault's entry names inter_hd, the row that the clean design meets.
+
+| corner | inter_hd_pct | hw_pct |
+|---|---|---|
+| tt | 16.3 % | 91.9 % |
+| ss | 21.3 % | 88.8 % |
+| ff | 8.8 % | 95.6 % |
+
+The patch also makes XS3 1.26 um taller and moves the row A side of the guard ring, which adds
+about 0.18 fF to ring3, so the row ring_cap_match fails on it as well.
+
 ## 2. Use
 
 Two commands do all the work on a fresh clone.
@@ -139,8 +247,11 @@ Two commands do all the work on a fresh clone.
 | `make` | prints the equations, writes the netlists, draws the layouts and writes their LEF views in Magic, compares the stage's schematic diffusion geometry with its extracted layout, and runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs every tcltest suite in tests/ and ends with a line `N passed, N failed` |
 
-CI also prints the stage bench's figures on the extracted netlist at tt, ss and ff with
-`signoff sim signoff/brpuf.toml stage`. No row of the specification judges them yet.
+After `signoff run`, CI runs the counter over its run folders (`tclsh botari/counter.tcl
+build/signoff/brpuf`, Sec. 1.3). CI also prints the stage bench's figures on the extracted
+netlist at tt, ss and ff with `signoff sim signoff/brpuf.toml stage`. No row of the
+specification judges them yet. `signoff sim signoff/brpuf.toml ring --corner tt --samples 2`
+runs the ring bench on two samples while designing (about 100 s on two cores).
 
 The committed LEF views in lef/ are Magic's `lef write` of the built layouts. `signoff run`
 checks each against its layout and compares it with the one just built (`[[rebuilt]]`), so a
