@@ -246,7 +246,13 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
 proc botari::ring_bench::job {tag corner header netlist sigma sample_time challenges args} {
     variable rings
     variable noise_seed
-    set options [dict merge [dict create -active $rings -stop 1 -reset {} -noise_seed $noise_seed] $args]
+    set options [dict create -active $rings -stop 1 -reset {} -noise_seed $noise_seed]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "unknown ring job option $key (the options are [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
     set active  [dict get $options -active]
     set timing  [cycle [dict get $options -reset]]
     set vdd     [dict get $corner vdd]

@@ -271,6 +271,10 @@ test ring_bench-6.6 {a run that stops one step before the rule would is accepted
     dict get [botari::ring_bench::outcomes $job $result] full_length_runs
 } -result 0
 
+test ring_bench-6.7 {an unknown job option fails} -body {
+    botari::ring_bench::job x [dict create name tt vdd 1.8 temp 27] [dict create lines {}] n.spice 3e-7 1e-10 {} -stopp 0
+} -returnCodes error -match glob -result {unknown ring job option -stopp*}
+
 # ---- simulated rings ---------------------------------------------
 
 # One mismatch sample of the schematic ring at tt, run four ways at
