@@ -13,11 +13,11 @@ LAYOUT  := layout/run.tcl layout/paint.tcl botari/*.tcl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all equations netlist layout geometry signoff test size crossings lock clean
+.PHONY: all equations netlist layout rtl tb geometry signoff test size crossings lock clean
 
 # ---- main job ----------------------------------------------------
 
-all: equations netlist layout geometry signoff
+all: equations netlist layout rtl geometry signoff
 
 equations:
 	$(BOTARI) equations brstage
@@ -46,12 +46,27 @@ build/gds/brbuf.gds build/mag/brbuf.mag &: layout/brbuf.tcl build/mag/brstage.ma
 build/gds/brring8.gds build/mag/brring8.mag &: layout/brring8.tcl build/mag/brstage.mag build/mag/brbuf.mag $(LAYOUT)
 	$(call DRAW,brring8)
 
+# brctl as a Verilator library for d_cosim. vlnggen works in the current
+# folder, refuses one that holds a stale inputs.h, and exits 0 on a
+# Verilator error, so the folder is emptied first and the library checked
+# after.
+rtl: build/rtl/brctl.so
+
+build/rtl/brctl.so: rtl/brctl.v
+	rm -rf build/rtl
+	mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen ../../rtl/brctl.v
+	test -f build/rtl/brctl.so -a -f build/rtl/brctl_obj_dir/inputs.h
+
+tb:
+	bash tb/run.sh
+
 # Schematic diffusion geometry against Magic's extraction of the layout
 geometry: netlist layout
 	signoff extract signoff/brpuf.toml brstage
 	$(BOTARI) geometry brstage build/extracted/brstage.spice
 
-signoff: netlist layout
+signoff: netlist layout rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ---- tests -------------------------------------------------------

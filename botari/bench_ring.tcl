@@ -18,26 +18,31 @@ namespace eval botari::ring_bench {
     variable agree           0.25e-9
     variable rings           {a b}
     variable stages          {0 1 2 3 4 5 6 7}
-    variable header          {corner sample ring challenge noise_seed condition response settled settle_ps}
+    variable tail            0.5e-9
+    variable header          {corner sample ring challenge noise_seed condition response settled settle_ps monitor}
 }
 
 # ---- cycle -------------------------------------------------------
 
 # Times from t = 0. Each transient opens with the previous latched
-# state, asserts reset at START for RESET and then evaluates.
+# state, asserts reset at START for RESET and then evaluates. A
+# full-length run goes TAIL past the cycle, so that brctl's flags,
+# stored at the cycle's end, reach their DAC bridges.
 proc botari::ring_bench::cycle {{reset_length {}}} {
     variable start
     variable reset
     variable evaluation
     variable window
     variable bridge
+    variable tail
     if {$reset_length eq ""} {
         set reset_length $reset
     }
     set release [expr {$start + $reset_length}]
     set open    [expr {$start + $reset + $window}]
     return [dict create start $start release $release open $open \
-        limit [expr {$open - $bridge}] end [expr {$start + $reset + $evaluation}]]
+        limit [expr {$open - $bridge}] close [expr {$start + $reset + $evaluation}] \
+        end [expr {$start + $reset + $evaluation + $tail}]]
 }
 
 # ---- challenges --------------------------------------------------
@@ -110,25 +115,32 @@ proc botari::ring_bench::valid_expression {ring vdd} {
 # every active ring is valid between release and the limit, and
 # discharges it at once otherwise, so hold > 5 is the stop rule. The
 # rings start latched, so the monitor must ignore the time before release.
-proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing} {
+proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing controller} {
     variable rings
     variable stages
     variable pull
     variable hold
     set circuit [list ".include \"$netlist\"" "Vdd vdd 0 {vdd}"]
 
-    # reset and challenge sources
+    # reset and challenge sources, or brctl driving both rings
     set start [dict get $timing start]
     set width [expr {[dict get $timing release] - $start - 20e-12}]
-    foreach ring $rings {
-        if {$ring in $active} {
-            lappend circuit [format "Vrst%s rst%s 0 PULSE(0 {vdd} %.6g 20p 20p %.6g 2u)" $ring $ring $start $width]
-        } else {
-            lappend circuit "Vrst$ring rst$ring 0 {vdd}"
+    if {$controller} {
+        if {$active ne $rings} {
+            error "brctl drives both rings, so it runs only with both active"
         }
-    }
-    foreach stage $stages {
-        lappend circuit "Vc$stage c$stage 0 0" "Vcb$stage cb$stage 0 {vdd}"
+        lappend circuit {*}[botari::controller::lines $vdd]
+    } else {
+        foreach ring $rings {
+            if {$ring in $active} {
+                lappend circuit [format "Vrst%s rst%s 0 PULSE(0 {vdd} %.6g 20p 20p %.6g 2u)" $ring $ring $start $width]
+            } else {
+                lappend circuit "Vrst$ring rst$ring 0 {vdd}"
+            }
+        }
+        foreach stage $stages {
+            lappend circuit "Vc$stage c$stage 0 0" "Vcb$stage cb$stage 0 {vdd}"
+        }
     }
     set selects {}
     foreach stage $stages { lappend selects c$stage }
@@ -146,7 +158,7 @@ proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing} {
         foreach node [nodes $ring] stage $stages {
             set level level${ring}_[expr {$stage % 2 ? "odd" : "even"}]
             lappend circuit "Bpre_[string map {. _} $node] 0 $node I = (v($level) - v($node)) *\
-                [format %.6g $pull] * max(0, 1 - time / 50p)"
+                [format %.6g $pull] * min(1, max(0, (0.35n - time) / 50p))"
         }
     }
 
@@ -190,11 +202,13 @@ proc botari::ring_bench::source_lines {sigma sample_time active} {
 
 # Control lines for CHALLENGES, a list of {index bits}. The state before
 # each challenge is the latched state of the ring's previous response,
-# into which each node is pulled through 1 kOhm until 50 ps after t = 0;
-# the first challenge starts from response 0. A pull this strong leaves
-# the operating point no other state, and it draws no current once the
-# node sits at its level.
-proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time active timing stop} {
+# into which each node is pulled through 1 kOhm until 0.3 ns and released
+# by 0.35 ns; the first challenge starts from response 0. A pull this
+# strong leaves the operating point no other state, draws no current
+# once the node sits at its level, and holds the ring while brctl applies
+# the challenge at 0.05 ns.
+proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time active timing stop controller \
+        references previous} {
     variable rings
     variable stages
     variable step
@@ -210,15 +224,31 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
         lappend probes v(resp$ring)
     }
     lappend probes v(hold)
+    if {$controller} {
+        foreach stage $stages {
+            lappend probes v(c$stage)
+        }
+        lappend probes v(settled_a) v(settled_b) v(valid) v(settled_ref) v(reference_v) v(rsta) v(rstb)
+    }
 
     # Only the probes are kept, because a plot of every node of two
     # extracted rings takes up to 250 MB and each challenge adds one.
     set lines [list "option klu" "set wr_singlescale" "set wr_vecnames" "save [join $probes]"]
+
+    # XSPICE lowers trtol to 1 once the deck holds A devices. brctl's
+    # events are breakpoints of their own, so the analog steps keep the
+    # default of 7 that the decks without brctl use.
+    if {$controller} {
+        lappend lines "set xtrtol=7"
+    }
     if {$stop} {
         lappend lines [format "stop when v(hold) > %.6g" [expr {$hold / 1e-9}]]
     }
     foreach ring $rings {
-        lappend lines "let previous_$ring = 0"
+        lappend lines "let previous_$ring = [dict get $previous $ring]"
+    }
+    if {$references} {
+        lappend lines {*}[botari::controller::reference_lines $vdd [dict get $timing start] $sources]
     }
     foreach item $challenges {
         lassign $item index bits
@@ -231,7 +261,12 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
                 "alter vlevel${ring}_even dc = \$&level_${ring}_even" \
                 "alter vlevel${ring}_odd dc = \$&level_${ring}_odd"
         }
-        lappend lines {*}[botari::noise::challenge_lines $index $bits $noise_seed $tran $vdd $sources]
+        if {$controller} {
+            lappend lines {*}[first_lines $index $vdd] {*}[botari::noise::restart_lines $sources] \
+                "setseed [botari::noise::seed $noise_seed $index]" $tran
+        } else {
+            lappend lines {*}[botari::noise::challenge_lines $index $bits $noise_seed $tran $vdd $sources]
+        }
         lappend lines "wrdata challenge$index.dat [join $probes]"
         foreach ring $rings {
             if {$ring in $active} {
@@ -242,11 +277,21 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
     return $lines
 }
 
+# brctl's first challenge index, bit by bit
+proc botari::ring_bench::first_lines {index vdd} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "alter vfirst$bit dc = [expr {($index >> $bit) & 1 ? [format %.6g $vdd] : 0}]"
+    }
+    return $lines
+}
+
 # One ngspice job: every challenge of CHALLENGES in one deck.
 proc botari::ring_bench::job {tag corner header netlist sigma sample_time challenges args} {
     variable rings
     variable noise_seed
-    set options [dict create -active $rings -stop 1 -reset {} -noise_seed $noise_seed]
+    set options [dict create -active $rings -stop 1 -reset {} -noise_seed $noise_seed -controller 0 \
+        -references 0 -previous {a 0 b 0}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "unknown ring job option $key (the options are [join [dict keys $options] {, }])"
@@ -257,12 +302,16 @@ proc botari::ring_bench::job {tag corner header netlist sigma sample_time challe
     set timing  [cycle [dict get $options -reset]]
     set vdd     [dict get $corner vdd]
     set job [dict create tag $tag corner $corner \
-        circuit [circuit $netlist $vdd $sigma $sample_time $active $timing] \
+        circuit [circuit $netlist $vdd $sigma $sample_time $active $timing [dict get $options -controller]] \
         control [control $challenges [dict get $options -noise_seed] $vdd $sigma $sample_time $active $timing \
-            [dict get $options -stop]] \
+            [dict get $options -stop] [dict get $options -controller] [dict get $options -references] \
+            [dict get $options -previous]] \
         results {}]
     dict set job active $active
     dict set job stop [dict get $options -stop]
+    dict set job controller [dict get $options -controller]
+    dict set job references [dict get $options -references]
+    dict set job previous [dict get $options -previous]
     dict set job timing $timing
     dict set job challenges $challenges
     return [botari::bench::source_of $job $header]
@@ -482,10 +531,7 @@ proc botari::ring_bench::outcomes {job result} {
     set end      [dict get $timing end]
     set limit    [dict get $timing limit]
     set folder   [dict get $result folder]
-    set previous [dict create]
-    foreach ring $active {
-        dict set previous $ring 0
-    }
+    set previous [dict get $job previous]
 
     set outcomes [dict create]
     set full 0
@@ -512,20 +558,98 @@ proc botari::ring_bench::outcomes {job result} {
                     been valid for [format %.3g [expr {$hold * 1e9}]] ns before the limit"
             }
         }
+        if {[dict get $job controller]} {
+            check_challenge $waveform [lindex $item 1] $vdd $timing $where
+        }
         foreach ring $active {
             check_start $waveform $ring $vdd $timing [dict get $previous $ring] $where
             set outcome [outcome $waveform $ring $vdd $timing $stopped]
+            if {[dict get $job controller]} {
+                dict set outcome monitor [monitor_flag $waveform $ring $vdd $stopped $where]
+            }
             dict lappend outcomes $ring $outcome
             dict set previous $ring [dict get $outcome response]
         }
     }
-    return [dict create outcomes $outcomes full_length_runs $full \
+    set counts [dict create outcomes $outcomes full_length_runs $full \
         transients [llength [dict get $job challenges]] sim_ns [expr {$simulated * 1e9}] \
-        core_seconds [dict get $result core_seconds]]
+        core_seconds [dict get $result core_seconds] references {}]
+    if {[dict get $job references]} {
+        dict set counts references [botari::controller::reference_results \
+            [read_waveform [file join $folder reference.dat]] $vdd [dict get $timing start]]
+    }
+    return $counts
 }
 
-# HD between rings a and b, weight and settled share of both, in percent
-proc botari::ring_bench::figures {outcomes} {
+# brctl in the loop: the known-answer cycles, then one deck for each
+# challenge, one after another. ngspice's Verilator shim keeps the last
+# outputs of a model in a static table across transients and reports
+# only the bits that differ from it, so in a second transient of the
+# same process some of brctl's outputs never reach their bridges. Each
+# deck therefore holds a single transient, and the state before each
+# challenge is the previous response as the last deck gave it.
+proc botari::ring_bench::controlled {tag corner header netlist sigma sample_time items} {
+    set job    [job $tag-reference $corner $header $netlist $sigma $sample_time {} -controller 1 -references 1]
+    set counts [outcomes $job [botari::ngspice::run $job]]
+    dict set counts reference_core_seconds [dict get $counts core_seconds]
+    dict set counts outcomes [dict create a {} b {}]
+
+    set previous {a 0 b 0}
+    foreach item $items {
+        set job [job $tag-[lindex $item 0] $corner $header $netlist $sigma $sample_time [list $item] \
+            -controller 1 -previous $previous]
+        set step [outcomes $job [botari::ngspice::run $job]]
+        foreach ring {a b} {
+            set outcome [lindex [dict get $step outcomes $ring] 0]
+            dict set counts outcomes $ring [list {*}[dict get $counts outcomes $ring] $outcome]
+            dict set previous $ring [dict get $outcome response]
+        }
+        foreach name {full_length_runs transients sim_ns core_seconds} {
+            dict set counts $name [expr {[dict get $counts $name] + [dict get $step $name]}]
+        }
+    }
+    return $counts
+}
+
+# brctl must apply the challenge of the run before reset is asserted
+proc botari::ring_bench::check_challenge {waveform bits vdd timing where} {
+    set before [expr {[dict get $timing start] - 50e-12}]
+    set row {}
+    foreach candidate [dict get $waveform rows] {
+        if {[lindex $candidate 0] > $before} {
+            break
+        }
+        set row $candidate
+    }
+    set stage 0
+    foreach bit $bits {
+        set level [lindex $row [lindex [columns $waveform [list v(c$stage)]] 0]]
+        if {$row eq "" || ($level > $vdd / 2.0) != $bit} {
+            error "$where: brctl applied c$stage = [expr {!$bit}], where the challenge list has $bit"
+        }
+        incr stage
+    }
+}
+
+# The monitor's flag: the one it must give a node with no further
+# transition when the run stopped early, else brctl's flag at the end
+proc botari::ring_bench::monitor_flag {waveform ring vdd stopped where} {
+    if {$stopped} {
+        return 1
+    }
+    set final [lindex [dict get $waveform rows] end]
+    lassign [columns $waveform [list v(settled_$ring) v(valid)]] flag valid
+    if {[lindex $final $valid] < $vdd / 2.0} {
+        error "$where: brctl gave no valid flags at the end of the cycle"
+    }
+    return [expr {[lindex $final $flag] > $vdd / 2.0}]
+}
+
+# HD between rings a and b, weight and settled share of both, in percent.
+# With the monitor's flags, settled_pct counts responses that the monitor
+# flags settled and the waveform confirms, and is 0 when any flag or
+# known-answer reference disagrees with its waveform.
+proc botari::ring_bench::figures {outcomes {references {}}} {
     set first  [dict get $outcomes a]
     set second [dict get $outcomes b]
     if {[llength $first] != [llength $second] || ![llength $first]} {
@@ -542,22 +666,74 @@ proc botari::ring_bench::figures {outcomes} {
         }
     }
     set count [llength $first]
-    return [dict create \
+    set figures [dict create \
         inter_hd_pct         [expr {100.0 * $distance / $count}] \
         hw_pct               [expr {100.0 * $ones / (2 * $count)}] \
         waveform_settled_pct [expr {100.0 * $settled / (2 * $count)}]]
+    if {![dict exists $one monitor]} {
+        return $figures
+    }
+
+    # monitor flags against their waveforms
+    if {[llength $references] != 3} {
+        error "the monitor's figures need the three known-answer references, not [llength $references]"
+    }
+    set agrees    1
+    set confirmed 0
+    foreach outcome [concat $first $second $references] {
+        if {[dict get $outcome monitor] != [dict get $outcome settled]} {
+            set agrees 0
+        }
+    }
+    foreach outcome [concat $first $second] {
+        incr confirmed [expr {[dict get $outcome monitor] && [dict get $outcome settled]}]
+    }
+    dict set figures monitor_agrees $agrees
+    dict set figures settled_pct [expr {$agrees ? 100.0 * $confirmed / (2 * $count) : 0.0}]
+    return $figures
 }
 
-proc botari::ring_bench::write_responses {path corner sample outcomes noise_seed condition} {
+# the cases where a flag and its waveform disagree, for the log
+proc botari::ring_bench::disagreements {outcomes references} {
+    set lines {}
+    foreach ring [lsort [dict keys $outcomes]] {
+        set challenge 0
+        foreach outcome [dict get $outcomes $ring] {
+            if {[dict get $outcome monitor] != [dict get $outcome settled]} {
+                lappend lines "monitor disagrees: ring $ring challenge $challenge, flag [dict get $outcome monitor],\
+                    waveform [dict get $outcome settled], settle time [dict get $outcome settle_ps] ps"
+            }
+            incr challenge
+        }
+    }
+    set cycle 1
+    foreach reference $references {
+        if {[dict get $reference monitor] != [dict get $reference settled]} {
+            lappend lines "monitor disagrees: known-answer cycle $cycle, flag [dict get $reference monitor],\
+                waveform [dict get $reference settled]"
+        }
+        incr cycle
+    }
+    return $lines
+}
+
+proc botari::ring_bench::write_responses {path corner sample outcomes references noise_seed condition} {
     variable header
     set lines [list [join $header ,]]
     foreach ring [lsort [dict keys $outcomes]] {
         set challenge 0
         foreach outcome [dict get $outcomes $ring] {
             lappend lines [join [list $corner $sample [string toupper $ring] $challenge $noise_seed $condition \
-                [dict get $outcome response] [dict get $outcome settled] [dict get $outcome settle_ps]] ,]
+                [dict get $outcome response] [dict get $outcome settled] [dict get $outcome settle_ps] \
+                [dict get $outcome monitor]] ,]
             incr challenge
         }
+    }
+    set cycle 0
+    foreach reference $references {
+        lappend lines [join [list $corner $sample R $cycle $noise_seed reference [dict get $reference response] \
+            [dict get $reference settled] [dict get $reference settle_ps] [dict get $reference monitor]] ,]
+        incr cycle
     }
     botari::ngspice::write_lines $path $lines
 }
@@ -595,8 +771,8 @@ proc botari::ring_bench::command {} {
     }
     botari::netlist::check $env(SIGNOFF_NETLIST) brring8 $botari::ring::ports
 
-    # The sign-off tool runs samples side by side, so one deck holds
-    # every challenge of the sample.
+    # The sign-off tool runs samples side by side, so the decks of one
+    # sample run one after another.
     botari::ngspice::configure -base [file join $env(SIGNOFF_DIR) botari] -limit 1
     set corner [dict create name $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)]
     lassign [noise_of $env(SIGNOFF_CORNER)] sigma sample_time
@@ -606,14 +782,15 @@ proc botari::ring_bench::command {} {
         lappend items [list $index $bits]
         incr index
     }
-    set job [job ring $corner [dict create file [file normalize $env(SIGNOFF_HEADER)]] \
+    set counts [controlled ring $corner [dict create file [file normalize $env(SIGNOFF_HEADER)]] \
         [file normalize $env(SIGNOFF_NETLIST)] $sigma $sample_time $items]
-    set result [botari::ngspice::run $job]
-    set counts [outcomes $job $result]
 
     write_responses [file join $env(SIGNOFF_DIR) responses.csv] $env(SIGNOFF_CORNER) $env(SIGNOFF_SEED) \
-        [dict get $counts outcomes] $noise_seed nominal
-    set figures [figures [dict get $counts outcomes]]
+        [dict get $counts outcomes] [dict get $counts references] $noise_seed nominal
+    set figures [figures [dict get $counts outcomes] [dict get $counts references]]
+    foreach line [disagreements [dict get $counts outcomes] [dict get $counts references]] {
+        puts $line
+    }
     set settle 0
     foreach ring [dict keys [dict get $counts outcomes]] {
         foreach outcome [dict get $counts outcomes $ring] {
@@ -623,11 +800,11 @@ proc botari::ring_bench::command {} {
     dict set figures settle_max_ns [expr {$settle / 1000.0}]
     dict set figures early_stop_pct [expr {100.0 * ([dict get $counts transients] - [dict get $counts full_length_runs]) \
         / [dict get $counts transients]}]
-    foreach name {core_seconds sim_ns full_length_runs transients} {
+    foreach name {core_seconds reference_core_seconds sim_ns full_length_runs transients} {
         dict set figures $name [dict get $counts $name]
     }
-    foreach name {inter_hd_pct hw_pct waveform_settled_pct settle_max_ns early_stop_pct core_seconds sim_ns \
-            full_length_runs transients} {
+    foreach name {inter_hd_pct hw_pct settled_pct monitor_agrees waveform_settled_pct settle_max_ns early_stop_pct \
+            core_seconds reference_core_seconds sim_ns full_length_runs transients} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }
 }

@@ -7,13 +7,21 @@ package require json
 package require csv
 
 namespace eval counter {
-    variable header     corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps
+    variable header     corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps,monitor
     variable rings      {A B}
     variable challenges 16
-    variable figures    {inter_hd_pct hw_pct waveform_settled_pct}
-    variable rows       {inter_hd inter_hd_pct hamming_weight hw_pct}
     variable condition  nominal
     variable noise_seed 1
+    variable figures    {inter_hd_pct hw_pct waveform_settled_pct settled_pct monitor_agrees}
+    variable spec_items {inter_hd hamming_weight settled monitor_agrees}
+
+    # monitor_agrees is not a mean, so its values.csv row is left unread.
+    variable rows {inter_hd inter_hd_pct hamming_weight hw_pct settled settled_pct}
+
+    # known-answer cycles
+    variable reference         R
+    variable reference_label   reference
+    variable reference_settled {1 0 0}
 
     # A printed figure must agree within its %.6g rounding. values.csv
     # may round its means, so a mean agrees within 5e-4 plus 1e-6 of
@@ -118,17 +126,22 @@ proc counter::read_lines {path} {
     return $lines
 }
 
-# read_responses PATH CORNER SAMPLE -> dict of ring -> {responses settled}
+# read_responses PATH CORNER SAMPLE -> dict of ring -> {responses settled monitor}
 #
 # Every row is checked, whatever its condition and seed. Only the
-# nominal rows at seed 1 are counted, and each ring must have exactly
-# one of those for every challenge.
+# nominal rows at seed 1 of rings A and B are counted, and each ring
+# must have exactly one of those for every challenge. Ring R must have
+# exactly one reference row for each known-answer cycle.
 proc counter::read_responses {path corner sample} {
     variable header
     variable rings
     variable challenges
     variable condition
     variable noise_seed
+    variable reference
+    variable reference_label
+    variable reference_settled
+    set cycles [llength $reference_settled]
 
     set lines [read_lines $path]
     if {![llength $lines]} {
@@ -148,10 +161,10 @@ proc counter::read_responses {path corner sample} {
         if {$line eq ""} {
             error "responses.csv line $number is garbled: the line is blank"
         }
-        if {[llength $fields] != 9} {
-            error "responses.csv line $number is garbled: [llength $fields] fields, not 9"
+        if {[llength $fields] != 10} {
+            error "responses.csv line $number is garbled: [llength $fields] fields, not 10"
         }
-        lassign $fields row_corner row_sample ring challenge row_seed row_condition response settled settle_ps
+        lassign $fields row_corner row_sample ring challenge row_seed row_condition response settled settle_ps monitor
         if {[catch {
             if {$row_corner ne $corner} {
                 error "corner '$row_corner' is not the folder's corner $corner"
@@ -159,10 +172,14 @@ proc counter::read_responses {path corner sample} {
             if {[whole $row_sample 0 999999 sample] != $sample} {
                 error "sample $row_sample is not the folder's sample $sample"
             }
-            if {$ring ni $rings} {
-                error "ring '$ring' is not one of [join $rings {, }]"
+            if {$ring ni [list {*}$rings $reference]} {
+                error "ring '$ring' is not one of [join [list {*}$rings $reference] {, }]"
             }
-            whole $challenge 0 [expr {$challenges - 1}] challenge
+            if {$ring eq $reference} {
+                whole $challenge 0 [expr {$cycles - 1}] "reference cycle"
+            } else {
+                whole $challenge 0 [expr {$challenges - 1}] challenge
+            }
             whole $row_seed 0 999999999 "noise seed"
             if {![regexp {^[a-z][a-z0-9_]*$} $row_condition]} {
                 error "condition '$row_condition' is not a word"
@@ -170,6 +187,24 @@ proc counter::read_responses {path corner sample} {
             bit $response response
             bit $settled settled
             whole $settle_ps 0 999999999999 settle_ps
+            bit $monitor monitor
+
+            # reference rows
+            if {$ring ne $reference && $row_condition eq $reference_label} {
+                error "ring $ring has condition $reference_label, which only ring $reference may have"
+            }
+            if {$ring eq $reference} {
+                if {$row_condition ne $reference_label} {
+                    error "ring $reference has condition '$row_condition', not $reference_label"
+                }
+                if {$row_seed != $noise_seed} {
+                    error "ring $reference has noise seed $row_seed, not the run's $noise_seed"
+                }
+                set built [lindex $reference_settled $challenge]
+                if {$settled != $built} {
+                    error "reference cycle $challenge has settled $settled, but the bench builds it as $built"
+                }
+            }
         } message]} {
             error "responses.csv line $number is garbled: $message"
         }
@@ -180,31 +215,38 @@ proc counter::read_responses {path corner sample} {
                 (ring $ring, challenge $challenge, noise seed $row_seed, $row_condition)"
         }
         dict set seen $key $number
-        if {$row_condition eq $condition && $row_seed == $noise_seed} {
-            dict set kept $ring $challenge [list $response $settled]
+        if {$ring eq $reference || ($row_condition eq $condition && $row_seed == $noise_seed)} {
+            dict set kept $ring $challenge [list $response $settled $monitor]
         }
     }
 
     # missing rows
     set found [dict create]
-    foreach ring $rings {
+    foreach ring [list {*}$rings $reference] {
+        if {$ring eq $reference} {
+            lassign [list $cycles $reference_label cycle] count label unit
+        } else {
+            lassign [list $challenges $condition challenge] count label unit
+        }
         set responses {}
         set settles   {}
+        set monitors  {}
         set missing   {}
-        for {set challenge 0} {$challenge < $challenges} {incr challenge} {
+        for {set challenge 0} {$challenge < $count} {incr challenge} {
             if {![dict exists $kept $ring $challenge]} {
                 lappend missing $challenge
                 continue
             }
-            lassign [dict get $kept $ring $challenge] response settled
+            lassign [dict get $kept $ring $challenge] response settled monitor
             lappend responses $response
             lappend settles   $settled
+            lappend monitors  $monitor
         }
         if {[llength $missing]} {
-            error "responses.csv is missing ring $ring rows ($condition, noise seed $noise_seed)\
-                for challenge [join $missing {, }]"
+            error "responses.csv is missing ring $ring rows ($label, noise seed $noise_seed)\
+                for $unit [join $missing {, }]"
         }
-        dict set found $ring [dict create responses $responses settled $settles]
+        dict set found $ring [dict create responses $responses settled $settles monitor $monitors]
     }
     return $found
 }
@@ -272,6 +314,7 @@ proc counter::read_values {path} {
 
 # read_report PATH -> dict of spec item name -> status
 proc counter::read_report {path} {
+    variable spec_items
     set text [join [read_lines $path] \n]
     if {[catch {json::json2dict $text} report]} {
         error "report.json is not readable JSON"
@@ -290,7 +333,7 @@ proc counter::read_report {path} {
         }
         dict set found $name $status
     }
-    foreach name {inter_hd hamming_weight} {
+    foreach name $spec_items {
         if {![dict exists $found $name]} {
             error "report.json has no spec item $name"
         }
@@ -322,17 +365,39 @@ proc counter::ones {bits} {
 }
 
 # figures RINGS -> dict of figure -> value, for one run
+#
+# The monitor's settled count is taken only when its flag matches the
+# waveform on every nominal and reference row. One mismatch zeroes
+# settled_pct for the run.
 proc counter::figures {rings} {
+    variable reference
     set first  [dict get $rings A responses]
     set second [dict get $rings B responses]
     set bits   [llength $first]
     set total  [expr {2 * $bits}]
     set ones   [expr {[ones $first] + [ones $second]}]
     set held   [expr {[ones [dict get $rings A settled]] + [ones [dict get $rings B settled]]}]
+
+    # settling monitor
+    set agree     1
+    set confirmed 0
+    dict for {ring entry} $rings {
+        foreach settled [dict get $entry settled] monitor [dict get $entry monitor] {
+            if {$settled != $monitor} {
+                set agree 0
+            }
+            if {$ring ne $reference && $settled && $monitor} {
+                incr confirmed
+            }
+        }
+    }
+
     return [dict create \
         inter_hd_pct         [expr {100.0 * [hamming $first $second] / $bits}] \
         hw_pct               [expr {100.0 * $ones / $total}] \
-        waveform_settled_pct [expr {100.0 * $held / $total}]]
+        waveform_settled_pct [expr {100.0 * $held / $total}] \
+        settled_pct          [expr {$agree ? 100.0 * $confirmed / $total : 0.0}] \
+        monitor_agrees       $agree]
 }
 
 # all_pairs INSTANCES -> mean inter-instance HD in %, Eq. 1 of Cui et al.
@@ -380,7 +445,14 @@ proc counter::check_run {rundir corner sample} {
         }
         set value [dict get $counted $figure]
         set shown [dict get $printed $figure]
-        if {![agrees $value $shown $printed_relative]} {
+
+        # A flag is printed whole, so it must match exactly.
+        if {$figure eq "monitor_agrees"} {
+            set same [expr {$value == $shown}]
+        } else {
+            set same [agrees $value $shown $printed_relative]
+        }
+        if {!$same} {
             lappend wrong "$figure is [shown $value] from responses.csv, but command.log prints [shown $shown]"
         }
     }
@@ -524,8 +596,9 @@ proc counter::count {rundir} {
                 outside $pairs_least to $pairs_greatest %"
         }
 
-        set entry [dict create instances [llength $instances] pairs $pairs]
-        foreach figure {inter_hd_pct hw_pct waveform_settled_pct} {
+        set entry [dict create instances [llength $instances] pairs $pairs \
+            agreeing [ones [dict get $found monitor_agrees]] runs $count]
+        foreach figure {inter_hd_pct hw_pct waveform_settled_pct settled_pct} {
             set list [dict get $found $figure]
             dict set entry $figure [list [mean $list] {*}[range $list]]
         }
@@ -537,16 +610,20 @@ proc counter::count {rundir} {
 # ---- output ------------------------------------------------------
 
 proc counter::table {summary} {
-    set layout "%-8s %-10s %-24s %-24s %-11s %s"
-    set lines  [list [format $layout corner instances "inter_hd % (min..max)" "hw % (min..max)" "settled %" "all-pairs HD %"]]
+    set layout "%-8s %-10s %-24s %-24s %-11s %-11s %-15s %s"
+    set lines  [list [format $layout corner instances "inter_hd % (min..max)" "hw % (min..max)" \
+        "waveform %" "settled %" "monitor agrees" "all-pairs HD %"]]
     dict for {corner entry} $summary {
         set cells {}
         foreach figure {inter_hd_pct hw_pct} {
             lassign [dict get $entry $figure] mean least greatest
             lappend cells "[shown $mean] ([shown $least]..[shown $greatest])"
         }
+        foreach figure {waveform_settled_pct settled_pct} {
+            lappend cells [shown [lindex [dict get $entry $figure] 0]]
+        }
         lappend lines [format $layout $corner [dict get $entry instances] {*}$cells \
-            [shown [lindex [dict get $entry waveform_settled_pct] 0]] [shown [dict get $entry pairs]]]
+            [dict get $entry agreeing]/[dict get $entry runs] [shown [dict get $entry pairs]]]
     }
     return $lines
 }

@@ -96,14 +96,18 @@ proc botari::noise::challenge_lines {challenge bits noise_seed tran vdd sources}
         incr stage
     }
 
-    # source restart
+    lappend lines {*}[restart_lines $sources] "setseed $number" $tran
+    return $lines
+}
+
+# Alter lines that give every source of SOURCES its deck parameters again
+proc botari::noise::restart_lines {sources} {
+    set lines {}
     foreach line $sources {
         if {![regexp -nocase {^(inoise_\S+)\s+\S+\s+\S+\s+trrandom\(([^()]*)\)$} $line -> name parameters]} {
             error "'$line' is not a noise source line"
         }
         lappend lines "alter @$name\[trrandom\] = \[ $parameters \]"
     }
-
-    lappend lines "setseed $number" $tran
     return $lines
 }

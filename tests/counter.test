@@ -155,7 +155,7 @@ test counter-4.2 {a run without responses.csv fails} -body {
     set folder [rundir no_responses]
     file delete [run_file $folder tt 2 responses.csv]
     problems $folder
-} -result {{spec/ring/tt_sample_2: responses.csv is missing} {tt: inter_hd in values.csv was not checked, because 1 of 2 runs could not be read} {tt: hamming_weight in values.csv was not checked, because 1 of 2 runs could not be read} {tt: all-pairs HD was not checked, because 1 of 2 runs could not be read}}
+} -result {{spec/ring/tt_sample_2: responses.csv is missing} {tt: inter_hd in values.csv was not checked, because 1 of 2 runs could not be read} {tt: hamming_weight in values.csv was not checked, because 1 of 2 runs could not be read} {tt: settled in values.csv was not checked, because 1 of 2 runs could not be read} {tt: all-pairs HD was not checked, because 1 of 2 runs could not be read}}
 
 test counter-4.3 {a run without command.log fails} -body {
     set folder [rundir no_log]
@@ -175,18 +175,24 @@ test counter-4.5 {garbled lines fail} -body {
     set path [run_file [rundir garbled] tt 1 responses.csv]
     set saved [lines_of $path]
     lmap text {
-        tt,1,A,3,1,nominal,0,1
-        tt,1,A,3,1,nominal,2,1,2225
-        tt,1,A,3,1,nominal,0,x,2225
-        tt,1,C,3,1,nominal,0,1,2225
-        tt,1,A,16,1,nominal,0,1,2225
-        tt,1,A,3.0,1,nominal,0,1,2225
-        tt,1,A,03,1,nominal,0,1,2225
-        ss,1,A,3,1,nominal,0,1,2225
-        tt,2,A,3,1,nominal,0,1,2225
-        tt,1,A,3,x,nominal,0,1,2225
-        tt,1,A,3,1,,0,1,2225
-        tt,1,A,3,1,nominal,0,1,-5
+        tt,1,A,3,1,nominal,0,1,2225
+        tt,1,A,3,1,nominal,2,1,2225,1
+        tt,1,A,3,1,nominal,0,x,2225,1
+        tt,1,C,3,1,nominal,0,1,2225,1
+        tt,1,A,16,1,nominal,0,1,2225,1
+        tt,1,A,3.0,1,nominal,0,1,2225,1
+        tt,1,A,03,1,nominal,0,1,2225,1
+        ss,1,A,3,1,nominal,0,1,2225,1
+        tt,2,A,3,1,nominal,0,1,2225,1
+        tt,1,A,3,x,nominal,0,1,2225,1
+        tt,1,A,3,1,,0,1,2225,1
+        tt,1,A,3,1,nominal,0,1,-5,1
+        tt,1,A,3,1,nominal,0,1,2225,2
+        tt,1,A,3,1,reference,0,1,2225,1
+        tt,1,R,1,1,nominal,0,0,998750,0
+        tt,1,R,3,1,reference,0,0,998750,0
+        tt,1,R,1,2,reference,0,0,998750,0
+        tt,1,R,2,1,reference,1,1,999250,1
         {}
     } {
         write_lines $path $saved
@@ -194,14 +200,14 @@ test counter-4.5 {garbled lines fail} -body {
         string map [list "spec/ring/tt_sample_1: responses.csv line 5 is garbled: " {}] \
             [lindex [problems [file dirname [file dirname [file dirname [file dirname $path]]]]] 0]
     }
-} -result {{8 fields, not 9} {response '2' is not 0 or 1} {settled 'x' is not 0 or 1} {ring 'C' is not one of A, B} {challenge 16 lies outside 0 to 15} {challenge '3.0' is not a whole number} {challenge '03' is not a whole number} {corner 'ss' is not the folder's corner tt} {sample 2 is not the folder's sample 1} {noise seed 'x' is not a whole number} {condition '' is not a word} {settle_ps '-5' is not a whole number} {the line is blank}}
+} -result {{9 fields, not 10} {response '2' is not 0 or 1} {settled 'x' is not 0 or 1} {ring 'C' is not one of A, B, R} {challenge 16 lies outside 0 to 15} {challenge '3.0' is not a whole number} {challenge '03' is not a whole number} {corner 'ss' is not the folder's corner tt} {sample 2 is not the folder's sample 1} {noise seed 'x' is not a whole number} {condition '' is not a word} {settle_ps '-5' is not a whole number} {monitor '2' is not 0 or 1} {ring A has condition reference, which only ring R may have} {ring R has condition 'nominal', not reference} {reference cycle 3 lies outside 0 to 2} {ring R has noise seed 2, not the run's 1} {reference cycle 2 has settled 1, but the bench builds it as 0} {the line is blank}}
 
 test counter-4.6 {a duplicated row fails} -body {
     set folder [rundir duplicated]
     set path   [run_file $folder tt 1 responses.csv]
     add_line $path [lindex [lines_of $path] 4]
     problems $folder
-} -match glob -result {{spec/ring/tt_sample_1: responses.csv line 66 duplicates line 5 (ring A, challenge 3, noise seed 1, nominal)} *}
+} -match glob -result {{spec/ring/tt_sample_1: responses.csv line 69 duplicates line 5 (ring A, challenge 3, noise seed 1, nominal)} *}
 
 # A ripple row for the same challenge is still there and must not stand in.
 test counter-4.7 {a missing row fails} -body {
@@ -212,7 +218,7 @@ test counter-4.7 {a missing row fails} -body {
 
 test counter-4.8 {a header that differs fails} -body {
     set folder [rundir header]
-    change_line [run_file $folder tt 2 responses.csv] 1 corner,sample,ring,challenge,seed,condition,response,settled,settle_ps
+    change_line [run_file $folder tt 2 responses.csv] 1 corner,sample,ring,challenge,seed,condition,response,settled,settle_ps,monitor
     problems $folder
 } -match glob -result {{spec/ring/tt_sample_2: responses.csv has the header 'corner,sample,ring,challenge,seed,condition,*', not 'corner,sample,ring,challenge,noise_seed,condition,*'} *}
 
@@ -235,7 +241,7 @@ test counter-4.10 {a values.csv mean off by one challenge fails, and one off by 
 
 test counter-4.11 {a corner without a hamming_weight row fails} -body {
     set folder [rundir no_row]
-    change_line [file join $folder spec values.csv] 6
+    change_line [file join $folder spec values.csv] 8
     problems $folder
 } -result {{values.csv has no hamming_weight row at ss}}
 
@@ -308,9 +314,9 @@ proc run_counter {args} {
 
 test counter-5.1 {a good folder prints its table and exits 0} -body {
     run_counter [rundir command_line]
-} -result {0 {corner   instances  inter_hd % (min..max)    hw % (min..max)          settled %   all-pairs HD %
-tt       4          15.625 (6.25..25)        54.6875 (50..59.375)     98.4375     44.7917
-ss       4          59.375 (18.75..100)      51.5625 (50..53.125)     100         53.125
+} -result {0 {corner   instances  inter_hd % (min..max)    hw % (min..max)          waveform %  settled %   monitor agrees  all-pairs HD %
+tt       4          15.625 (6.25..25)        54.6875 (50..59.375)     98.4375     98.4375     2/2             44.7917
+ss       4          59.375 (18.75..100)      51.5625 (50..53.125)     100         100         2/2             53.125
 counter: 4 runs agree} {}}
 
 test counter-5.2 {a failing folder exits 1 with its problems on stderr} -body {
@@ -318,11 +324,134 @@ test counter-5.2 {a failing folder exits 1 with its problems on stderr} -body {
     file delete [file join $folder report.json]
     lassign [run_counter $folder] code output errors
     list $code [lindex [split $output \n] end] $errors
-} -result [list 1 "ss       4          59.375 (18.75..100)      51.5625 (50..53.125)     100         53.125" \
+} -result [list 1 "ss       4          59.375 (18.75..100)      51.5625 (50..53.125)     100         100         2/2             53.125" \
     "counter: report.json is missing\ncounter: 1 problem in [file join $scratch command_line_failing]"]
 
 test counter-5.3 {no run folder prints the usage and exits 2} -body {
     run_counter
 } -result {2 {} {usage: tclsh botari/counter.tcl RUNDIR}}
+
+# ---- settling monitor --------------------------------------------
+
+# ring_flags SETTLED MONITOR -> one ring of read_responses
+proc ring_flags {settled monitor} {
+    return [dict create responses [bits 0110100110010110] settled [bits $settled] monitor [bits $monitor]]
+}
+
+proc monitor_summary {rundir corner} {
+    set entry [dict get [counter::count $rundir] corners $corner]
+    return [list [lmap value [dict get $entry settled_pct] {counter::shown $value}] \
+        [dict get $entry agreeing]/[dict get $entry runs]]
+}
+
+# Challenge 1 of ring A and 7 of ring B have both flags at 0, so 30 of
+# the 32 responses count.
+test counter-6.1 {settled_pct of 30 confirmed responses in 32 is 93.75 %} -body {
+    set rings [dict create \
+        A [ring_flags 1011111111111111 1011111111111111] \
+        B [ring_flags 1111111011111111 1111111011111111] \
+        R [dict create responses {1 0 1} settled {1 0 0} monitor {1 0 0}]]
+    set figures [counter::figures $rings]
+    list [dict get $figures settled_pct] [dict get $figures monitor_agrees] \
+        [dict get $figures waveform_settled_pct] [problems [rundir unsettled unsettled]] \
+        [monitor_summary [rundir unsettled unsettled] tt]
+} -result {93.75 1 93.75 {} {{95.3125 93.75 96.875} 2/2}}
+
+test counter-6.2 {one response whose monitor flag differs from settled zeroes settled_pct} -body {
+    set rings [dict create \
+        A [ring_flags 1111111111111111 1111011111111111] \
+        B [ring_flags 1111111111111111 1111111111111111] \
+        R [dict create responses {1 0 1} settled {1 0 0} monitor {1 0 0}]]
+    set figures [counter::figures $rings]
+    list [dict get $figures settled_pct] [dict get $figures monitor_agrees] [dict get $figures waveform_settled_pct]
+} -result {0.0 0 100.0}
+
+# tt sample 2 has ring A, challenge 4 flagged unsettled by the monitor
+# alone, and its command.log prints monitor_agrees 0 and settled_pct 0.
+test counter-6.3 {a run whose command.log prints the disagreement passes} -body {
+    set folder [rundir disputed disputed]
+    list [problems $folder] [monitor_summary $folder tt] [monitor_summary $folder ss]
+} -result {{} {{50 0 100} 1/2} {{100 100 100} 2/2}}
+
+# 93.75 % is the confirmed count with the mismatch ignored.
+test counter-6.4 {a disagreeing run that prints settled_pct or monitor_agrees as if all agreed fails} -body {
+    set folder [rundir disputed_printed disputed]
+    set path   [run_file $folder tt 2 command.log]
+    change_line $path 8 "settled_pct = 93.75"
+    set settled [lindex [problems $folder] 0]
+    change_line $path 8 "settled_pct = 0"
+    change_line $path 7 "monitor_agrees = 1"
+    list $settled [lindex [problems $folder] 0]
+} -result {{spec/ring/tt_sample_2: settled_pct is 0 from responses.csv, but command.log prints 93.75} {spec/ring/tt_sample_2: monitor_agrees is 0 from responses.csv, but command.log prints 1}}
+
+# Line 67 is reference cycle 1 of tt sample 1, which never settles.
+test counter-6.5 {a monitor flag of 1 on reference cycle 1 gives monitor_agrees 0} -body {
+    set rings [dict create \
+        A [ring_flags 1111111111111111 1111111111111111] \
+        B [ring_flags 1111111111111111 1111111111111111] \
+        R [dict create responses {1 0 1} settled {1 0 0} monitor {1 1 0}]]
+    set figures [counter::figures $rings]
+    set folder [rundir reference_monitor]
+    change_line [run_file $folder tt 1 responses.csv] 67 tt,1,R,1,1,reference,0,0,998750,1
+    list [dict get $figures monitor_agrees] [dict get $figures settled_pct] [lindex [problems $folder] 0] \
+        [problems [rundir reference_flag reference_flag]] [monitor_summary [rundir reference_flag reference_flag] tt]
+} -result {0 0.0 {spec/ring/tt_sample_1: settled_pct is 0 from responses.csv, but command.log prints 100; monitor_agrees is 0 from responses.csv, but command.log prints 1} {} {{48.4375 0 96.875} 1/2}}
+
+test counter-6.6 {a missing, duplicated or extra reference row fails} -body {
+    set folder [rundir references]
+    set path   [run_file $folder tt 1 responses.csv]
+    set saved  [lines_of $path]
+    change_line $path 67
+    set missing [lindex [problems $folder] 0]
+    write_lines $path $saved
+    add_line $path [lindex $saved 67]
+    set duplicated [lindex [problems $folder] 0]
+    write_lines $path $saved
+    add_line $path tt,1,R,3,1,reference,0,0,999000,0
+    list $missing $duplicated [lindex [problems $folder] 0]
+} -result {{spec/ring/tt_sample_1: responses.csv is missing ring R rows (reference, noise seed 1) for cycle 1} {spec/ring/tt_sample_1: responses.csv line 69 duplicates line 68 (ring R, challenge 2, noise seed 1, reference)} {spec/ring/tt_sample_1: responses.csv line 69 is garbled: reference cycle 3 lies outside 0 to 2}}
+
+test counter-6.7 {a reference row with settled 1 on cycle 2 is garbled} -body {
+    set folder [rundir reference_settled]
+    change_line [run_file $folder tt 1 responses.csv] 68 tt,1,R,2,1,reference,1,1,999250,1
+    problems $folder
+} -match glob -result {{spec/ring/tt_sample_1: responses.csv line 68 is garbled: reference cycle 2 has settled 1, but the bench builds it as 0} *}
+
+test counter-6.8 {a ring A row with condition reference is garbled} -body {
+    set folder [rundir reference_ring]
+    change_line [run_file $folder tt 1 responses.csv] 5 tt,1,A,3,1,reference,0,1,2225,1
+    problems $folder
+} -match glob -result {{spec/ring/tt_sample_1: responses.csv line 5 is garbled: ring A has condition reference, which only ring R may have} *}
+
+test counter-6.9 {a command.log without monitor_agrees or settled_pct fails} -body {
+    set folder [rundir monitor_log]
+    change_line [run_file $folder tt 1 command.log] 7
+    change_line [run_file $folder ss 2 command.log] 8
+    lsort [problems $folder]
+} -match glob -result {{spec/ring/ss_sample_2: command.log does not print settled_pct} {spec/ring/tt_sample_1: command.log does not print monitor_agrees} *}
+
+# The monitor_agrees row is not a mean, so a where of another form passes.
+test counter-6.10 {a corner without a settled row fails, and the monitor_agrees row is not read} -body {
+    set folder [rundir settled_row]
+    set path   [file join $folder spec values.csv]
+    change_line $path 6 {monitor_agrees,"tt, worst of 2 samples",0,,layout}
+    set other [problems $folder]
+    change_line $path 5
+    list $other [problems $folder]
+} -result {{} {{values.csv has no settled row at tt}}}
+
+test counter-6.11 {a report.json without the settled or monitor_agrees item fails} -body {
+    set folder [rundir report_items]
+    set path   [file join $folder report.json]
+    set saved  [lines_of $path]
+    write_lines $path [lsearch -all -inline -not $saved {*"settled"*}]
+    set settled [problems $folder]
+    write_lines $path [lsearch -all -inline -not $saved {*"monitor_agrees"*}]
+    list $settled [problems $folder]
+} -result {{{report.json has no spec item settled}} {{report.json has no spec item monitor_agrees}}}
+
+test counter-6.12 {the table gives the settled mean and the agreeing runs of each corner} -body {
+    lrange [counter::table [dict get [counter::count [rundir disputed_table disputed]] corners]] 1 end
+} -result {{tt       4          15.625 (6.25..25)        54.6875 (50..59.375)     98.4375     50          1/2             44.7917} {ss       4          59.375 (18.75..100)      51.5625 (50..53.125)     100         100         2/2             53.125}}
 
 cleanupTests

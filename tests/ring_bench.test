@@ -148,8 +148,8 @@ test ring_bench-3.6 {one that begins just early enough stops} -body {
 } -result 1
 
 test ring_bench-3.7 {the cycle puts the limit 1 ns before the window and the window 900 ns after release} -body {
-    lmap key {start release open limit end} {format %.5g [expr {[dict get $timing $key] * 1e9}]}
-} -result {0.5 4.5 904.5 903.5 1000.5}
+    lmap key {start release open limit close end} {format %.5g [expr {[dict get $timing $key] * 1e9}]}
+} -result {0.5 4.5 904.5 903.5 1000.5 1001}
 
 # ---- outcomes ----------------------------------------------------
 
@@ -189,12 +189,47 @@ test ring_bench-4.4 {rings with unequal counts fail} -body {
 } -returnCodes error -match glob -result {rings a and b have 1 and 0 responses}
 
 test ring_bench-4.5 {responses.csv holds one row a ring and challenge} -body {
-    set outcomes [dict create a [list [dict create response 1 settled 1 settle_ps 2500]] \
-        b [list [dict create response 0 settled 0 settle_ps 930000]]]
+    set outcomes [dict create a [list [dict create response 1 settled 1 settle_ps 2500 monitor 1]] \
+        b [list [dict create response 0 settled 0 settle_ps 930000 monitor 0]]]
+    set references [list [dict create response 1 settled 1 settle_ps 900000 monitor 1]]
     set path [file join $::scratch responses.csv]
-    botari::ring_bench::write_responses $path tt 3 $outcomes 1 nominal
+    botari::ring_bench::write_responses $path tt 3 $outcomes $references 1 nominal
     string trim [botari::ngspice::read_text $path]
-} -result "corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps\ntt,3,A,0,1,nominal,1,1,2500\ntt,3,B,0,1,nominal,0,0,930000"
+} -result "corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps,monitor\ntt,3,A,0,1,nominal,1,1,2500,1\ntt,3,B,0,1,nominal,0,0,930000,0\ntt,3,R,0,1,reference,1,1,900000,1"
+
+test ring_bench-4.6 {settled share and agreement of the monitor by hand} -body {
+    set a {}
+    set b {}
+    foreach x {1 1 0 1} y {1 0 0 1} {
+        lappend a [dict create response 1 settled $x settle_ps 0 monitor $x]
+        lappend b [dict create response 0 settled $y settle_ps 0 monitor $y]
+    }
+    set references [list [dict create settled 1 monitor 1] [dict create settled 0 monitor 0] [dict create settled 0 monitor 0]]
+    set figures [botari::ring_bench::figures [dict create a $a b $b] $references]
+    list [dict get $figures settled_pct] [dict get $figures monitor_agrees]
+} -result {62.5 1}
+
+test ring_bench-4.7 {one flag against its waveform zeroes the settled share, in a ring or a reference} -body {
+    set a [list [dict create response 1 settled 1 settle_ps 0 monitor 1] [dict create response 1 settled 1 settle_ps 0 monitor 0]]
+    set b [list [dict create response 0 settled 1 settle_ps 0 monitor 1] [dict create response 0 settled 1 settle_ps 0 monitor 1]]
+    set good [list [dict create settled 1 monitor 1] [dict create settled 0 monitor 0] [dict create settled 0 monitor 0]]
+    set ring [botari::ring_bench::figures [dict create a $a b $b] $good]
+    lset a 1 [dict create response 1 settled 1 settle_ps 0 monitor 1]
+    set wrong [list [dict create settled 1 monitor 1] [dict create settled 0 monitor 1] [dict create settled 0 monitor 0]]
+    set reference [botari::ring_bench::figures [dict create a $a b $b] $wrong]
+    list [dict get $ring settled_pct] [dict get $ring monitor_agrees] \
+        [dict get $reference settled_pct] [dict get $reference monitor_agrees]
+} -result {0.0 0 0.0 0}
+
+test ring_bench-4.8 {the monitor's figures need all three references} -body {
+    set a [list [dict create response 1 settled 1 settle_ps 0 monitor 1]]
+    set b [list [dict create response 0 settled 1 settle_ps 0 monitor 1]]
+    botari::ring_bench::figures [dict create a $a b $b] [list [dict create settled 1 monitor 1]]
+} -returnCodes error -match glob -result {*need the three known-answer references, not 1}
+
+test ring_bench-4.9 {brctl's port bits, most significant first} -body {
+    botari::controller::bits {{clk 0 0} {first 3 0}}
+} -result {d_clk d_first3 d_first2 d_first1 d_first0}
 
 # ---- waveform files ----------------------------------------------
 
@@ -228,7 +263,8 @@ proc finished {name rows {active {a b}}} {
     set folder [file join $scratch $name]
     file mkdir $folder
     write_waveform [file join $folder challenge0.dat] $rows
-    set job [dict create corner [dict create name tt vdd $vdd temp 27] timing $timing active $active stop 1 \
+    set job [dict create corner [dict create name tt vdd $vdd temp 27] timing $timing active $active stop 1 controller 0 \
+        references 0 previous {a 0 b 0} \
         challenges [list [list 0 {0 0 0 0 0 0 0 0}]]]
     return [list $job [dict create folder $folder core_seconds 1.0]]
 }
@@ -251,7 +287,7 @@ test ring_bench-6.3 {a full-length run whose rule holds early fails} -body {
     set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 20e-9 1 0] [row [dict get $timing end] 1 0]]
     lassign [finished missed $rows] job result
     botari::ring_bench::outcomes $job $result
-} -returnCodes error -match glob -result {*went on to 1000 ns although the stop rule holds at 10 ns}
+} -returnCodes error -match glob -result {*went on to 1001 ns although the stop rule holds at 10 ns}
 
 test ring_bench-6.4 {a ring that does not start from its previous latched state fails} -body {
     set rows [list [row 0 1 0] [reset_row 1e-9] {*}[latched 5e-9 10e-9 1 0]]
@@ -277,11 +313,11 @@ test ring_bench-6.7 {an unknown job option fails} -body {
 
 # ---- simulated rings ---------------------------------------------
 
-# One mismatch sample of the schematic ring at tt, run four ways at
+# One mismatch sample of the schematic ring at tt, run five ways at
 # once: the first three challenges jointly and one ring at a time with
 # the monitor, and challenge 0 at full length with reset released at
 # the usual time and 925 ns later, so that the rings latch inside the
-# window.
+# window. The same three challenges then run with brctl in the loop.
 set kit     [botari::project_kit]
 set corner  [dict get [botari::corners::load $botari::limits] tt]
 set netlist [file join $scratch brring8.spice]
@@ -306,6 +342,7 @@ set simulated [dict create]
 foreach job $jobs result [botari::ngspice::batch $jobs] {
     dict set simulated [dict get $job tag] [list $job $result]
 }
+set controlled [botari::ring_bench::controlled controlled $corner $header $netlist $sigma $sample_time $items]
 
 proc responses {tag ring} {
     lassign [dict get $::simulated $tag] job result
@@ -321,6 +358,19 @@ proc full_waveform {tag} {
 test ring_bench-7.1 {one ring at a time gives the responses of the joint run} -body {
     list [expr {[responses joint a] eq [responses ring_a a]}] [expr {[responses joint b] eq [responses ring_b b]}]
 } -result {1 1}
+
+test ring_bench-7.5 {brctl in the loop applies the same challenges and the rings give the same responses} -body {
+    set brctl {}
+    foreach ring {a b} {
+        lappend brctl [expr {[responses joint $ring] eq [lmap outcome [dict get $::controlled outcomes $ring] {
+            dict get $outcome response}]}]
+    }
+    set brctl
+} -result {1 1}
+
+test ring_bench-7.6 {the known-answer cycles flag the first reference settled and the other two not} -body {
+    lmap reference [dict get $::controlled references] {list [dict get $reference settled] [dict get $reference monitor]}
+} -result {{1 1} {0 0} {0 0}}
 
 test ring_bench-7.2 {the stop rule applied to a full-length run gives its responses and settle times} -body {
     set waveform [full_waveform full]
