@@ -495,17 +495,22 @@ proc botari::ring_bench::outcome {waveform ring vdd timing stopped} {
         settled [expr {$stopped ? 1 : !$crossed}] settle_ps $settle_ps end [lindex $final 0]]
 }
 
-# The ring must sit in the latched state of its previous response just
-# before reset is asserted.
-proc botari::ring_bench::check_start {waveform ring vdd timing previous where} {
-    set before [expr {[dict get $timing start] - 50e-12}]
+# last time point at or before TIME, empty when there is none
+proc botari::ring_bench::row_before {waveform time} {
     set row {}
     foreach candidate [dict get $waveform rows] {
-        if {[lindex $candidate 0] > $before} {
+        if {[lindex $candidate 0] > $time} {
             break
         }
         set row $candidate
     }
+    return $row
+}
+
+# The ring must sit in the latched state of its previous response just
+# before reset is asserted.
+proc botari::ring_bench::check_start {waveform ring vdd timing previous where} {
+    set row [row_before $waveform [expr {[dict get $timing start] - 50e-12}]]
     if {$row eq "" || ![valid $row [list [columns $waveform [lmap node [nodes $ring] {string cat v( $node )}]]] $vdd]} {
         error "$where: ring $ring is not in a latched state before reset"
     }
@@ -613,14 +618,7 @@ proc botari::ring_bench::controlled {tag corner header netlist sigma sample_time
 
 # brctl must apply the challenge of the run before reset is asserted
 proc botari::ring_bench::check_challenge {waveform bits vdd timing where} {
-    set before [expr {[dict get $timing start] - 50e-12}]
-    set row {}
-    foreach candidate [dict get $waveform rows] {
-        if {[lindex $candidate 0] > $before} {
-            break
-        }
-        set row $candidate
-    }
+    set row [row_before $waveform [expr {[dict get $timing start] - 50e-12}]]
     set stage 0
     foreach bit $bits {
         set level [lindex $row [lindex [columns $waveform [list v(c$stage)]] 0]]
