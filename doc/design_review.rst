@@ -8,9 +8,9 @@ Design review
 The Botari architecture was reviewed once before any design work, with only the requirements and the architecture
 as input. Every finding came with a failing case and was fixed in the architecture, and no limit of the
 specification was eased. The ring stage brstage and the folded ring brring8 are built so far, with their netlists,
-Magic layouts, LEF views, noise sources, the ring bench, the counter, tcltest suites and ``signoff run`` in CI. The
-runs that cover 1.1, 1.2, 1.4, 1.5, 2.1, 2.3, 2.4, 3.1, 3.5, the area check and the record check of 3.4 are
-therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
+Magic layouts, LEF views, noise sources, the ring bench with the controller brctl in the loop, the counter, tcltest
+suites, Icarus testbenches and ``signoff run`` in CI. The runs that cover 1.1 to 1.5, 2.1 to 2.4, 3.1, 3.3, 3.5, the
+area check and the record check of 3.4 are therefore in place now. Every other finding names the later block that brings its test, and that block stands as a
 row of signoff/pending until it is built.
 
 Severity is high when a row could pass or fail wrongly or CI could not finish, medium for a gap in cost or coverage,
@@ -36,8 +36,9 @@ and low when no failing case was found. The findings are listed in the table bel
    1.3, "A halved confirmation window is more lenient, so the monitor flags more responses settled and the settled
    row still passes. A run that only crashes is no catch.", high, "A second monitor checks known-answer references
    in every run (last edges before 904 ns, at 904 to 952 ns and at 952 to 1000 ns). A wrong flag sets settled_pct to
-   0, so halved_confirmation fails spec:settled.", "Icarus testbenches and the halved_confirmation fault. Come with
-   the settling monitor brctl."
+   0, so halved_confirmation fails spec:settled.", "tb/ (``make tb`` in CI): edges inside 904 to 952 ns and 952 to
+   1000 ns, a pulse shorter than a clock period and the known-answer cycles. The fault halved_confirmation (window
+   of 48 ns) reruns the settled row in every ``signoff run``."
    1.4, "The trrandom stream runs on between transients, so a response at noise seed 3 depends on the challenges
    simulated before it.", high, "``setseed`` is called from the noise seed and challenge index before every
    transient, each ring has one set of sources, and challenges are applied with ``alter``. ``setseed`` alone left
@@ -61,8 +62,8 @@ and low when no failing case was found. The findings are listed in the table bel
    stop against the rule applied to its waveform."
    2.2, "The settled row is a mean over 10 samples. Nine samples at 95 % and one zeroed sample give 85.5 %, which
    passes the 80 % limit.", high, "Every run prints monitor_agrees, and a locked row holds it at 1 in every sample.
-   The reference results go into responses.csv for the counter.", "The monitor_agrees row. Comes with the settling
-   monitor brctl."
+   The reference results go into responses.csv for the counter.", "The monitor_agrees row in every ``signoff run``,
+   and the counter, which recounts monitor_agrees and settled_pct from responses.csv (tests/counter.test, 6.x)."
    2.3, "A sampled row with no corners ran at tt alone (``tt, mean of 2 samples`` on a scratch project), so five
    binding ring rows went unjudged at ss and ff.", high, "Every sampled row of the locked specification lists tt, ss
    and ff.", "report.json of the CI run gives inter_hd and hamming_weight as ``mean of 10 samples`` at tt, ss and
@@ -92,7 +93,8 @@ and low when no failing case was found. The findings are listed in the table bel
    3.3, "Three microseconds of held rings in every run cost about 39 s at the noise-free rate, 5,850 core-seconds
    over 150 runs, with no line in the budget.", medium, "The cycles run once before the first challenge of each
    bench run, with noise idle and a maximum step for the digital edges. Their measured cost has its own
-   line.", "Comes with the settling monitor brctl."
+   line.", "The ring bench runs them once a run, before its first challenge, and prints their cost as
+   reference_core_seconds. doc/budget.rst has the line."
    3.4, "A search of 100 evaluations on a short population adds at least 28 minutes to CI.", high, "The committed
    sizing record is the source of netlists and layouts. The full search runs by ``make size`` with its own budget
    line, and CI checks the equations against the record and runs a few evaluations.", "tests/sizing.test reruns the
@@ -185,8 +187,10 @@ below.
    6.4 and 6.5)."
    S5, "With c = cb = 0 and reset asserted, every hold device pulls the previous ring net high through its
    transmission gate and both footers are off, so all ring nodes sit at VDD.", low, "brctl drives cb as the inverse
-   of c from one flop, with an assertion, from power-up and through the known-answer cycles.", "Not built yet. The
-   rule is in the pending row of brctl."
+   of c from one value, with an assertion. While idle the value is read from the challenge table without a clock,
+   so that the operating point sees the challenge, and once running it comes from one register.", "The assertion in
+   rtl/brctl.v in every Icarus testbench, and the ring bench's check of the applied challenge before reset in every
+   run."
 
 The reviewer also noted that the Hamming weight of one instance has a standard deviation of about 0.30 at tt, so
 the mean over 20 instances has a standard deviation of about 6.8 points. A design with a true weight of 50 % then
@@ -259,7 +263,30 @@ decides a ring that has no mismatch. With the kit's mismatch, a second probe of 
 ring0 high in 22 of 48 runs (45.8 %), each with ring0 and ring1 at opposite rails 55 ns after release, so mismatch
 outweighs it there. The ring
 bench then measured the weight on 20 instances at each corner (README, Sec. 1.3). It lies within the row at tt and
-ss and 1.9 points above it at ff, and the row stays in signoff/pending with those figures. The same three samples
+ss and 2.5 points above it at ff (CI run of 6b98e52, with brctl in the loop; 1.9 points in the run of fa2c20c
+without it), and the row stays in signoff/pending with those figures. The same three samples
 (2, 6 and 7) give mean weights of 84 to 100 % at every corner, so the excess at ff comes from a few strongly biased
 instances, and whether the 0.056 fF imbalance adds to it has not been measured.
 
+7. The controller in the loop
+=============================
+
+Putting brctl into the ring bench through d_cosim showed three cases on 2026-12-24, each found by a run of the
+bench's decks outside CI on one schematic sample at tt. They are listed in the table below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   C1, "ngspice's Verilator shim keeps the model's last outputs in a static table across transients and reports only
+   the bits that differ. After the known-answer cycles, the first challenge's transient drove c = 0100 0000 for
+   challenge 0 (a7 in the table), and the rings evaluated a challenge that is not on the list.", high, "Each
+   transient runs in its own ngspice deck, one after another, and each challenge is handed the previous response
+   from the last deck.", "The bench's check of the applied challenge before reset in every run, and
+   tests/ring_bench.test 7.5, where brctl in the loop gives the responses of the source-driven run."
+   C2, "A digital node given twice in one DAC bridge's list (brctl's rst to both rings) scrambled every output of the
+   bridge.", high, "Ring B's reset has a bridge of its own.", "The same check and test as C1."
+   C3, "d_cosim evaluates the model only when an input changes, so every output is low at the operating point, and
+   c = cb = 0 until run rises.", medium, "run rises at 0.05 ns, and the pull that sets the previous latched state
+   holds the ring until 0.3 ns, so the inner nodes settle with the challenge in place before reset at 0.5 ns.",
+   "The bench's start-state check before reset in every run."

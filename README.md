@@ -15,6 +15,7 @@ signoff/pending until it is built.
 |---|---|---|
 | brstage | one ring stage of 16 transistors: two NOR2 gates, an input demultiplexer with hold devices, and footers that select the output | sizing record, netlist, Magic layout, LEF |
 | brring8 | eight brstage cells in a ring folded into two rows, a buffer on every ring node, dummy stages and buffers at the row ends, and a substrate-tap guard ring | netlist, Magic layout, LEF |
+| brctl | the challenge sequencer, the reset and evaluate cycle and three settling monitors | Verilog, Icarus testbenches, Verilator library for d_cosim |
 
 The stage routes the ring signal through one of two NOR2 gates, chosen by the challenge bit c
 and its complement cb. A transmission gate passes the ring input to the selected gate, and a
@@ -151,11 +152,12 @@ after the cycle of the Botari architecture, Sec. 5, shifted by 0.5 ns.
 | 4.5 ns | release, the evaluation starts |
 | 903.5 ns | last time at which a run may stop early (the window less the 1 ns ADC bridge delay) |
 | 904.5 ns | the confirmation window opens |
-| 1000.5 ns | end of a full-length run |
+| 1000.5 ns | end of the cycle, brctl stores its flags |
+| 1001 ns | end of a full-length run |
 
 Before each challenge every ring node is pulled through 1 kOhm to the level of the latched state
-that the ring's previous response leaves (response 0 before the first), and the pull fades out
-by 50 ps. The inner nodes of the stages therefore start from a real reset after a latched
+that the ring's previous response leaves (response 0 before the first), until 0.3 ns, and the
+pull fades out by 0.35 ns. The inner nodes of the stages therefore start from a real reset after a latched
 evaluation, not from a DC operating point (doc/design_review.rst, S4).
 
 A run stops early once both rings have sat in a valid state for 5 ns, where every ring node lies
@@ -164,28 +166,34 @@ least 5 ns before 903.5 ns. A monitor in the deck does this: a B source is 1 whi
 valid, a 1 nF capacitor charges at 1 A while both are valid after release and before the limit
 and discharges at once otherwise, and `stop when v(hold) > 5` ends the transient. The bench
 applies the same rule in Tcl to every waveform it reads and fails the run when the two disagree
-by more than 0.25 ns. A run that does not stop goes to 1000.5 ns.
+by more than 0.25 ns. A run that does not stop goes to 1001 ns.
 
 The response of a ring is its buffered ring0 (resp) at the end of the run. Its settle time is
 the last crossing of half the supply on any of its ring nodes after release. A run that stops
 early counts as settled, and a full-length run counts as settled when resp does not cross after
-the window opens. This is the waveform's flag. The settled row waits for the settling monitor of
-brctl, so the bench prints the flag's share as waveform_settled_pct, not settled_pct. The figures printed by
+the window opens. This is the waveform's flag. The monitor's flag comes from brctl (Sec. 1.4).
+For a run that stopped early it is the flag that the monitor must give a node with no further
+transition, which the known-answer cycles of every run show that it gives. The figures printed by
 each run are listed below.
 
 | figure | meaning |
 |---|---|
 | inter_hd_pct | HD between rings A and B over the 16 challenges (row inter_hd) |
 | hw_pct | ones among the 32 responses of both rings (row hamming_weight) |
+| settled_pct | responses that the monitor flags settled and the waveform confirms (row settled), 0 when any flag or reference disagrees with its waveform |
+| monitor_agrees | 1 when every flag and all three references agree with their waveforms (row monitor_agrees) |
 | waveform_settled_pct | responses settled by the waveform's flag |
 | settle_max_ns | the longest settle time of the run |
 | early_stop_pct, full_length_runs, transients | transients that stopped early, and the count that went to full length |
-| sim_ns, core_seconds | simulated time summed over the transients, and the user and system seconds of ngspice |
+| sim_ns, core_seconds, reference_core_seconds | simulated time summed over the transients, the user and system seconds of ngspice, and those of the known-answer cycles alone |
 
 Every run writes responses.csv in its run folder, one row a ring and challenge, with the
-columns corner, sample, ring, challenge, noise_seed, condition, response, settled and settle_ps.
+columns corner, sample, ring, challenge, noise_seed, condition, response, settled, settle_ps and
+monitor (the monitor's flag), and three rows of ring R with condition reference, one for each
+known-answer cycle. Every run also logs each flag that disagrees with its waveform.
 The counter (`tclsh botari/counter.tcl build/signoff/brpuf`) shares no code with the bench. It
-reads every run folder, recomputes inter_hd_pct, hw_pct and waveform_settled_pct, compares them
+reads every run folder, recomputes inter_hd_pct, hw_pct, waveform_settled_pct, settled_pct and
+monitor_agrees, compares them
 with each run's printed figures, with spec/values.csv and with report.json, and gives the HD over
 all pairs of the 20 instances of each corner, as Eq. 1 of "Ultra-Lightweight and Reconfigurable
 Tristate Inverter Based Physical Unclonable Function Design" (Sec. III-B-1). It fails on a
@@ -206,27 +214,40 @@ those of the whole run, and requires the joint run's monitor to stop where the r
 third full-length run releases reset 925 ns late, so that both rings latch inside the window,
 and the rule must not stop it.
 
-The figures below are from the `signoff run` in .ci/run on a clean clone of commit fa2c20c, on
-2026-12-24. Each is the mean over the 10 samples of a corner, with the least and greatest
-sample in brackets. The all-pairs HD is the counter's, over the 20 instances of each corner.
+The figures below are from the `signoff run` in .ci/run on a clean clone of commit 6b98e52, on
+2026-12-24, with brctl in the loop. Each is the mean over the 10 samples of a corner, with the
+least and greatest sample in brackets. The all-pairs HD is the counter's, over the 20 instances
+of each corner.
 
-| corner | inter_hd_pct (row inter_hd, 40 to 60 %) | hw_pct (row hamming_weight, 40 to 60 %) | all-pairs HD | waveform settled | longest settle time |
+| corner | inter_hd_pct (row inter_hd, 40 to 60 %) | hw_pct (row hamming_weight, 40 to 60 %) | all-pairs HD | settled_pct (row settled, at least 80 %) | monitor_agrees |
 |---|---|---|---|---|---|
-| tt | 44.4 % (0 to 87.5) | 57.2 % (12.5 to 100) | 50.1 % | 100 % | 75 ns |
-| ss | 46.9 % (0 to 87.5) | 56.6 % (6.25 to 100) | 50.4 % | 100 % | 168 ns |
-| ff | 43.8 % (0 to 81.25) | 61.9 % (31.25 to 100), unmet | 48.6 % | 100 % | 54 ns |
+| tt | 44.4 % (0 to 87.5) | 57.2 % (12.5 to 100) | 50.1 % | 100 % | 1 in 10 of 10 samples |
+| ss | 46.9 % (0 to 87.5) | 56.6 % (6.25 to 100) | 50.4 % | 100 % | 1 in 10 of 10 samples |
+| ff | 42.5 % (0 to 81.25) | 62.5 % (31.25 to 100), unmet | 48.0 % | 100 % | 1 in 10 of 10 samples |
 
-Every one of the 480 transients stopped early. The Hamming weight misses its row at ff by 1.9
-points and stays in signoff/pending with these figures. In three of the ten samples (2, 6 and 7)
+Every one of the 480 challenges stopped early, so every response is settled. The settle times of
+the 320 responses of a corner are given below.
+
+| corner | median | 90th percentile | longest |
+|---|---|---|---|
+| tt | 0.90 ns | 15.8 ns | 95.4 ns |
+| ss | 1.42 ns | 33.7 ns | 170.9 ns |
+| ff | 0.52 ns | 10.7 ns | 79.8 ns |
+
+The same bench without brctl (CI run of fa2c20c) gave the same figures at tt and ss, and at ff
+an inter-HD of 43.75 % and a weight of 61.9 %, two responses fewer at 1. brctl applies the
+challenge 0.05 ns into the transient, where the voltage sources applied it at the operating
+point, and its events change the time steps, so a response near its balance point can move. The
+Hamming weight misses its row at ff by 2.5 points and stays in signoff/pending with these figures. In three of the ten samples (2, 6 and 7)
 the mean weight of the two rings is 84 to 100 % at every corner, and single rings reach 75 to
 100 %, while the other seven samples average 41.5 % (tt), 42.0 % (ss) and 48.2 % (ff). The row's
 mean therefore rests on a few strongly biased instances (doc/design_review.rst, Sec. 6).
 
 The fault nor_pulldown_4x (tests/faults/nor_pulldown_4x.patch) widens the two NOR pull-downs
 of stage XS3 to four times wn_in in the ring netlist and the layout. Its rerun must fail the
-inter_hd row. Its rerun in the same CI run gave an inter-HD of 8.75 % at ff and 8.75 to
-21.25 % over the three corners, so signoff counts it caught. Run outside CI with all rows, the
-patched design gave the figures below. Both rows leave their limits at every corner, and the
+inter_hd row. Its rerun in the CI run of 6b98e52 gave an inter-HD of 8.75 % at ff and 8.75 to
+20.6 % over the three corners, so signoff counts it caught. Run outside CI with all rows and
+without brctl, the patched design gave the figures below. Both rows leave their limits at every corner, and the
 fault's entry names inter_hd, the row that the clean design meets.
 
 | corner | inter_hd_pct | hw_pct |
@@ -238,13 +259,81 @@ fault's entry names inter_hd, the row that the clean design meets.
 The patch also makes XS3 1.26 um taller and moves the row A side of the guard ring, which adds
 about 0.18 fF to ring3, so the row ring_cap_match fails on it as well.
 
+### 1.4 Controller
+
+brctl (rtl/brctl.v) is the digital side of the PUF: the challenge sequencer, the reset and
+evaluate cycle and three settling monitors. A 1 GHz clock counts 1,000 periods a cycle. Reset is
+asserted for the first 4, the ring evaluates for the other 996, and the last 96 (904 to 1000 ns)
+are the confirmation window. At the end of each cycle brctl stores each response and its flag
+and steps to the next of the 16 challenges, which it holds in a table of the list that the ring
+bench draws (Sec. 1.3). Its ports are listed below.
+
+| port | direction | use |
+|---|---|---|
+| clk | in | 1 GHz clock |
+| run | in | 0 holds the sequencer idle; the first rising clock edge with run = 1 starts count 0 |
+| first[3:0] | in | challenge index of the first cycle, taken while idle |
+| hold | in | 1 keeps ring reset asserted for the whole cycle (known-answer cycles) |
+| resp_a, resp_b | in | responses of rings A and B |
+| reference | in | known-answer input, watched by the third monitor |
+| rst | out | ring reset, from a register |
+| c[7:0], cb[7:0] | out | challenge bits and their complement |
+| index[3:0] | out | challenge index of the cycle |
+| response_a, response_b | out | each response at the end of the cycle |
+| settled_a, settled_b, settled_ref | out | 1 when the input made no transition inside the window of the last cycle |
+| valid | out | 1 from the end of the first cycle |
+
+c and cb come from one value, cb its complement, and an assertion holds cb equal to the
+inverse of c in simulation, because c = cb = 0 holds every ring node high through reset. While
+idle both are read from the table without a clock, so that a simulator's operating point sees
+the challenge. Each monitor marks an edge of its input with a flop clocked by the input's own
+edge, which the window enables, and the clocked side copies the mark into a base flop on every
+edge while the window is closed. A pulse shorter than a clock period inside the window is
+therefore caught, and no flop has two writers.
+
+The Icarus testbenches in tb/ (`make tb`, tb/run.sh) run brctl stand-alone with a response whose
+last edge is at 903 ns, one with an edge inside 904 to 952 ns, one inside 952 to 1000 ns, a pulse
+of 0.3 ns inside the window, a stop of run during evaluation, the challenge sequence against the
+list with the reset and hold timing, and the three known-answer cycles. Each fails on a wrong
+flag. `verilator --lint-only -Wall rtl/brctl.v` passes with two waivers explained in the source.
+
+`make rtl` builds brctl into build/rtl/brctl.so with `ngspice vlnggen` (Verilator, its default
+-Os, about 10 s). In the ring bench brctl drives rst, c and cb of both rings through DAC bridges
+with 20 ps edges and watches respa, respb and the reference through ADC bridges with the 1 ns
+delay of the architecture. An XSPICE d_osc gives the clock, whose rising edges fall at 0.5 ns past
+each nanosecond, so count 0 starts at 0.5 ns as in Sec. 1.3. d_cosim takes the ports in the order
+that Verilator's model declares them, which is not the order of the source, so the bench reads
+that order from the build (build/rtl/brctl_obj_dir/inputs.h and outputs.h). Before its first
+challenge every run drives three known-answer cycles with both rings held in reset, the noise
+sources idle and a maximum step of 1 ns, with reference edges 900, 930 and 980 ns into cycles 1,
+2 and 3. brctl must flag the first settled and the other two not. Each run also checks that
+brctl applied the listed challenge before reset.
+
+ngspice's Verilator shim keeps the last outputs of a model in a static table across transients
+and passes on only the bits that differ from it, so in a second transient of one ngspice process
+some of brctl's outputs never reached their bridges (the ring saw c = 0100 0000 for challenge
+0). The bench therefore runs the known-answer cycles and each challenge as a deck of its own,
+one after another, and hands each challenge the previous response. d_cosim also evaluates the
+model only when an input changes, so brctl's outputs are low at the operating point and the
+challenge reaches the ring when run rises at 0.05 ns, while the pull of Sec. 1.3 still holds
+the ring in its latched state. XSPICE lowers trtol to 1 when a deck holds A devices. The bench
+sets it back to 7 (`set xtrtol=7`), the value of every deck without brctl, because brctl's
+events are breakpoints of their own.
+
+The fault halved_confirmation (tests/faults/halved_confirmation.patch, build `make rtl`) halves
+the window to 48 periods. The second known-answer reference is then flagged settled, so every
+run prints settled_pct as 0 and the row settled fails. Its rerun in the CI run of 6b98e52 gave
+settled 0 % at tt, ss and ff. Under the patch four of the seven
+testbenches fail, among them the edge inside 904 to 952 ns and the known-answer cycles.
+
 ## 2. Use
 
 Two commands do all the work on a fresh clone.
 
 | command | what it does |
 |---|---|
-| `make` | prints the equations, writes the netlists, draws the layouts and writes their LEF views in Magic, compares the stage's schematic diffusion geometry with its extracted layout, and runs `signoff run` on every configuration in signoff/ |
+| `make` | prints the equations, writes the netlists, draws the layouts and writes their LEF views in Magic, builds brctl's Verilator library, compares the stage's schematic diffusion geometry with its extracted layout, and runs `signoff run` on every configuration in signoff/ |
+| `make tb` | runs brctl's Icarus testbenches and ends with a line `N passed, N failed` |
 | `make test` | runs every tcltest suite in tests/ and ends with a line `N passed, N failed` |
 
 After `signoff run`, CI runs the counter over its run folders (`tclsh botari/counter.tcl
@@ -290,7 +379,7 @@ installs nothing.
 | Magic 8.3 | layout generators, extraction | none served; .ci/run stops with a message when Magic is missing |
 | netgen | LVS, run by signoff | netgen-lvs |
 | KLayout with $PYTHON_EXE | the kit's DRC deck, run by signoff, and the ring's geometry bench | klayout; the Python module from PyPI (klayout) when $PYTHON_EXE lacks it |
-| Verilator, Icarus Verilog | the controller brctl (later issues) | verilator, iverilog |
+| Verilator, Icarus Verilog, g++ | the controller brctl: its d_cosim library and its testbenches | verilator, iverilog, g++ |
 | signoff | sign-off | installed on the machine, not a package |
 
 The sky130A kit is expected under $PDK_ROOT.
