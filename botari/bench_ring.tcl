@@ -24,7 +24,7 @@ namespace eval botari::ring_bench {
 
 # ---- cycle -------------------------------------------------------
 
-# Times from t = 0. Each transient opens with the previous latched
+# Times from t = 0. Each transient opens with the rings latched in one
 # state, asserts reset at START for RESET and then evaluates. A
 # full-length run goes TAIL past the cycle, so that brctl's flags,
 # stored at the cycle's end, reach their DAC bridges.
@@ -42,6 +42,7 @@ proc botari::ring_bench::cycle {{reset_length {}}} {
     set open    [expr {$start + $reset + $window}]
     return [dict create start $start release $release open $open \
         limit [expr {$open - $bridge}] close [expr {$start + $reset + $evaluation}] \
+        seen_close [expr {$start + $reset + $evaluation - $bridge}] \
         end [expr {$start + $reset + $evaluation + $tail}]]
 }
 
@@ -149,7 +150,7 @@ proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing co
         lappend circuit "X$ring rst$ring [join $selects] resp$ring vdd 0 brring8"
     }
 
-    # noise and the previous latched state
+    # noise and the starting latched state
     foreach ring $rings {
         lappend circuit {*}[ring_sources $ring $sigma $sample_time $active]
     }
@@ -200,10 +201,11 @@ proc botari::ring_bench::source_lines {sigma sample_time active} {
     return $lines
 }
 
-# Control lines for CHALLENGES, a list of {index bits}. The state before
-# each challenge is the latched state of the ring's previous response,
-# into which each node is pulled through 1 kOhm until 0.3 ns and released
-# by 0.35 ns; the first challenge starts from response 0. A pull this
+# Control lines for CHALLENGES, a list of {index bits}. Every challenge
+# starts from the latched state of response PREVIOUS (0 unless a test
+# asks otherwise), into which each node is pulled through 1 kOhm until
+# 0.3 ns and released by 0.35 ns. The same state before every challenge
+# keeps each response free of the challenges run before it. A pull this
 # strong leaves the operating point no other state, draws no current
 # once the node sits at its level, and holds the ring while brctl applies
 # the challenge at 0.05 ns.
@@ -268,11 +270,6 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
             lappend lines {*}[botari::noise::challenge_lines $index $bits $noise_seed $tran $vdd $sources]
         }
         lappend lines "wrdata challenge$index.dat [join $probes]"
-        foreach ring $rings {
-            if {$ring in $active} {
-                lappend lines "let previous_$ring = v(resp$ring)\[length(time)-1\] gt [format %.6g [expr {$vdd / 2.0}]]"
-            }
-        }
     }
     return $lines
 }
@@ -461,12 +458,13 @@ proc botari::ring_bench::truncated {waveform until} {
 # Response, settled flag and settle time of RING. The settle time is the
 # last crossing of half the supply on any ring node after release, in
 # ps from release. A run that stopped early is settled; a full-length
-# run is settled when the response node does not cross after the window
-# opens.
+# run is settled when the response node does not cross inside the window
+# as brctl sees it through its ADC bridge, from LIMIT to SEEN_CLOSE.
 proc botari::ring_bench::outcome {waveform ring vdd timing stopped} {
     set half    [expr {$vdd / 2.0}]
     set release [dict get $timing release]
-    set open    [dict get $timing open]
+    set from    [dict get $timing limit]
+    set to      [dict get $timing seen_close]
     set nodes   [columns $waveform [lmap node [nodes $ring] {string cat v( $node )}]]
     set resp    [lindex [columns $waveform [list v(resp$ring)]] 0]
     set rows    [dict get $waveform rows]
@@ -483,7 +481,7 @@ proc botari::ring_bench::outcome {waveform ring vdd timing stopped} {
             if {$time > $release && $above ne $was_above} {
                 set last $time
             }
-            if {$time > $open && $output != $was_output} {
+            if {$time > $from && $time <= $to && $output != $was_output} {
                 set crossed 1
             }
         }
@@ -507,7 +505,7 @@ proc botari::ring_bench::row_before {waveform time} {
     return $row
 }
 
-# The ring must sit in the latched state of its previous response just
+# The ring must sit in the latched state that it starts from just
 # before reset is asserted.
 proc botari::ring_bench::check_start {waveform ring vdd timing previous where} {
     set row [row_before $waveform [expr {[dict get $timing start] - 50e-12}]]
@@ -573,7 +571,6 @@ proc botari::ring_bench::outcomes {job result} {
                 dict set outcome monitor [monitor_flag $waveform $ring $vdd $stopped $where]
             }
             dict lappend outcomes $ring $outcome
-            dict set previous $ring [dict get $outcome response]
         }
     }
     set counts [dict create outcomes $outcomes full_length_runs $full \
@@ -591,23 +588,19 @@ proc botari::ring_bench::outcomes {job result} {
 # outputs of a model in a static table across transients and reports
 # only the bits that differ from it, so in a second transient of the
 # same process some of brctl's outputs never reach their bridges. Each
-# deck therefore holds a single transient, and the state before each
-# challenge is the previous response as the last deck gave it.
+# deck therefore holds a single transient.
 proc botari::ring_bench::controlled {tag corner header netlist sigma sample_time items} {
     set job    [job $tag-reference $corner $header $netlist $sigma $sample_time {} -controller 1 -references 1]
     set counts [outcomes $job [botari::ngspice::run $job]]
     dict set counts reference_core_seconds [dict get $counts core_seconds]
     dict set counts outcomes [dict create a {} b {}]
 
-    set previous {a 0 b 0}
     foreach item $items {
-        set job [job $tag-[lindex $item 0] $corner $header $netlist $sigma $sample_time [list $item] \
-            -controller 1 -previous $previous]
+        set job [job $tag-[lindex $item 0] $corner $header $netlist $sigma $sample_time [list $item] -controller 1]
         set step [outcomes $job [botari::ngspice::run $job]]
         foreach ring {a b} {
             set outcome [lindex [dict get $step outcomes $ring] 0]
             dict set counts outcomes $ring [list {*}[dict get $counts outcomes $ring] $outcome]
-            dict set previous $ring [dict get $outcome response]
         }
         foreach name {full_length_runs transients sim_ns core_seconds} {
             dict set counts $name [expr {[dict get $counts $name] + [dict get $step $name]}]

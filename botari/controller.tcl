@@ -194,7 +194,7 @@ proc botari::controller::reference_results {waveform vdd start} {
             set above [expr {[lindex $row $reference] > $half}]
             if {$previous ne "" && $above != $previous && $time > $begin && $time <= $end} {
                 set last $time
-                if {$time > $open} {
+                if {$time > $open - $bridge && $time <= $end - $bridge} {
                     set crossed 1
                 }
             }

@@ -148,8 +148,8 @@ test ring_bench-3.6 {one that begins just early enough stops} -body {
 } -result 1
 
 test ring_bench-3.7 {the cycle puts the limit 1 ns before the window and the window 900 ns after release} -body {
-    lmap key {start release open limit close end} {format %.5g [expr {[dict get $timing $key] * 1e9}]}
-} -result {0.5 4.5 904.5 903.5 1000.5 1001}
+    lmap key {start release open limit close seen_close end} {format %.5g [expr {[dict get $timing $key] * 1e9}]}
+} -result {0.5 4.5 904.5 903.5 1000.5 999.5 1001}
 
 # ---- outcomes ----------------------------------------------------
 
@@ -173,6 +173,18 @@ test ring_bench-4.2 {response from the buffered node, and the waveform's settled
     set b [botari::ring_bench::outcome [waveform $rows] a $vdd $timing 0]
     list [dict get $a response] [dict get $a settled] [dict get $b response] [dict get $b settled]
 } -result {1 0 1 1}
+
+# A full-length run whose only response edge falls at AT ns
+proc edge_flag {at} {
+    global timing vdd
+    set rows [list [reset_row 0] [row 5e-9 0 1] [row [expr {$at * 1e-9 - 0.01e-9}] 0 1] [row [expr {$at * 1e-9}] 1 0] \
+        [row [dict get $timing end] 1 0]]
+    dict get [botari::ring_bench::outcome [waveform $rows] a $vdd $timing 0] settled
+}
+
+test ring_bench-4.10 {the waveform flag watches the window as the monitor sees it through its 1 ns bridge} -body {
+    lmap at {903.4 903.6 999.4 999.6} {edge_flag $at}
+} -result {1 0 0 1}
 
 test ring_bench-4.3 {HD, weight and settled share by hand} -body {
     set a {}
