@@ -181,10 +181,10 @@ below.
    within 5 %."
    S4, "A transient started from the DC operating point is not the state that a real cycle leaves. After a latched
    evaluation and 4 ns of reset at ss the inner pull-up nodes differ by up to 0.2 V, and 1 of 156 responses
-   changed.", low, "Each challenge's transient starts from the latched state of the ring's previous response, into
-   which every ring node is pulled through 1 kOhm until 50 ps, and then asserts reset for 4 ns.", "Every ring bench
-   run checks that each ring sits in the state of its previous response before reset (tests/ring_bench.test,
-   6.4 and 6.5)."
+   changed.", low, "Each challenge's transient starts from a latched state (that of response 0), into which every
+   ring node is pulled through 1 kOhm until 0.3 ns, and then asserts reset for 4 ns. The state of the previous
+   response was used first, and was replaced after finding R3 of Sec. 8.", "Every ring bench run checks that each
+   ring sits in that state before reset (tests/ring_bench.test, 6.4 and 6.5)."
    S5, "With c = cb = 0 and reset asserted, every hold device pulls the previous ring net high through its
    transmission gate and both footers are off, so all ring nodes sit at VDD.", low, "brctl drives cb as the inverse
    of c from one value, with an assertion. While idle the value is read from the challenge table without a clock,
@@ -281,8 +281,7 @@ bench's decks outside CI on one schematic sample at tt. They are listed in the t
    C1, "ngspice's Verilator shim keeps the model's last outputs in a static table across transients and reports only
    the bits that differ. After the known-answer cycles, the first challenge's transient drove c = 0100 0000 for
    challenge 0 (a7 in the table), and the rings evaluated a challenge that is not on the list.", high, "Each
-   transient runs in its own ngspice deck, one after another, and each challenge is handed the previous response
-   from the last deck.", "The bench's check of the applied challenge before reset in every run, and
+   transient runs in its own ngspice deck, one after another.", "The bench's check of the applied challenge before reset in every run, and
    tests/ring_bench.test 7.5, where brctl in the loop gives the responses of the source-driven run."
    C2, "A digital node given twice in one DAC bridge's list (brctl's rst to both rings) scrambled every output of the
    bridge.", high, "Ring B's reset has a bridge of its own.", "The same check and test as C1."
@@ -290,3 +289,49 @@ bench's decks outside CI on one schematic sample at tt. They are listed in the t
    c = cb = 0 until run rises.", medium, "run rises at 0.05 ns, and the pull that sets the previous latched state
    holds the ring until 0.3 ns, so the inner nodes settle with the challenge in place before reset at 0.5 ns.",
    "The bench's start-state check before reset in every run."
+
+8. Review of the bench departures
+=================================
+
+The departures of the ring bench from the architecture (the latched start state, one deck for each transient with
+brctl, the 0.5 ns shift of the cycle, the monitor's flag for a stopped run and ``xtrtol``) were reviewed on
+2026-12-24 by a reviewer who had only the requirements, the architecture and a description of the departures, and who
+worked by hand calculation without simulating. The findings are listed in the table below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   R1, "The whole brpuf run projects to about 34,000 core-seconds with ring_noise and ring_temp, 72 minutes on 8
+   cores and far past 60 minutes on 2. The 17 ngspice starts of each ring run cost 714 core-seconds a bench against
+   200 planned for all starts.", high, "Not fixed. The projection and its levers stand in doc/budget.rst, Sec. 2.
+   The reviewer's idea of driving every output of brctl to its complement for one step, so that ngspice's shim
+   reports every bit in a second transient, would change the controller to suit a simulator and was not
+   taken.", "doc/budget.rst. The ring_noise and ring_temp benches are not built, so CI does not overrun yet (1,741 s
+   on 8 cores)."
+   R2, "brctl sees each response through a 1 ns ADC bridge, so its window on the analog time axis is 903.5 to 999.5
+   ns, while the waveform flag looked at 904.5 to 1001 ns. A last crossing at 904.0 ns or at 999.8 ns makes the two
+   flags differ, zeroes settled_pct of the sample and fails the settled row by a bench artefact.", high, "The
+   waveform flag counts crossings from 903.5 to 999.5 ns, the window as the monitor sees it, and the same for the
+   known-answer references.", "tests/ring_bench.test 4.10: crossings at 903.4, 903.6, 999.4 and 999.6 ns give the
+   flags 1, 0, 0 and 1."
+   R3, "With the previous response as the start state, challenge k depends on challenge k - 1 in the fixed order 0
+   to 15. A sizing where reset leaves 20 % of responses following the previous one passes every row, yet in use,
+   in any order, up to about 10 % of responses change, and `make mc` on several machines would start each block
+   from response 0.", medium, "Every challenge starts from the same latched state (response 0), so no response
+   depends on those before it. The sensitivity to that start state is not measured yet.", "The start-state check in
+   every run. A study of the start state (0 against 1) stays open and is named in the closing note of the issue."
+   R4, "Each of the 17 processes parses the netlist again, so a seed that reached each parse differently would draw
+   new mismatch for every challenge, and a brctl that applied the wrong challenge would go unseen.", medium, "None
+   needed: the header fixes the seed for every parse, and every run checks the applied c against the list before
+   reset.", "tests/ring_bench.test 7.5 (brctl, one deck a challenge, gives the responses of the single-deck run),
+   the measurement at ss in doc/budget.rst (equal responses), and the applied-challenge check in every run."
+   R5, "With 1 ns DAC edges, c would reach its rail only at 1.05 ns, after reset begins.", low, "None needed: the
+   DAC bridges have 20 ps edges, so c is at its rail by 0.07 ns.", "The applied-challenge check at 0.45 ns in every
+   run."
+   R6, "xtrtol = 7 could move an edge by one step near 903.5 or 999.5 ns.", low, "None; no failing case was
+   found.", "Not covered by a test of its own."
+   R7, "All 480 challenges stopped early in CI, so brctl never judged a ring response there; only the known-answer
+   cycles exercise its monitor in CI.", low, "None; as planned.", "The known-answer cycles of every run and
+   tests/ring_bench.test 7.6."
+   R8, "Both faults catch as intended.", low, "None.", "The faults check of every ``signoff run``."

@@ -147,7 +147,7 @@ after the cycle of the Botari architecture, Sec. 5, shifted by 0.5 ns.
 
 | time | event |
 |---|---|
-| 0 | the rings sit in the latched state of their previous response |
+| 0 | the rings sit in the latched state of response 0 |
 | 0.5 ns | reset asserted for 4 ns |
 | 4.5 ns | release, the evaluation starts |
 | 903.5 ns | last time at which a run may stop early (the window less the 1 ns ADC bridge delay) |
@@ -155,10 +155,11 @@ after the cycle of the Botari architecture, Sec. 5, shifted by 0.5 ns.
 | 1000.5 ns | end of the cycle, brctl stores its flags |
 | 1001 ns | end of a full-length run |
 
-Before each challenge every ring node is pulled through 1 kOhm to the level of the latched state
-that the ring's previous response leaves (response 0 before the first), until 0.3 ns, and the
-pull fades out by 0.35 ns. The inner nodes of the stages therefore start from a real reset after a latched
-evaluation, not from a DC operating point (doc/design_review.rst, S4).
+Before each challenge every ring node is pulled through 1 kOhm to its level in the latched state
+of response 0, until 0.3 ns, and the pull fades out by 0.35 ns. The inner nodes of the stages
+therefore start from a real reset after a latched evaluation, not from a DC operating point
+(doc/design_review.rst, S4), and the same state before every challenge keeps each response free
+of the challenges run before it (finding R3).
 
 A run stops early once both rings have sat in a valid state for 5 ns, where every ring node lies
 within 10 % of a rail and the nodes alternate round the ring, and only when that state began at
@@ -170,8 +171,8 @@ by more than 0.25 ns. A run that does not stop goes to 1001 ns.
 
 The response of a ring is its buffered ring0 (resp) at the end of the run. Its settle time is
 the last crossing of half the supply on any of its ring nodes after release. A run that stops
-early counts as settled, and a full-length run counts as settled when resp does not cross after
-the window opens. This is the waveform's flag. The monitor's flag comes from brctl (Sec. 1.4).
+early counts as settled, and a full-length run counts as settled when resp does not cross inside
+the window as brctl sees it through its 1 ns ADC bridge, from 903.5 to 999.5 ns (finding R2). This is the waveform's flag. The monitor's flag comes from brctl (Sec. 1.4).
 For a run that stopped early it is the flag that the monitor must give a node with no further
 transition, which the known-answer cycles of every run show that it gives. The figures printed by
 each run are listed below.
@@ -313,7 +314,7 @@ ngspice's Verilator shim keeps the last outputs of a model in a static table acr
 and passes on only the bits that differ from it, so in a second transient of one ngspice process
 some of brctl's outputs never reached their bridges (the ring saw c = 0100 0000 for challenge
 0). The bench therefore runs the known-answer cycles and each challenge as a deck of its own,
-one after another, and hands each challenge the previous response. d_cosim also evaluates the
+one after another. d_cosim also evaluates the
 model only when an input changes, so brctl's outputs are low at the operating point and the
 challenge reaches the ring when run rises at 0.05 ns, while the pull of Sec. 1.3 still holds
 the ring in its latched state. XSPICE lowers trtol to 1 when a deck holds A devices. The bench
