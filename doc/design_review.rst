@@ -294,9 +294,10 @@ bench's decks outside CI on one schematic sample at tt. They are listed in the t
 =================================
 
 The departures of the ring bench from the architecture (the latched start state, one deck for each transient with
-brctl, the 0.5 ns shift of the cycle, the monitor's flag for a stopped run and ``xtrtol``) were reviewed on
-2026-12-24 by a reviewer who had only the requirements, the architecture and a description of the departures, and who
-worked by hand calculation without simulating. The findings are listed in the table below.
+brctl, the 0.5 ns shift of the cycle, the monitor's flag for a stopped run and ``xtrtol``) were read on 2026-12-24 by
+a helper that was given only the requirements, the architecture and a description of the departures. It checked them
+against the measured figures of that description without simulating and without reading the code. The findings are
+listed in the table below.
 
 .. csv-table::
    :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
