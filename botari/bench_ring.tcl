@@ -220,7 +220,7 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
     set sources [source_lines $sigma $sample_time $active]
     set probes  {}
     foreach ring $rings {
-        lappend probes {*}[lmap node [nodes $ring] {string cat v( $node )}]
+        lappend probes {*}[vectors $ring]
     }
     foreach ring $rings {
         lappend probes v(resp$ring)
@@ -338,8 +338,10 @@ proc botari::ring_bench::read_waveform {path} {
         if {[llength $row] != $width} {
             error "waveform [file tail $path] line $count has [llength $row] values, not $width"
         }
+        # string is double takes nan and inf, which would compare false
+        # with every level and read as a low node
         foreach value $row {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || ![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value]} {
                 error "waveform [file tail $path] line $count holds '$value'"
             }
         }
@@ -434,10 +436,15 @@ proc botari::ring_bench::valid_since {waveform rings vdd} {
     return $since
 }
 
+# v(NODE) of every ring node of RING
+proc botari::ring_bench::vectors {ring} {
+    return [lmap node [nodes $ring] {string cat v( $node )}]
+}
+
 proc botari::ring_bench::ring_columns {waveform rings} {
     set result {}
     foreach ring $rings {
-        lappend result [columns $waveform [lmap node [nodes $ring] {string cat v( $node )}]]
+        lappend result [columns $waveform [vectors $ring]]
     }
     return $result
 }
@@ -465,7 +472,7 @@ proc botari::ring_bench::outcome {waveform ring vdd timing stopped} {
     set release [dict get $timing release]
     set from    [dict get $timing limit]
     set to      [dict get $timing seen_close]
-    set nodes   [columns $waveform [lmap node [nodes $ring] {string cat v( $node )}]]
+    set nodes   [columns $waveform [vectors $ring]]
     set resp    [lindex [columns $waveform [list v(resp$ring)]] 0]
     set rows    [dict get $waveform rows]
 
@@ -495,21 +502,14 @@ proc botari::ring_bench::outcome {waveform ring vdd timing stopped} {
 
 # last time point at or before TIME, empty when there is none
 proc botari::ring_bench::row_before {waveform time} {
-    set row {}
-    foreach candidate [dict get $waveform rows] {
-        if {[lindex $candidate 0] > $time} {
-            break
-        }
-        set row $candidate
-    }
-    return $row
+    return [lindex [dict get [truncated $waveform $time] rows] end]
 }
 
 # The ring must sit in the latched state that it starts from just
 # before reset is asserted.
 proc botari::ring_bench::check_start {waveform ring vdd timing previous where} {
     set row [row_before $waveform [expr {[dict get $timing start] - 50e-12}]]
-    if {$row eq "" || ![valid $row [list [columns $waveform [lmap node [nodes $ring] {string cat v( $node )}]]] $vdd]} {
+    if {$row eq "" || ![valid $row [list [columns $waveform [vectors $ring]]] $vdd]} {
         error "$where: ring $ring is not in a latched state before reset"
     }
     set level [lindex $row [lindex [columns $waveform [list v(x$ring.ring0)]] 0]]
@@ -612,10 +612,13 @@ proc botari::ring_bench::controlled {tag corner header netlist sigma sample_time
 # brctl must apply the challenge of the run before reset is asserted
 proc botari::ring_bench::check_challenge {waveform bits vdd timing where} {
     set row [row_before $waveform [expr {[dict get $timing start] - 50e-12}]]
+    if {$row eq ""} {
+        error "$where: the waveform has no time point before reset"
+    }
     set stage 0
     foreach bit $bits {
         set level [lindex $row [lindex [columns $waveform [list v(c$stage)]] 0]]
-        if {$row eq "" || ($level > $vdd / 2.0) != $bit} {
+        if {($level > $vdd / 2.0) != $bit} {
             error "$where: brctl applied c$stage = [expr {!$bit}], where the challenge list has $bit"
         }
         incr stage
@@ -682,6 +685,17 @@ proc botari::ring_bench::figures {outcomes {references {}}} {
     dict set figures monitor_agrees $agrees
     dict set figures settled_pct [expr {$agrees ? 100.0 * $confirmed / (2 * $count) : 0.0}]
     return $figures
+}
+
+# the longest settle time of any ring, in ps
+proc botari::ring_bench::longest_settle_ps {outcomes} {
+    set longest 0
+    dict for {ring list} $outcomes {
+        foreach outcome $list {
+            set longest [expr {max($longest, [dict get $outcome settle_ps])}]
+        }
+    }
+    return $longest
 }
 
 # the cases where a flag and its waveform disagree, for the log
@@ -782,13 +796,7 @@ proc botari::ring_bench::command {} {
     foreach line [disagreements [dict get $counts outcomes] [dict get $counts references]] {
         puts $line
     }
-    set settle 0
-    foreach ring [dict keys [dict get $counts outcomes]] {
-        foreach outcome [dict get $counts outcomes $ring] {
-            set settle [expr {max($settle, [dict get $outcome settle_ps])}]
-        }
-    }
-    dict set figures settle_max_ns [expr {$settle / 1000.0}]
+    dict set figures settle_max_ns [expr {[longest_settle_ps [dict get $counts outcomes]] / 1000.0}]
     dict set figures early_stop_pct [expr {100.0 * ([dict get $counts transients] - [dict get $counts full_length_runs]) \
         / [dict get $counts transients]}]
     foreach name {core_seconds reference_core_seconds sim_ns full_length_runs transients} {

@@ -255,6 +255,24 @@ test ring_bench-5.2 {a garbled value fails} -body {
     botari::ring_bench::read_waveform $path
 } -returnCodes error -match glob -result {*line 3 holds 'nan?'}
 
+test ring_bench-5.5 {a value that is not a finite number fails, nan and inf alike} -body {
+    set path [file join $::scratch nan.dat]
+    set result {}
+    foreach value {nan inf -inf} {
+        botari::ngspice::write_lines $path [list "time v(x)" "0 1.0" "1e-9 $value"]
+        lappend result [catch {botari::ring_bench::read_waveform $path}]
+    }
+    set result
+} -result {1 1 1}
+
+test ring_bench-4.11 {the longest settle time is found in either ring and either order} -body {
+    set short [list [dict create settle_ps 500] [dict create settle_ps 900]]
+    set long  [list [dict create settle_ps 70000] [dict create settle_ps 30]]
+    list [botari::ring_bench::longest_settle_ps [dict create a $short b $long]] \
+        [botari::ring_bench::longest_settle_ps [dict create a $long b $short]] \
+        [botari::ring_bench::longest_settle_ps [dict create a [lreverse $long] b $short]]
+} -result {70000 70000 70000}
+
 test ring_bench-5.3 {a short line fails} -body {
     set path [file join $::scratch short.dat]
     botari::ngspice::write_lines $path [list "time v(x)" "0 1.0" "1e-9"]
