@@ -205,7 +205,7 @@ the counter, as responses.csv does not hold them.
 The two rings share one transient. A test on one schematic sample showed that ring A or B run
 alone, with the other held in reset and its sources at zero sigma, gives the same responses,
 and the joint run cost 25.9 core-seconds for three challenges against 30.4 for the two rings
-one at a time (tests/ring_bench.test, 7.1, in the CI run below). doc/budget.rst gives the same
+one at a time (tests/ring_bench.test, 7.1, in the CI run of fa2c20c). doc/budget.rst gives the same
 comparison on the extracted deck. The held sources keep drawing
 from the random stream, so the active ring sees the same noise either way.
 
@@ -299,7 +299,7 @@ list with the reset and hold timing, and the three known-answer cycles. Each fai
 flag. `verilator --lint-only -Wall rtl/brctl.v` passes with two waivers explained in the source.
 
 `make rtl` builds brctl into build/rtl/brctl.so with `ngspice vlnggen` (Verilator, its default
--Os, about 10 s). In the ring bench brctl drives rst, c and cb of both rings through DAC bridges
+-Os, about 10 s in the CI run of 6b98e52). In the ring bench brctl drives rst, c and cb of both rings through DAC bridges
 with 20 ps edges and watches respa, respb and the reference through ADC bridges with the 1 ns
 delay of the architecture. An XSPICE d_osc gives the clock, whose rising edges fall at 0.5 ns past
 each nanosecond, so count 0 starts at 0.5 ns as in Sec. 1.3. d_cosim takes the ports in the order
