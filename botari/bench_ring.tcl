@@ -120,7 +120,6 @@ proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing co
     variable rings
     variable stages
     variable pull
-    variable hold
     set circuit [list ".include \"$netlist\"" "Vdd vdd 0 {vdd}"]
 
     # reset and challenge sources, or brctl driving both rings

@@ -7,7 +7,6 @@ namespace eval botari::controller {
     variable bridge     1e-9
     variable edge       20e-12
     variable references {900e-9 930e-9 980e-9}
-    variable expected   {1 0 0}
     variable cycle      1000e-9
 }
 
