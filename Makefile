@@ -46,17 +46,39 @@ build/gds/brbuf.gds build/mag/brbuf.mag &: layout/brbuf.tcl build/mag/brstage.ma
 build/gds/brring8.gds build/mag/brring8.mag &: layout/brring8.tcl build/mag/brstage.mag build/mag/brbuf.mag $(LAYOUT)
 	$(call DRAW,brring8)
 
-# brctl as a Verilator library for d_cosim. vlnggen works in the current
-# folder, refuses one that holds a stale inputs.h, and exits 0 on a
-# Verilator error, so the folder is emptied first and the library checked
-# after.
+# brctl as a Verilator library for d_cosim, behind rtl/brctl_shim.cpp.
+# The shim and the bench take the ports in the order of Verilator's
+# model, so inputs.h and outputs.h are written from its header between
+# verilation and compilation. A port that gets no VL_DATA line (an inout
+# or one wider than 64 bits) fails the count. The --exe build links with
+# -shared, so it makes the library and needs no main. verilated.mk names
+# c++, so g++ is given to its make. cosim.h and cmtypes.h are taken from
+# the ngspice on PATH.
+NGSPICE = $(realpath $(shell command -v ngspice))
+COSIM   = $(if $(NGSPICE),$(abspath $(dir $(NGSPICE))../share/ngspice/scripts/src))
+RTL_OBJ := build/rtl/brctl_obj_dir
+
+# VL_IN8(&clk,0,0); becomes VL_DATA(8,clk,0,0), and a 32-bit VL_IN gets its size
+PORT_LINES = sed -n -e 's/^ *VL_$(1)(/VL_$(1)32(/' \
+	-e 's/^ *VL_$(1)\([0-9]*\)(&\([A-Za-z0-9_]*\),\([0-9]*\),\([0-9]*\));$$/VL_DATA(\1,\2,\3,\4)/p' \
+	$(RTL_OBJ)/Vbrctl.h >$(RTL_OBJ)/$(2).h
+
 rtl: build/rtl/brctl.so
 
-build/rtl/brctl.so: rtl/brctl.v
+build/rtl/brctl.so: rtl/brctl.v rtl/brctl_shim.cpp
 	rm -rf build/rtl
 	mkdir -p build/rtl
-	cd build/rtl && ngspice vlnggen ../../rtl/brctl.v
-	test -f build/rtl/brctl.so -a -f build/rtl/brctl_obj_dir/inputs.h
+	@test -n "$(NGSPICE)" || { echo "make rtl: ngspice is not on PATH"; exit 1; }
+	@test -f $(COSIM)/ngspice/cosim.h -a -f $(COSIM)/ngspice/cmtypes.h || \
+	    { echo "make rtl: ngspice's cosim.h and cmtypes.h are not in $(COSIM)/ngspice"; exit 1; }
+	verilator --cc --exe --Mdir $(RTL_OBJ) --prefix Vbrctl -CFLAGS -fpic -CFLAGS -I$(COSIM) \
+	    -LDFLAGS -shared -o ../brctl.so rtl/brctl.v rtl/brctl_shim.cpp
+	$(call PORT_LINES,IN,inputs)
+	$(call PORT_LINES,OUT,outputs)
+	@test $$(grep -c '^ *VL_\(IN\|OUT\)' $(RTL_OBJ)/Vbrctl.h) -eq $$(cat $(RTL_OBJ)/inputs.h $(RTL_OBJ)/outputs.h | wc -l) || \
+	    { echo "make rtl: a port of brctl has no VL_DATA line"; exit 1; }
+	$(MAKE) -C $(RTL_OBJ) -f Vbrctl.mk CXX=g++ LINK=g++
+	test -f build/rtl/brctl.so -a -s $(RTL_OBJ)/inputs.h -a -s $(RTL_OBJ)/outputs.h
 
 tb:
 	bash tb/run.sh

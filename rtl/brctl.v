@@ -14,8 +14,7 @@ module brctl #(
     input  wire       resp_a,
     input  wire       resp_b,
     // The name is a common C++ word, which stops a plain --cc build
-    // (as run by vlnggen) and becomes __SYM__reference in the C++
-    // model. d_cosim takes ports by position, so the waiver is safe.
+    // and becomes __SYM__reference in the C++ model. d_cosim takes ports by position, so the waiver is safe.
     // verilator lint_off SYMRSVDWORD
     input  wire       reference,    // known-answer input
     // verilator lint_on SYMRSVDWORD
@@ -193,8 +192,8 @@ endmodule
 // window open, so it is left out of that cycle's flag and cleared
 // at the next clock edge.
 //
-// The monitor shares this file so that vlnggen builds the model from
-// one source, hence the file-name waiver.
+// The monitor shares this file so that the model builds from one
+// source, hence the file-name waiver.
 // verilator lint_off DECLFILENAME
 module brctl_monitor (
     input  wire clk,
