@@ -23,7 +23,7 @@ namespace eval botari {
   geometry brstage EXTRACTED [-netlist FILE] diffusion against the extraction}
 }
 
-foreach part {kit rules corners ngspice fit capacitance equations sizing netlist ring mag noise noise_runs bench_stage bench_layout controller bench_ring study geometry} {
+foreach part {kit rules corners ngspice fit capacitance equations sizing netlist ring mag noise noise_runs bench_stage bench_layout timing controller bench_ring study geometry} {
     source [file join $botari::here $part.tcl]
 }
 

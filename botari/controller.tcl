@@ -3,11 +3,7 @@
 # ------------------------------------------------------------------
 
 namespace eval botari::controller {
-    variable folder     build/rtl
-    variable bridge     1e-9
-    variable edge       20e-12
-    variable references {900e-9 930e-9 980e-9}
-    variable cycle      1000e-9
+    variable folder build/rtl
 }
 
 # ---- library -----------------------------------------------------
@@ -73,12 +69,13 @@ proc botari::controller::bits {ports} {
 # the operating point and the challenge reaches c and cb when run rises
 # at 0.05 ns.
 proc botari::controller::lines {vdd} {
-    variable bridge
-    variable edge
+    set bridge $botari::timing::bridge_delay
+    set edge   $botari::timing::dac_edge
     set inputs  [ports inputs]
     set outputs [ports outputs]
     set half    [format %.6g [expr {$vdd / 2.0}]]
     set high    [format %.6g $vdd]
+    set frequency [format %.6g [expr {1.0 / $botari::timing::clock_period}]]
     set needed  {clk run first hold resp_a resp_b reference rst c cb settled_a settled_b settled_ref valid}
     foreach name $needed {
         if {$name ni [lmap port [concat $inputs $outputs] {lindex $port 0}]} {
@@ -93,7 +90,7 @@ proc botari::controller::lines {vdd} {
         "Vfirst3 first3_v 0 0" "Vfirst2 first2_v 0 0" "Vfirst1 first1_v 0 0" "Vfirst0 first0_v 0 0" \
         "Vclock clock_v 0 0.5" \
         "Aclock clock_v d_clk brctl_clock" \
-        ".model brctl_clock d_osc(cntl_array=\[0 1\] freq_array=\[1e9 1e9\] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model brctl_clock d_osc(cntl_array=\[0 1\] freq_array=\[$frequency $frequency\] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)" \
         "Acontrols \[run_v hold_v first3_v first2_v first1_v first0_v\] \[d_run d_hold d_first3 d_first2 d_first1 d_first0\] brctl_direct" \
         ".model brctl_direct adc_bridge(in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12)" \
         "Awatch \[respa respb reference_v\] \[d_resp_a d_resp_b d_reference\] brctl_watch" \
@@ -127,8 +124,8 @@ proc botari::controller::lines {vdd} {
 # 930 and 980 ns into cycles 1, 2 and 3. SOURCES are the deck's noise
 # source lines.
 proc botari::controller::reference_lines {vdd start sources} {
-    variable references
-    variable cycle
+    set references [botari::timing::reference_times]
+    set cycle      [botari::timing::cycle_length]
     set high [format %.6g $vdd]
     set points {0 0}
     set level  0
@@ -157,8 +154,8 @@ proc botari::controller::reference_lines {vdd start sources} {
 # with the reference level, the waveform's flag, the last edge in ps
 # into the cycle and the monitor's flag.
 proc botari::controller::reference_results {waveform vdd start} {
-    variable cycle
-    variable bridge
+    set cycle  [botari::timing::cycle_length]
+    set bridge $botari::timing::bridge_delay
     set half [expr {$vdd / 2.0}]
     set names [dict get $waveform names]
     foreach vector {v(reference_v) v(settled_ref) v(valid) v(rsta) v(rstb)} {
@@ -175,7 +172,7 @@ proc botari::controller::reference_results {waveform vdd start} {
     set results {}
     for {set index 0} {$index < 3} {incr index} {
         set begin [expr {$start + $index * $cycle}]
-        set open  [expr {$begin + $cycle - 96e-9}]
+        set open  [expr {$begin + $cycle - [botari::timing::window_length]}]
         set end   [expr {$begin + $cycle}]
         set last  {}
         set crossed 0
