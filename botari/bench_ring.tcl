@@ -6,12 +6,7 @@ namespace eval botari::ring_bench {
     variable challenge_seed  2012
     variable challenge_count 16
     variable noise_seed      1
-    variable start           0.5e-9
-    variable reset           4e-9
-    variable evaluation      996e-9
-    variable window          900e-9
-    variable bridge          1e-9
-    variable hold            5e-9
+    variable hold            1e-9
     variable rail            0.1
     variable pull            1e-3
     variable step            50e-12
@@ -27,23 +22,22 @@ namespace eval botari::ring_bench {
 # Times from t = 0. Each transient opens with the rings latched in one
 # state, asserts reset at START for RESET and then evaluates. A
 # full-length run goes TAIL past the cycle, so that brctl's flags,
-# stored at the cycle's end, reach their DAC bridges.
+# stored at the cycle's end, reach their DAC bridges. LIMIT and
+# SEEN_CLOSE are the window's edges as brctl sees them through its ADC
+# bridge.
 proc botari::ring_bench::cycle {{reset_length {}}} {
-    variable start
-    variable reset
-    variable evaluation
-    variable window
-    variable bridge
     variable tail
+    set start  $botari::timing::first_edge
+    set reset  [botari::timing::reset_length]
+    set bridge $botari::timing::bridge_delay
     if {$reset_length eq ""} {
         set reset_length $reset
     }
     set release [expr {$start + $reset_length}]
-    set open    [expr {$start + $reset + $window}]
-    return [dict create start $start release $release open $open \
-        limit [expr {$open - $bridge}] close [expr {$start + $reset + $evaluation}] \
-        seen_close [expr {$start + $reset + $evaluation - $bridge}] \
-        end [expr {$start + $reset + $evaluation + $tail}]]
+    set open    [expr {$start + $reset + [botari::timing::release_to_window]}]
+    set close   [expr {$start + [botari::timing::cycle_length]}]
+    return [dict create start $start release $release open $open limit [expr {$open - $bridge}] close $close \
+        seen_close [expr {$close - $bridge}] end [expr {$close + $tail}]]
 }
 
 # ---- challenges --------------------------------------------------
@@ -114,7 +108,7 @@ proc botari::ring_bench::valid_expression {ring vdd} {
 # ACTIVE lists the rings that evaluate; any other ring is held in reset
 # with its noise off. The monitor charges node hold at 1 V/ns while
 # every active ring is valid between release and the limit, and
-# discharges it at once otherwise, so hold > 5 is the stop rule. The
+# discharges it at once otherwise, so hold > 1 is the stop rule. The
 # rings start latched, so the monitor must ignore the time before release.
 proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing controller} {
     variable rings
@@ -209,7 +203,7 @@ proc botari::ring_bench::source_lines {sigma sample_time active} {
 # once the node sits at its level, and holds the ring while brctl applies
 # the challenge at 0.05 ns.
 proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time active timing stop controller \
-        references previous} {
+        previous} {
     variable rings
     variable stages
     variable step
@@ -248,9 +242,6 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
     foreach ring $rings {
         lappend lines "let previous_$ring = [dict get $previous $ring]"
     }
-    if {$references} {
-        lappend lines {*}[botari::controller::reference_lines $vdd [dict get $timing start] $sources]
-    }
     foreach item $challenges {
         lassign $item index bits
         foreach ring $rings {
@@ -263,14 +254,25 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
                 "alter vlevel${ring}_odd dc = \$&level_${ring}_odd"
         }
         if {$controller} {
-            lappend lines {*}[first_lines $index $vdd] {*}[botari::noise::restart_lines $sources] \
-                "setseed [botari::noise::seed $noise_seed $index]" $tran
+            set run [list {*}[first_lines $index $vdd] {*}[botari::noise::restart_lines $sources] \
+                "setseed [botari::noise::seed $noise_seed $index]" $tran]
         } else {
-            lappend lines {*}[botari::noise::challenge_lines $index $bits $noise_seed $tran $vdd $sources]
+            set run [botari::noise::challenge_lines $index $bits $noise_seed $tran $vdd $sources]
         }
-        lappend lines "wrdata challenge$index.dat [join $probes]"
+
+        # The marker names the transient in the log. A tran that fails
+        # leaves the previous plot current, so each tran starts from an
+        # empty plot and a failed one cannot write an older waveform.
+        # destroy would do the same, but after it ngspice 45 runs no
+        # XSPICE event in later transients, so brctl would drive nothing.
+        lappend lines {*}[lrange $run 0 end-1] "echo [marker $index]" "setplot new" [lindex $run end] \
+            "wrdata challenge$index.dat [join $probes]"
     }
     return $lines
+}
+
+proc botari::ring_bench::marker {index} {
+    return "botari: challenge $index"
 }
 
 # brctl's first challenge index, bit by bit
@@ -287,7 +289,7 @@ proc botari::ring_bench::job {tag corner header netlist sigma sample_time challe
     variable rings
     variable noise_seed
     set options [dict create -active $rings -stop 1 -reset {} -noise_seed $noise_seed -controller 0 \
-        -references 0 -previous {a 0 b 0}]
+        -previous {a 0 b 0}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "unknown ring job option $key (the options are [join [dict keys $options] {, }])"
@@ -300,13 +302,11 @@ proc botari::ring_bench::job {tag corner header netlist sigma sample_time challe
     set job [dict create tag $tag corner $corner \
         circuit [circuit $netlist $vdd $sigma $sample_time $active $timing [dict get $options -controller]] \
         control [control $challenges [dict get $options -noise_seed] $vdd $sigma $sample_time $active $timing \
-            [dict get $options -stop] [dict get $options -controller] [dict get $options -references] \
-            [dict get $options -previous]] \
+            [dict get $options -stop] [dict get $options -controller] [dict get $options -previous]] \
         results {}]
     dict set job active $active
     dict set job stop [dict get $options -stop]
     dict set job controller [dict get $options -controller]
-    dict set job references [dict get $options -references]
     dict set job previous [dict get $options -previous]
     dict set job timing $timing
     dict set job challenges $challenges
@@ -412,7 +412,9 @@ proc botari::ring_bench::stop_time {waveform rings vdd limit} {
         if {$since + $hold > $limit} {
             return {}
         }
-        if {$time - $since >= $hold} {
+        # 1 fs of slack, because 14.5 and 15.5 ns differ by a hair
+        # less than 1 ns in binary
+        if {$time - $since >= $hold - 1e-15} {
             return $time
         }
     }
@@ -519,11 +521,51 @@ proc botari::ring_bench::check_start {waveform ring vdd timing previous where} {
 
 # ---- results -----------------------------------------------------
 
+# How each transient of a finished job ended, from its log: a dict of
+# challenge index -> stopped or full. ngspice goes on after a failed
+# tran, so an error line or a missing marker fails the run with the
+# challenge named.
+proc botari::ring_bench::endings {log challenges} {
+    if {![file isfile $log]} {
+        error "log [file tail $log] is missing"
+    }
+    set indices [lmap item $challenges {lindex $item 0}]
+    set endings [dict create]
+    set current {}
+    foreach line [split [botari::ngspice::read_text $log] \n] {
+        if {[regexp {^botari: challenge (\d+)$} [string trim $line] -> index]} {
+            if {$index ni $indices || [dict exists $endings $index]} {
+                error "log [file tail $log] names challenge $index out of turn"
+            }
+            set current $index
+            dict set endings $index full
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {[regexp {condition met: stop} $line]} {
+            dict set endings $current stopped
+        }
+        foreach pattern $botari::ngspice::faults {
+            if {[regexp -- $pattern $line]} {
+                error "challenge $current failed: [string trim $line] (log $log)"
+            }
+        }
+    }
+    foreach index $indices {
+        if {![dict exists $endings $index]} {
+            error "challenge $index never ran (log $log)"
+        }
+    }
+    return $endings
+}
+
 # Outcomes of one finished job: a dict of ring -> list of outcome dicts in
 # challenge order, and the run's counts. Every run must end where the
 # stop rule applied here to its waveform ends it, within AGREE: the
 # monitor credits half of the step in which the state turns valid, so
-# it may stop one step early.
+# it may stop one step early. The log must say the same.
 proc botari::ring_bench::outcomes {job result} {
     variable agree
     variable hold
@@ -534,10 +576,12 @@ proc botari::ring_bench::outcomes {job result} {
     set limit    [dict get $timing limit]
     set folder   [dict get $result folder]
     set previous [dict get $job previous]
+    set endings  [endings [file join $folder run.log] [dict get $job challenges]]
 
     set outcomes [dict create]
     set full 0
     set simulated 0.0
+    set ended {}
     foreach item [dict get $job challenges] {
         set index [lindex $item 0]
         set where "challenge $index in $folder"
@@ -545,6 +589,11 @@ proc botari::ring_bench::outcomes {job result} {
         set last [lindex [dict get $waveform rows] end 0]
         set stopped [expr {$last < $end - 1e-12}]
         set simulated [expr {$simulated + $last}]
+        if {$stopped != ([dict get $endings $index] eq "stopped")} {
+            error "$where: the waveform ends at [format %.4g [expr {$last * 1e9}]] ns, but the log says the\
+                transient [expr {$stopped ? "ran full length" : "stopped"}]"
+        }
+        lappend ended [list $index [dict get $endings $index] [format %.4f [expr {$last * 1e9}]]]
         if {!$stopped} {
             incr full
         }
@@ -572,39 +621,44 @@ proc botari::ring_bench::outcomes {job result} {
             dict lappend outcomes $ring $outcome
         }
     }
-    set counts [dict create outcomes $outcomes full_length_runs $full \
+    return [dict create outcomes $outcomes full_length_runs $full endings $ended \
         transients [llength [dict get $job challenges]] sim_ns [expr {$simulated * 1e9}] \
-        core_seconds [dict get $result core_seconds] references {}]
-    if {[dict get $job references]} {
-        dict set counts references [botari::controller::reference_results \
-            [read_waveform [file join $folder reference.dat]] $vdd [dict get $timing start]]
-    }
-    return $counts
+        core_seconds [dict get $result core_seconds]]
 }
 
-# brctl in the loop: the known-answer cycles, then one deck for each
-# challenge, one after another. ngspice's Verilator shim keeps the last
-# outputs of a model in a static table across transients and reports
-# only the bits that differ from it, so in a second transient of the
-# same process some of brctl's outputs never reach their bridges. Each
-# deck therefore holds a single transient.
-proc botari::ring_bench::controlled {tag corner header netlist sigma sample_time items} {
-    set job    [job $tag-reference $corner $header $netlist $sigma $sample_time {} -controller 1 -references 1]
-    set counts [outcomes $job [botari::ngspice::run $job]]
-    dict set counts reference_core_seconds [dict get $counts core_seconds]
-    dict set counts outcomes [dict create a {} b {}]
+# The known-answer cycles need no ring, so they run in a deck of brctl,
+# its bridges and the reference source alone, with the response inputs
+# tied low.
+proc botari::ring_bench::reference_job {tag corner header} {
+    set vdd    [dict get $corner vdd]
+    set timing [cycle]
+    set circuit [list {*}[botari::controller::lines $vdd] "Vrespa respa 0 0" "Vrespb respb 0 0"]
+    set control [list "set wr_singlescale" "set wr_vecnames" "set xtrtol=7" \
+        {*}[botari::controller::reference_lines $vdd [dict get $timing start] {}]]
+    set job [dict create tag $tag corner $corner circuit $circuit control $control results {} timing $timing]
+    return [botari::bench::source_of $job $header]
+}
 
-    foreach item $items {
-        set job [job $tag-[lindex $item 0] $corner $header $netlist $sigma $sample_time [list $item] -controller 1]
-        set step [outcomes $job [botari::ngspice::run $job]]
-        foreach ring {a b} {
-            set outcome [lindex [dict get $step outcomes $ring] 0]
-            dict set counts outcomes $ring [list {*}[dict get $counts outcomes $ring] $outcome]
-        }
-        foreach name {full_length_runs transients sim_ns core_seconds} {
-            dict set counts $name [expr {[dict get $counts $name] + [dict get $step $name]}]
-        }
-    }
+proc botari::ring_bench::references {job result} {
+    return [botari::controller::reference_results \
+        [read_waveform [file join [dict get $result folder] reference.dat]] \
+        [dict get $job corner vdd] [dict get $job timing start]]
+}
+
+# brctl in the loop: the known-answer cycles in a deck of their own,
+# then every challenge as a successive transient of one circuit, which
+# ngspice expands once. Botari's own d_cosim shim reports every output
+# of brctl at the first step of each transient, so each transient sees
+# its own challenge.
+proc botari::ring_bench::controlled {tag corner header netlist sigma sample_time items} {
+    set job     [reference_job $tag-reference $corner $header]
+    set result  [botari::ngspice::run $job]
+    set known   [references $job $result]
+    set job     [job $tag $corner $header $netlist $sigma $sample_time $items -controller 1]
+    set counts  [outcomes $job [botari::ngspice::run $job]]
+    dict set counts references $known
+    dict set counts reference_core_seconds [dict get $result core_seconds]
+    dict set counts core_seconds [expr {[dict get $counts core_seconds] + [dict get $result core_seconds]}]
     return $counts
 }
 
@@ -742,6 +796,15 @@ proc botari::ring_bench::write_responses {path corner sample outcomes references
     botari::ngspice::write_lines $path $lines
 }
 
+# how each transient ended: challenge, stopped or full, end in ns
+proc botari::ring_bench::write_endings {path endings} {
+    set lines [list challenge,ending,end_ns]
+    foreach ending $endings {
+        lappend lines [join $ending ,]
+    }
+    botari::ngspice::write_lines $path $lines
+}
+
 # ---- sign-off command bench --------------------------------------
 
 proc botari::ring_bench::noise_of {corner_name} {
@@ -791,6 +854,7 @@ proc botari::ring_bench::command {} {
 
     write_responses [file join $env(SIGNOFF_DIR) responses.csv] $env(SIGNOFF_CORNER) $env(SIGNOFF_SEED) \
         [dict get $counts outcomes] [dict get $counts references] $noise_seed nominal
+    write_endings [file join $env(SIGNOFF_DIR) transients.csv] [dict get $counts endings]
     set figures [figures [dict get $counts outcomes] [dict get $counts references]]
     foreach line [disagreements [dict get $counts outcomes] [dict get $counts references]] {
         puts $line

@@ -247,12 +247,18 @@ proc botari::ngspice::finish {job code} {
     }
     set text [read_text $log]
 
-    # log faults
-    set causes {}
+    # log faults, with the part of the deck that an echoed "botari:"
+    # marker names
+    set causes  {}
+    set section {}
     foreach line [split $text \n] {
+        if {[regexp {^botari: (.+)$} [string trim $line] -> name]} {
+            set section $name
+            continue
+        }
         foreach pattern $faults {
             if {[regexp -- $pattern $line]} {
-                lappend causes [string trim $line]
+                lappend causes [expr {$section eq "" ? "" : "$section: "}][string trim $line]
                 break
             }
         }

@@ -104,15 +104,15 @@ test ring_bench-2.3 {two equal neighbours are not an alternating state} -body {
 
 # ---- stop rule ---------------------------------------------------
 
-test ring_bench-3.1 {a ring valid from 10 ns stops 5 ns later} -body {
+test ring_bench-3.1 {a ring valid from 10 ns stops 1 ns later} -body {
     set rows [list [reset_row 0] [reset_row 9.5e-9] {*}[latched 10e-9 30e-9 1 0]]
     format %.3g [botari::ring_bench::stop_time [waveform $rows] {a b} $vdd [dict get $timing limit]]
-} -result 1.5e-08
+} -result 1.1e-08
 
 test ring_bench-3.2 {a glitch restarts the hold} -body {
-    set rows [list [reset_row 0] {*}[latched 10e-9 12e-9 1 0] [row 12.5e-9 1 0 {3 0.9}] {*}[latched 13e-9 30e-9 1 0]]
+    set rows [list [reset_row 0] {*}[latched 10e-9 10.5e-9 1 0] [row 10.75e-9 1 0 {3 0.9}] {*}[latched 11e-9 30e-9 1 0]]
     format %.3g [botari::ring_bench::stop_time [waveform $rows] {a b} $vdd [dict get $timing limit]]
-} -result 1.8e-08
+} -result 1.2e-08
 
 test ring_bench-3.3 {the later of two rings decides, in both orders} -body {
     set rows [list [reset_row 0] [row 10e-9 1 0 {9 0.9}] [row 14e-9 1 0 {9 0.9}] {*}[latched 14.5e-9 30e-9 1 0]]
@@ -120,18 +120,41 @@ test ring_bench-3.3 {the later of two rings decides, in both orders} -body {
     set rows [list [reset_row 0] [row 10e-9 1 0 {1 0.9}] [row 14e-9 1 0 {1 0.9}] {*}[latched 14.5e-9 30e-9 1 0]]
     set late_a [botari::ring_bench::stop_time [waveform $rows] {a b} $vdd [dict get $timing limit]]
     list [format %.3g $late_b] [format %.3g $late_a]
-} -result {1.95e-08 1.95e-08}
+} -result {1.55e-08 1.55e-08}
 
 test ring_bench-3.4 {a held ring that is not active does not delay the stop} -body {
     set rows [list [reset_row 0] {*}[lmap r [latched 10e-9 30e-9 1 0] {lset r 9 0.9}]]
     format %.3g [botari::ring_bench::stop_time [waveform $rows] {a} $vdd [dict get $timing limit]]
-} -result 1.5e-08
+} -result 1.1e-08
+
+# Rows every 0.1 ns from BEGIN with both rings valid for LENGTH, then
+# ring a broken, then valid again from 20 ns on
+proc valid_for {begin length} {
+    set rows [list [reset_row 0] [reset_row [expr {$begin - 0.1e-9}]]]
+    for {set step 0} {$step * 0.1e-9 <= $length + 1e-15} {incr step} {
+        lappend rows [row [expr {$begin + $step * 0.1e-9}] 1 0]
+    }
+    lappend rows [row [expr {$begin + $length + 0.1e-9}] 1 0 {3 0.9}] [row 19.9e-9 1 0 {3 0.9}] \
+        {*}[latched 20e-9 25e-9 1 0]
+    return $rows
+}
+
+test ring_bench-3.8 {a state valid for 0.9 ns that then breaks does not stop the run} -body {
+    set waveform [waveform [valid_for 10e-9 0.9e-9]]
+    format %.3g [botari::ring_bench::stop_time $waveform {a b} $vdd [dict get $timing limit]]
+} -result 2.1e-08
+
+test ring_bench-3.9 {a state valid for 1.1 ns stops the run after 1 ns} -body {
+    set waveform [waveform [valid_for 10e-9 1.1e-9]]
+    format %.3g [botari::ring_bench::stop_time $waveform {a b} $vdd [dict get $timing limit]]
+} -result 1.1e-08
 
 test ring_bench-3.5 {a valid state that begins just too late to hold before the limit gives no stop} -body {
     set limit [dict get $timing limit]
-    set begin [expr {$limit - 5e-9 + 0.1e-9}]
+    set hold  $botari::ring_bench::hold
+    set begin [expr {$limit - $hold + 0.1e-9}]
     set rows [list [reset_row 0] [reset_row [expr {$begin - 0.1e-9}]]]
-    foreach offset {0 1 2 3 4 5 6} {
+    foreach offset {0 0.5 1 1.5 2 2.5 3} {
         lappend rows [row [expr {$begin + $offset * 1e-9}] 1 0]
     }
     botari::ring_bench::stop_time [waveform $rows] {a b} $vdd $limit
@@ -139,9 +162,10 @@ test ring_bench-3.5 {a valid state that begins just too late to hold before the 
 
 test ring_bench-3.6 {one that begins just early enough stops} -body {
     set limit [dict get $timing limit]
-    set begin [expr {$limit - 5e-9 - 0.1e-9}]
+    set hold  $botari::ring_bench::hold
+    set begin [expr {$limit - $hold - 0.1e-9}]
     set rows [list [reset_row 0] [reset_row [expr {$begin - 0.1e-9}]]]
-    foreach offset {0 1 2 3 4 5 6} {
+    foreach offset {0 0.5 1 1.5 2 2.5 3} {
         lappend rows [row [expr {$begin + $offset * 1e-9}] 1 0]
     }
     expr {[botari::ring_bench::stop_time [waveform $rows] {a b} $vdd $limit] ne ""}
@@ -287,55 +311,108 @@ test ring_bench-5.4 {a table without its header line fails} -body {
 
 # ---- run checks --------------------------------------------------
 
-# A finished job of one challenge whose waveform is ROWS
-proc finished {name rows {active {a b}}} {
+# A finished job of one challenge whose waveform is ROWS, with the log
+# that ngspice writes for it: the challenge's marker and, for a run
+# that ends before the cycle, the stop condition. ENDING overrides
+# what the log says.
+proc finished {name rows {active {a b}} {ending {}}} {
     global scratch vdd timing
     set folder [file join $scratch $name]
     file mkdir $folder
     write_waveform [file join $folder challenge0.dat] $rows
+    if {$ending eq ""} {
+        set ending [expr {[lindex $rows end 0] < [dict get $timing end] - 1e-12 ? "stopped" : "full"}]
+    }
+    set log [list "Circuit: * botari" "botari: challenge 0" "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    if {$ending eq "stopped"} {
+        lappend log "1 : condition met: stop  when v(hold) > 1" "tran simulation interrupted"
+    }
+    botari::ngspice::write_lines [file join $folder run.log] $log
     set job [dict create corner [dict create name tt vdd $vdd temp 27] timing $timing active $active stop 1 controller 0 \
-        references 0 previous {a 0 b 0} \
-        challenges [list [list 0 {0 0 0 0 0 0 0 0}]]]
+        previous {a 0 b 0} challenges [list [list 0 {0 0 0 0 0 0 0 0}]]]
     return [list $job [dict create folder $folder core_seconds 1.0]]
 }
 
-test ring_bench-6.1 {a run that stopped where the rule holds gives its outcomes} -body {
-    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 10e-9 1 0]]
+test ring_bench-6.1 {a run that stopped where the rule holds gives its outcomes and its ending} -body {
+    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 6e-9 1 0]]
     lassign [finished stopped $rows] job result
     set counts [botari::ring_bench::outcomes $job $result]
     list [dict get $counts full_length_runs] [dict get $counts transients] [format %.3g [dict get $counts sim_ns]] \
-        [dict get [lindex [dict get $counts outcomes a] 0] response] [dict get [lindex [dict get $counts outcomes b] 0] response]
-} -result {0 1 10 1 0}
+        [dict get [lindex [dict get $counts outcomes a] 0] response] \
+        [dict get [lindex [dict get $counts outcomes b] 0] response] [dict get $counts endings]
+} -result {0 1 6 1 0 {{0 stopped 6.0000}}}
 
 test ring_bench-6.2 {a run that stopped where the rule does not hold fails} -body {
-    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 8e-9 1 0]]
+    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 5.5e-9 1 0]]
     lassign [finished early $rows] job result
     botari::ring_bench::outcomes $job $result
-} -returnCodes error -match glob -result {*stopped at 8 ns, where the rings have not been valid for 5 ns before the limit}
+} -returnCodes error -match glob -result {*stopped at 5.5 ns, where the rings have not been valid for 1 ns before the limit}
 
 test ring_bench-6.3 {a full-length run whose rule holds early fails} -body {
     set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 20e-9 1 0] [row [dict get $timing end] 1 0]]
     lassign [finished missed $rows] job result
     botari::ring_bench::outcomes $job $result
-} -returnCodes error -match glob -result {*went on to 1001 ns although the stop rule holds at 10 ns}
+} -returnCodes error -match glob -result {*went on to 1001 ns although the stop rule holds at 6 ns}
 
 test ring_bench-6.4 {a ring that does not start from its previous latched state fails} -body {
-    set rows [list [row 0 1 0] [reset_row 1e-9] {*}[latched 5e-9 10e-9 1 0]]
+    set rows [list [row 0 1 0] [reset_row 1e-9] {*}[latched 5e-9 6e-9 1 0]]
     lassign [finished start $rows] job result
     botari::ring_bench::outcomes $job $result
 } -returnCodes error -match glob -result {*ring a starts from response 1, not 0}
 
 test ring_bench-6.5 {a ring not latched before reset fails} -body {
-    set rows [list [row 0 0 0 {3 0.9}] [reset_row 1e-9] {*}[latched 5e-9 10e-9 1 0]]
+    set rows [list [row 0 0 0 {3 0.9}] [reset_row 1e-9] {*}[latched 5e-9 6e-9 1 0]]
     lassign [finished unlatched $rows] job result
     botari::ring_bench::outcomes $job $result
 } -returnCodes error -match glob -result {*ring a is not in a latched state before reset}
 
 test ring_bench-6.6 {a run that stops one step before the rule would is accepted} -body {
-    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 9.5e-9 1 0] [row 9.9e-9 1 0]]
+    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 5.5e-9 1 0] [row 5.9e-9 1 0]]
     lassign [finished credited $rows] job result
     dict get [botari::ring_bench::outcomes $job $result] full_length_runs
 } -result 0
+
+test ring_bench-6.8 {a short waveform whose log shows no stop fails, as a transient cut off by an error} -body {
+    set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 6e-9 1 0]]
+    lassign [finished cut $rows {a b} full] job result
+    botari::ring_bench::outcomes $job $result
+} -returnCodes error -match glob -result {*ends at 6 ns, but the log says the transient ran full length}
+
+test ring_bench-6.9 {a full-length waveform whose log shows a stop fails} -body {
+    set rows [list [row 0 0 0] [reset_row 1e-9] [reset_row 900e-9] [row [dict get $timing end] 1 0]]
+    lassign [finished told $rows {a b} stopped] job result
+    botari::ring_bench::outcomes $job $result
+} -returnCodes error -match glob -result {*ends at 1001 ns, but the log says the transient stopped}
+
+# A log of three challenges with LINES after the marker of challenge 1
+proc three_log {name lines} {
+    set path [file join $::scratch $name.log]
+    botari::ngspice::write_lines $path [list "botari: challenge 0" "1 : condition met: stop  when v(hold) > 1" \
+        "botari: challenge 1" {*}$lines "botari: challenge 2"]
+    return $path
+}
+
+set three [list {0 {}} {1 {}} {2 {}}]
+
+test ring_bench-6.10 {endings of three transients from the log} -body {
+    botari::ring_bench::endings [three_log plain {}] $three
+} -result {0 stopped 1 full 2 full}
+
+test ring_bench-6.11 {an error line in a middle transient fails and names it} -body {
+    botari::ring_bench::endings [three_log failed {"doAnalyses: TRAN:  Timestep too small; time = 4.2e-07"}] $three
+} -returnCodes error -match glob -result {challenge 1 failed: doAnalyses: TRAN:  Timestep too small*}
+
+test ring_bench-6.12 {a transient missing from the log fails} -body {
+    botari::ring_bench::endings [three_log plain {}] [list {0 {}} {1 {}} {2 {}} {3 {}}]
+} -returnCodes error -match glob -result {challenge 3 never ran*}
+
+test ring_bench-6.13 {a missing log fails} -body {
+    botari::ring_bench::endings [file join $::scratch none.log] $three
+} -returnCodes error -match glob -result {log none.log is missing}
+
+test ring_bench-6.14 {a challenge named twice fails} -body {
+    botari::ring_bench::endings [three_log twice {"botari: challenge 0"}] $three
+} -returnCodes error -match glob -result {*names challenge 0 out of turn}
 
 test ring_bench-6.7 {an unknown job option fails} -body {
     botari::ring_bench::job x [dict create name tt vdd 1.8 temp 27] [dict create lines {}] n.spice 3e-7 1e-10 {} -stopp 0
@@ -343,11 +420,14 @@ test ring_bench-6.7 {an unknown job option fails} -body {
 
 # ---- simulated rings ---------------------------------------------
 
-# One mismatch sample of the schematic ring at tt, run five ways at
+# One mismatch sample of the schematic ring at tt, run many ways at
 # once: the first three challenges jointly and one ring at a time with
-# the monitor, and challenge 0 at full length with reset released at
-# the usual time and 925 ns later, so that the rings latch inside the
-# window. The same three challenges then run with brctl in the loop.
+# voltage sources, and challenge 0 at full length with reset released
+# at the usual time and 925 ns later, so that the rings latch inside
+# the window. With brctl in the loop, challenges 0 to 3 run in one
+# circuit, from the latched state of response 0 and of response 1, and
+# again as one deck a challenge. A fifth circuit breaks the tran of its
+# middle challenge.
 set kit     [botari::project_kit]
 set corner  [dict get [botari::corners::load $botari::limits] tt]
 set netlist [file join $scratch brring8.spice]
@@ -356,10 +436,20 @@ botari::ngspice::write_lines $netlist [split [string cat \
     [botari::ngspice::read_text [file join $root cells brring8.spice]]] \n]
 set header [dict create lines [botari::kit::header $kit $corner 21]]
 lassign [botari::ring_bench::noise_of tt] sigma sample_time
-set items {}
-foreach bits [lrange [botari::ring_bench::challenges] 0 2] {
-    lappend items [list [llength $items] $bits]
+set four {}
+foreach bits [lrange [botari::ring_bench::challenges] 0 3] {
+    lappend four [list [llength $four] $bits]
 }
+set items [lrange $four 0 2]
+
+# the same circuit with TSTART past TSTOP in challenge 1's tran
+set broken [botari::ring_bench::job broken $corner $header $netlist $sigma $sample_time $items -controller 1]
+set control [dict get $broken control]
+set marker [lsearch -exact $control "echo [botari::ring_bench::marker 1]"]
+set tran [lsearch -start $marker -regexp $control {^tran }]
+lset control $tran "[lindex $control $tran] 2e-6"
+dict set broken control $control
+
 botari::ngspice::configure -base [file join $scratch runs] -limit 4
 set jobs [list \
     [botari::ring_bench::job full $corner $header $netlist $sigma $sample_time [lrange $items 0 0] -stop 0] \
@@ -367,22 +457,63 @@ set jobs [list \
         -reset 925e-9] \
     [botari::ring_bench::job joint $corner $header $netlist $sigma $sample_time $items] \
     [botari::ring_bench::job ring_a $corner $header $netlist $sigma $sample_time $items -active a] \
-    [botari::ring_bench::job ring_b $corner $header $netlist $sigma $sample_time $items -active b]]
-set simulated [dict create]
-foreach job $jobs result [botari::ngspice::batch $jobs] {
-    dict set simulated [dict get $job tag] [list $job $result]
+    [botari::ring_bench::job ring_b $corner $header $netlist $sigma $sample_time $items -active b] \
+    [botari::ring_bench::reference_job reference $corner $header] \
+    [botari::ring_bench::job circuit $corner $header $netlist $sigma $sample_time $four -controller 1] \
+    [botari::ring_bench::job from_one $corner $header $netlist $sigma $sample_time $four -controller 1 \
+        -previous {a 1 b 1}] \
+    $broken]
+foreach item $four {
+    lappend jobs [botari::ring_bench::job deck[lindex $item 0] $corner $header $netlist $sigma $sample_time \
+        [list $item] -controller 1]
 }
-set controlled [botari::ring_bench::controlled controlled $corner $header $netlist $sigma $sample_time $items]
+set simulated [dict create]
+foreach job $jobs outcome [botari::ngspice::outcomes $jobs] {
+    dict set simulated [dict get $job tag] [list $job {*}$outcome]
+}
+
+# outcomes of a job that must have run
+proc counts {tag} {
+    lassign [dict get $::simulated $tag] job kind result
+    if {$kind ne "ok"} {
+        error $result
+    }
+    return [botari::ring_bench::outcomes $job $result]
+}
 
 proc responses {tag ring} {
-    lassign [dict get $::simulated $tag] job result
-    set counts [botari::ring_bench::outcomes $job $result]
-    return [lmap outcome [dict get $counts outcomes $ring] {dict get $outcome response}]
+    return [lmap outcome [dict get [counts $tag] outcomes $ring] {dict get $outcome response}]
+}
+
+proc waveform_of {tag index} {
+    lassign [dict get $::simulated $tag] job kind result
+    return [botari::ring_bench::read_waveform [file join [dict get $result folder] challenge$index.dat]]
 }
 
 proc full_waveform {tag} {
-    lassign [dict get $::simulated $tag] job result
-    return [botari::ring_bench::read_waveform [file join [dict get $result folder] challenge0.dat]]
+    return [waveform_of $tag 0]
+}
+
+# brctl's c bits in the waveform at TIME
+proc bits_at {waveform time} {
+    set row [botari::ring_bench::row_before $waveform $time]
+    lmap stage {0 1 2 3 4 5 6 7} {
+        expr {[lindex $row [botari::ring_bench::columns $waveform [list v(c$stage)]]] > $::vdd / 2.0}
+    }
+}
+
+# c bits at 0.1 ns and at release, and the response, settle time,
+# waveform flag and monitor flag of both rings, for the challenge at
+# POSITION in the job TAG
+proc signature {tag index position} {
+    set waveform [waveform_of $tag $index]
+    set result [list [bits_at $waveform 0.1e-9] [bits_at $waveform [dict get $::timing release]]]
+    set outcomes [dict get [counts $tag] outcomes]
+    foreach ring {a b} {
+        set outcome [lindex [dict get $outcomes $ring] $position]
+        lappend result [lmap key {response settle_ps settled monitor} {dict get $outcome $key}]
+    }
+    return $result
 }
 
 test ring_bench-7.1 {one ring at a time gives the responses of the joint run} -body {
@@ -392,15 +523,47 @@ test ring_bench-7.1 {one ring at a time gives the responses of the joint run} -b
 test ring_bench-7.5 {brctl in the loop applies the same challenges and the rings give the same responses} -body {
     set brctl {}
     foreach ring {a b} {
-        lappend brctl [expr {[responses joint $ring] eq [lmap outcome [dict get $::controlled outcomes $ring] {
-            dict get $outcome response}]}]
+        lappend brctl [expr {[responses joint $ring] eq [lrange [responses circuit $ring] 0 2]}]
     }
     set brctl
 } -result {1 1}
 
-test ring_bench-7.6 {the known-answer cycles flag the first reference settled and the other two not} -body {
-    lmap reference [dict get $::controlled references] {list [dict get $reference settled] [dict get $reference monitor]}
+test ring_bench-7.6 {the known-answer cycles, with brctl alone, flag the first reference settled and the other two not} -body {
+    lassign [dict get $::simulated reference] job kind result
+    lmap reference [botari::ring_bench::references $job $result] {
+        list [dict get $reference settled] [dict get $reference monitor]
+    }
 } -result {{1 1} {0 0} {0 0}}
+
+test ring_bench-7.7 {four challenges in one circuit equal four decks of one challenge} -body {
+    lmap item $four {
+        set index [lindex $item 0]
+        expr {[signature circuit $index $index] eq [signature deck$index $index 0]}
+    }
+} -result {1 1 1 1}
+
+test ring_bench-7.8 {each transient of the circuit sees its own challenge at 0.1 ns and at release} -body {
+    set seen {}
+    foreach item $four {
+        set waveform [waveform_of circuit [lindex $item 0]]
+        lappend seen [expr {[bits_at $waveform 0.1e-9] eq [lindex $item 1]}] \
+            [expr {[bits_at $waveform [dict get $timing release]] eq [lindex $item 1]}]
+    }
+    set seen
+} -result {1 1 1 1 1 1 1 1}
+
+test ring_bench-7.9 {the responses do not depend on the latched state a challenge starts from} -body {
+    list [expr {[responses circuit a] eq [responses from_one a]}] [expr {[responses circuit b] eq [responses from_one b]}]
+} -result {1 1}
+
+test ring_bench-7.10 {a failed tran in the middle of the circuit fails the run and names the challenge} -body {
+    lassign [dict get $::simulated broken] job kind result
+    list $kind [regexp {challenge 1: Error: TSTART is invalid} $result]
+} -result {error 1}
+
+test ring_bench-7.1 {one ring at a time gives the responses of the joint run} -body {
+    list [expr {[responses joint a] eq [responses ring_a a]}] [expr {[responses joint b] eq [responses ring_b b]}]
+} -result {1 1}
 
 test ring_bench-7.2 {the stop rule applied to a full-length run gives its responses and settle times} -body {
     set waveform [full_waveform full]
@@ -418,12 +581,11 @@ test ring_bench-7.2 {the stop rule applied to a full-length run gives its respon
 } -result {1 {1 1 1 1 1 1}}
 
 test ring_bench-7.3 {the monitor stops the joint run where the rule stops the full-length run, with its outcomes} -body {
-    lassign [dict get $::simulated joint] job result
-    set stopped [botari::ring_bench::read_waveform [file join [dict get $result folder] challenge0.dat]]
+    set stopped [waveform_of joint 0]
     set waveform [full_waveform full]
     set stop [botari::ring_bench::stop_time $waveform {a b} $vdd [dict get $timing limit]]
     set last [lindex [dict get $stopped rows] end 0]
-    set counts [botari::ring_bench::outcomes $job $result]
+    set counts [counts joint]
     set same {}
     foreach ring {a b} {
         set whole [botari::ring_bench::outcome $waveform $ring $vdd $timing 0]
