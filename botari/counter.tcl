@@ -126,7 +126,7 @@ proc counter::read_lines {path} {
     return $lines
 }
 
-# read_responses PATH CORNER SAMPLE -> dict of ring -> {responses settled monitor}
+# read_responses PATH CORNER SAMPLE -> dict of ring -> {responses settled monitor settle_ps}
 #
 # Every row is checked, whatever its condition and seed. Only the
 # nominal rows at seed 1 of rings A and B are counted, and each ring
@@ -216,7 +216,7 @@ proc counter::read_responses {path corner sample} {
         }
         dict set seen $key $number
         if {$ring eq $reference || ($row_condition eq $condition && $row_seed == $noise_seed)} {
-            dict set kept $ring $challenge [list $response $settled $monitor]
+            dict set kept $ring $challenge [list $response $settled $monitor $settle_ps]
         }
     }
 
@@ -231,22 +231,25 @@ proc counter::read_responses {path corner sample} {
         set responses {}
         set settles   {}
         set monitors  {}
+        set times     {}
         set missing   {}
         for {set challenge 0} {$challenge < $count} {incr challenge} {
             if {![dict exists $kept $ring $challenge]} {
                 lappend missing $challenge
                 continue
             }
-            lassign [dict get $kept $ring $challenge] response settled monitor
+            lassign [dict get $kept $ring $challenge] response settled monitor settle_ps
             lappend responses $response
             lappend settles   $settled
             lappend monitors  $monitor
+            lappend times     $settle_ps
         }
         if {[llength $missing]} {
             error "responses.csv is missing ring $ring rows ($label, noise seed $noise_seed)\
                 for $unit [join $missing {, }]"
         }
-        dict set found $ring [dict create responses $responses settled $settles monitor $monitors]
+        dict set found $ring [dict create responses $responses settled $settles monitor $monitors \
+            settle_ps $times]
     }
     return $found
 }
@@ -422,7 +425,7 @@ proc counter::all_pairs {instances} {
 
 # ---- runs --------------------------------------------------------
 
-# check_run RUNDIR CORNER SAMPLE -> dict {figures instances}, or an error
+# check_run RUNDIR CORNER SAMPLE -> dict {figures instances settle_ps}, or an error
 proc counter::check_run {rundir corner sample} {
     variable figures
     variable printed_relative
@@ -460,7 +463,8 @@ proc counter::check_run {rundir corner sample} {
         error "$name: [join $wrong {; }]"
     }
     return [dict create figures $counted \
-        instances [list [dict get $rings A responses] [dict get $rings B responses]]]
+        instances [list [dict get $rings A responses] [dict get $rings B responses]] \
+        settle_ps [list [dict get $rings A settle_ps] [dict get $rings B settle_ps]]]
 }
 
 # ---- count -------------------------------------------------------
@@ -472,6 +476,7 @@ proc counter::check_run {rundir corner sample} {
 proc counter::count {rundir} {
     variable problems
     variable rows
+    variable rings
     variable listed_absolute
     variable listed_relative
     variable pairs_least
@@ -527,7 +532,8 @@ proc counter::count {rundir} {
         }
     }
 
-    set runs 0
+    set runs    0
+    set timings [dict create]
     foreach corner $corners {
         if {![dict exists $folders $corner]} {
             problem "$corner is listed in values.csv but has no run folders"
@@ -560,6 +566,18 @@ proc counter::count {rundir} {
                 dict lappend found $figure $value
             }
             lappend instances {*}[dict get $run instances]
+
+            # Settle times are in ps and differ between any two real
+            # instances, so a ring that repeats all of them comes from a
+            # run folder copied under another name.
+            foreach ring $rings times [dict get $run settle_ps] {
+                if {[dict exists $timings $times]} {
+                    problem "spec/ring/${corner}_sample_$sample: ring $ring has the same\
+                        [llength $times] settle times as [dict get $timings $times]"
+                } else {
+                    dict set timings $times "$corner sample $sample ring $ring"
+                }
+            }
         }
 
         # values.csv rows

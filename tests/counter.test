@@ -143,6 +143,21 @@ test counter-3.5 {clustered instances pass inter_hd and hw but fail the all-pair
     list [summary $folder tt] [problems $folder]
 } -result {{33.6842 {40 0 100} {50 50 50}} {{tt: all-pairs HD of the 20 instances is 33.6842 %, outside 40 to 60 %}}}
 
+# Twenty instances give 3040 bit pairs, so 1216 is exactly 40 %. The
+# second case sets challenge 2 of ring A, sample 7 to 0, which takes
+# one differing pair away.
+test counter-3.6 {all-pairs HD of exactly 40 % (1216 of 3040) passes, and 39.97 % (1215) fails} -body {
+    list [problems [rundir pairs_40 pairs_40]] [lindex [summary [rundir pairs_40 pairs_40] tt] 0] \
+        [problems [rundir pairs_39_97 pairs_39_97]]
+} -result {{} 40 {{tt: all-pairs HD of the 20 instances is 39.9671 %, outside 40 to 60 %}}}
+
+# Every challenge splits the six instances 3 to 3, which is the largest
+# HD that six can give. Eight or more give at most 57.1 %, so the
+# nearest value past 60 % is 60.42 % at four instances (3.1).
+test counter-3.7 {all-pairs HD of exactly 60 % (144 of 240) passes} -body {
+    list [problems [rundir pairs_60 pairs_60]] [lindex [summary [rundir pairs_60 pairs_60] tt] 0]
+} -result {{} 60}
+
 # ---- run folders -------------------------------------------------
 
 test counter-4.1 {a good folder passes} -body {
@@ -294,6 +309,126 @@ test counter-4.17 {a missing, unreadable or incomplete report.json fails} -body 
     write_lines $path [lsearch -all -inline -not $saved *hamming_weight*]
     list $missing $garbled [problems $folder]
 } -result {{{report.json is missing}} {{report.json is not readable JSON}} {{report.json has no spec item hamming_weight}}}
+
+# The copy is placed ahead of stage_area, so the first row after the
+# header is read as well.
+test counter-4.18 {a values.csv row listed twice fails} -body {
+    set folder [rundir values_twice]
+    set path   [file join $folder spec values.csv]
+    set lines  [lines_of $path]
+    write_lines $path [linsert $lines 1 [lindex $lines 2]]
+    problems $folder
+} -result {{spec/values.csv line 4: inter_hd at tt is listed twice}}
+
+test counter-4.19 {a values.csv mean in a unit other than % fails} -body {
+    set folder [rundir values_unit]
+    set path   [file join $folder spec values.csv]
+    set line   [lindex [lines_of $path] 7]
+    lmap unit {pct {}} {
+        change_line $path 8 [string map [list ,%, ,$unit,] $line]
+        problems $folder
+    }
+} -result {{{spec/values.csv line 8: hamming_weight is in 'pct', not %}} {{spec/values.csv line 8: hamming_weight is in '', not %}}}
+
+# Every added row has response 1, settled 0 and monitor 0 and follows
+# the counted rows, so a counted one would replace a response and its
+# flags, and the run's figures would no longer match command.log.
+test counter-4.20 {ripple rows at noise seed 1 and nominal rows at noise seed 2 are left out} -body {
+    set folder [rundir other_rows]
+    set path   [run_file $folder tt 1 responses.csv]
+    foreach {seed condition} {1 ripple 2 nominal} {
+        foreach ring {A B} {
+            for {set challenge 0} {$challenge < 16} {incr challenge} {
+                add_line $path "tt,1,$ring,$challenge,$seed,$condition,1,0,2400,0"
+            }
+        }
+    }
+    set counted [list [problems $folder] [summary $folder tt]]
+    change_line $path 5
+    list $counted [lindex [problems $folder] 0]
+} -result {{{} {44.7917 {15.625 6.25 25} {54.6875 50 59.375}}} {spec/ring/tt_sample_1: responses.csv is missing ring A rows (nominal, noise seed 1) for challenge 3}}
+
+# ss sample 2 is copied as sample 3 with its rows renumbered, and
+# values.csv gives the means of the three runs, so only the settle times
+# show the copy. One settle time 1 ps longer in each ring of the copy
+# makes the instances distinct again.
+test counter-4.21 {a run folder copied under another sample number fails} -body {
+    set folder [rundir copied]
+    set target [file dirname [run_file $folder ss 3 responses.csv]]
+    file copy [file dirname [run_file $folder ss 2 responses.csv]] $target
+    set path [file join $target responses.csv]
+    write_lines $path [lmap line [lines_of $path] {regsub {^ss,2,} $line ss,3,}]
+    set values [file join $folder spec values.csv]
+    change_line $values 7 {inter_hd,"ss, mean of 3 samples",72.9167,%,layout}
+    change_line $values 8 {hamming_weight,"ss, mean of 3 samples",51.0417,%,layout}
+    change_line $values 9 {settled,"ss, mean of 3 samples",100,%,layout}
+    change_line $values 10 {monitor_agrees,"ss, least of 3 samples",1,,layout}
+    set copied [problems $folder]
+    change_line $path 2 ss,3,A,0,1,nominal,0,1,2031,1
+    change_line $path 18 ss,3,B,0,1,nominal,1,1,2036,1
+    list $copied [problems $folder]
+} -result {{{spec/ring/ss_sample_3: ring A has the same 16 settle times as ss sample 2 ring A} {spec/ring/ss_sample_3: ring B has the same 16 settle times as ss sample 2 ring B}} {}}
+
+# values.csv states three tt samples where spec/ring holds two.
+test counter-4.22 {a run folder that does not exist, or a sample that values.csv names without its folder, fails} -body {
+    set result [counter::count [file join $scratch absent]]
+    set folder [rundir named_sample]
+    set path   [file join $folder spec values.csv]
+    write_lines $path [lmap line [lines_of $path] {string map {{tt, mean of 2} {tt, mean of 3}} $line}]
+    list [dict get $result runs] [dict get $result problems] [problems $folder]
+} -result [list 0 [list "run folder [file join $scratch absent] does not exist"] \
+    {{tt: values.csv gives inter_hd as a mean of 3 samples, but spec/ring holds 2 run folders} {tt: values.csv gives hamming_weight as a mean of 3 samples, but spec/ring holds 2 run folders} {tt: values.csv gives settled as a mean of 3 samples, but spec/ring holds 2 run folders}}]
+
+test counter-4.23 {a corner with run folders but no values.csv rows fails} -body {
+    set folder [rundir unlisted_corner]
+    set path   [file join $folder spec values.csv]
+    write_lines $path [lrange [lines_of $path] 0 end-4]
+    problems $folder
+} -result {{values.csv has no inter_hd row at ss} {values.csv has no hamming_weight row at ss} {values.csv has no settled row at ss}}
+
+# Line 5 of tt sample 1 prints hw_pct = 50.
+test counter-4.24 {a figure printed again with the same value passes, and with another value fails} -body {
+    set folder [rundir printed_twice]
+    set path   [run_file $folder tt 1 command.log]
+    add_line $path [lindex [lines_of $path] 4]
+    set same [problems $folder]
+    change_line $path 9 "hw_pct = 56.25"
+    list $same [lindex [problems $folder] 0]
+} -result {{} {spec/ring/tt_sample_1: command.log line 9 prints hw_pct again as 56.25, after 50.0}}
+
+# Line 3 is the inter_hd row at tt.
+test counter-4.25 {a values.csv line with a wrong field count, a garbled where or a value that is not a number fails} -body {
+    set folder [rundir values_garbled]
+    set path   [file join $folder spec values.csv]
+    set saved  [lines_of $path]
+    lmap text {
+        {inter_hd,"tt, mean of 2 samples",15.625,%}
+        {inter_hd,"tt, mean of 2 samples",15.625,%,layout,layout}
+        {inter_hd,"tt mean of 2 samples",15.625,%,layout}
+        {inter_hd,"tt, mean of two samples",15.625,%,layout}
+        {inter_hd,"tt, mean of 2 samples",x,%,layout}
+        {inter_hd,"tt, mean of 2 samples",,%,layout}
+    } {
+        write_lines $path $saved
+        change_line $path 3 $text
+        problems $folder
+    }
+} -result {{{spec/values.csv line 3 is garbled}} {{spec/values.csv line 3 is garbled}} {{spec/values.csv line 3: inter_hd at 'tt mean of 2 samples' is not 'CORNER, mean of N samples'}} {{spec/values.csv line 3: inter_hd at 'tt, mean of two samples' is not 'CORNER, mean of N samples'}} {{spec/values.csv line 3: inter_hd value 'x' is not a number}} {{spec/values.csv line 3: inter_hd value '' is not a number}}}
+
+test counter-4.26 {a report.json without spec items, with an item lacking its name or status, or with an item listed twice fails} -body {
+    set folder [rundir report_structure]
+    set path   [file join $folder report.json]
+    set saved  [lines_of $path]
+    lmap change {
+        {{"items": [} {"rows": [}}
+        {{"name": "settled", } {}}
+        {{"name": "stage_area", "status": "pass", } {"name": "stage_area", }}
+        {{"name": "stage_area"} {"name": "inter_hd"}}
+    } {
+        write_lines $path [lmap line $saved {string map $change $line}]
+        problems $folder
+    }
+} -result {{{report.json has no checks.spec.items}} {{report.json has a spec item without a name or status}} {{report.json has a spec item without a name or status}} {{report.json lists spec item inter_hd twice}}}
 
 # ---- command line ------------------------------------------------
 

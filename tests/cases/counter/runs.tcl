@@ -84,6 +84,41 @@ namespace eval fixture {
                 {1001011000010101 0010110010010101}
             }
         }
+        pairs_40 {
+            tt {
+                {1000001000000100 1000001000100100}
+                {1000100000100100 1010100000100000}
+                {1010100000100010 0010100100100010}
+                {0010100100010010 0110000100010010}
+                {0110000100000010 0110000110000000}
+                {0110000010001000 0110010010001000}
+                {0010010010001001 0001010010001001}
+                {0001010010001001 0001010001000001}
+                {0001010001000001 0001011001000000}
+                {0000011001000100 0000001001000100}
+            }
+        }
+        pairs_39_97 {
+            tt {
+                {1000001000000100 1000001000100100}
+                {1000100000100100 1010100000100000}
+                {1010100000100010 0010100100100010}
+                {0010100100010010 0110000100010010}
+                {0110000100000010 0110000110000000}
+                {0110000010001000 0110010010001000}
+                {0000010010001001 0001010010001001}
+                {0001010010001001 0001010001000001}
+                {0001010001000001 0001011001000000}
+                {0000011001000100 0000001001000100}
+            }
+        }
+        pairs_60 {
+            tt {
+                {1000110100110010 1100010010110100}
+                {1110001010010101 0111001011001101}
+                {0011101101001011 0001110101101010}
+            }
+        }
         clustered {
             tt {
                 {1111111100000000 0000000011111111}
@@ -124,6 +159,7 @@ proc fixture::write {rundir name} {
     file delete -force $rundir
     file mkdir [file join $rundir spec ring]
     set values {row,where,value,unit,netlist {stage_area,the bounding box of brstage,24.67255,um2,layout}}
+    set instance 0
 
     dict for {corner samples} [dict get $cases $name] {
         set inter_hd  {}
@@ -143,16 +179,20 @@ proc fixture::write {rundir name} {
             set held   0
             set both   0
             set differ 0
+
+            # Every instance has its own settle times, as in a real run.
             foreach ring {A B} bits [list $first $second] {
                 for {set challenge 0} {$challenge < 16} {incr challenge} {
-                    set response [string index $bits $challenge]
-                    set settled  [expr {[list $ring $challenge] in $unsettled ? 0 : 1}]
-                    set monitor  [flag $settled $ring $challenge $disputed]
-                    lappend lines "$corner,$sample,$ring,$challenge,1,nominal,$response,$settled,[expr {2000 + 75 * $challenge}],$monitor"
+                    set response  [string index $bits $challenge]
+                    set settled   [expr {[list $ring $challenge] in $unsettled ? 0 : 1}]
+                    set monitor   [flag $settled $ring $challenge $disputed]
+                    set settle_ps [expr {2000 + 75 * $challenge + 5 * $instance}]
+                    lappend lines "$corner,$sample,$ring,$challenge,1,nominal,$response,$settled,$settle_ps,$monitor"
                     incr ones $response
                     incr held $settled
                     incr both [expr {$settled && $monitor}]
                 }
+                incr instance
             }
             for {set challenge 0} {$challenge < 16} {incr challenge} {
                 if {[string index $first $challenge] ne [string index $second $challenge]} {
