@@ -65,6 +65,7 @@ struct Instance {
     std::vector<Port>                 inputs;
     std::vector<Port>                 outputs;
     std::vector<uint8_t>              reported;
+    bool                              announced = false;
 };
 
 Instance* instance_of(struct co_info* info)
@@ -96,6 +97,21 @@ void step(struct co_info* info)
 {
     Instance* instance = instance_of(info);
     instance->model->eval();
+
+    // d_cosim passes on only the outputs that differ from its own copy,
+    // and in a later transient of one circuit that copy can still hold
+    // values of an earlier one, so a 1 reported at the first step may
+    // never reach its bridge. Every output is therefore first reported
+    // as unknown, which leaves that copy unknown for every bit, and its
+    // level follows at the next step, a picosecond or so later.
+    if (!instance->announced) {
+        instance->announced = true;
+        for (unsigned bit = 0; bit < instance->reported.size(); ++bit) {
+            Digital_t value = {UNKNOWN, STRONG};
+            (*info->out_fn)(info, bit, &value);
+        }
+        return;
+    }
 
     unsigned bit = 0;
     for (const Port& port : instance->outputs) {
