@@ -201,7 +201,7 @@ proc botari::ring_bench::source_lines {sigma sample_time active} {
 # keeps each response free of the challenges run before it. A pull this
 # strong leaves the operating point no other state, draws no current
 # once the node sits at its level, and holds the ring while brctl applies
-# the challenge at 0.05 ns.
+# the challenge in the first picoseconds.
 proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time active timing stop controller \
         previous} {
     variable rings

@@ -64,10 +64,9 @@ proc botari::controller::bits {ports} {
 # cb0..cb7 through DAC bridges and watches respa, respb and the
 # reference through ADC bridges with the architecture's 1 ns delay. The
 # clock's rising edges fall at 0.5 ns past each nanosecond, and run rises
-# before the first, so cycle count 0 starts at 0.5 ns. d_cosim evaluates
-# the model only when an input changes, so its outputs are all low at
-# the operating point and the challenge reaches c and cb when run rises
-# at 0.05 ns.
+# before the first, so cycle count 0 starts at 0.5 ns. d_cosim does not
+# step the model at the operating point, so its outputs are all low
+# there and reach c and cb at the first time step, about 1 ps in.
 proc botari::controller::lines {vdd} {
     set bridge $botari::timing::bridge_delay
     set edge   $botari::timing::dac_edge

@@ -7,55 +7,70 @@ Budget
 
 The whole brpuf sign-off run has a budget of 13,000 core-seconds, and CI must end within 60 minutes on the machine
 it runs on. The ring bench dominates both. Its costs below come from one run of .ci/run on a clean clone of commit
-6b98e52 on 2026-12-24, on the 8 cores of this machine with HOME unset, where ``signoff run`` ran the bench 30 times
+3af1e85 on 2026-12-24, on the 8 cores of this machine with HOME unset, where ``signoff run`` ran the bench 30 times
 (10 mismatch samples at each of tt, ss and ff) on the CI deck: two extracted brring8 instances with their buffers and
-dummy loads, 16 noise sources, the stop monitor and brctl through d_cosim. Each run is 17 ngspice decks one after
-another: the three known-answer cycles, then one deck for each of the 16 challenges, both rings in each (README,
-Sec. 1.4, on why each transient has a deck of its own).
+dummy loads, 16 noise sources, the stop monitor and brctl through d_cosim. Each run is two ngspice decks: the three
+known-answer cycles with brctl alone, then one circuit in which the 16 challenges run as successive transients.
 
 .. csv-table::
    :header: "Corner", "Core-seconds", "A run, least to greatest", "Known-answer cycles", "Stopped early", "Simulated time a challenge", "Core-seconds a challenge"
    :widths: 10, 13, 15, 15, 13, 17, 17
 
-   "tt", "1,113", "70.5 to 148.5", "139 (11.4 to 17.5 a run)", "160 of 160", "19.5 ns", "6.1"
-   "ss", "1,418", "102.1 to 181.0", "142 (12.1 to 18.9 a run)", "160 of 160", "27.9 ns", "8.0"
-   "ff", "895", "75.2 to 110.6", "130 (11.1 to 14.9 a run)", "160 of 160", "15.2 ns", "4.8"
-   "All", "3,426", "70.5 to 181.0", "411", "480 of 480", "20.9 ns", "6.3"
+   "tt", "637", "29.3 to 97.5", "2.4 (0.19 to 0.32 a run)", "160 of 160", "15.3 ns", "3.98"
+   "ss", "1,006", "33.0 to 127.1", "2.4 (0.19 to 0.35 a run)", "160 of 160", "23.6 ns", "6.29"
+   "ff", "605", "34.4 to 80.3", "2.7 (0.22 to 0.37 a run)", "160 of 160", "11.3 ns", "3.78"
+   "All", "2,248", "29.3 to 127.1", "7.4", "480 of 480", "16.7 ns", "4.68"
 
-The cost of a challenge includes its deck's start. The same 30 runs without brctl, all challenges of a sample in
-one deck, cost 755, 1,116 and 538 core-seconds at tt, ss and ff (2,409 in all; CI run of fa2c20c), or 4.7, 7.0 and
-3.4 core-seconds a challenge. brctl thus adds 1,017 core-seconds (42 %) to the bench: 411 for the known-answer
-cycles and about 1.4 a challenge, 670 in all, for the start of each challenge's own deck. The analysis itself costs
-about the same with and without brctl. The
-simulated time of a stopped challenge holds 4.5 ns before release and the 5 ns hold of the stop rule. The settle
+Before the change, in the CI run of 6b98e52, every transient had its own deck, the known-answer cycles ran with the
+two rings in the deck and the stop rule held for 5 ns. That bench cost 1,113, 1,418 and 895 core-seconds at tt, ss
+and ff (3,426 in all), of which 411 went to the known-answer cycles. That is 6.1, 8.0 and 4.8 core-seconds a
+challenge without the known-answer cycles, and 7.0, 8.9 and 5.6 with their share (7.1 on average), against 3.98,
+6.29 and 3.78 (4.68 on average) after it, with their share. The same 960
+responses, settle times and flags came out of both runs.
+
+A challenge at ss splits as given below. The start and set-up lines were measured outside CI on 2026-12-24 on the
+deck of ss sample 1 of the change, with ``tran 50p 0.1n`` run once and 16 times in one circuit, twice each
+(1.40 and 1.39 core-seconds, 6.14 and 5.98).
+
+.. csv-table::
+   :header: "Part", "Core-seconds a challenge at ss", "Notes"
+   :widths: 30, 20, 50
+
+   "Start of the circuit", "0.07", "1.09 core-seconds a run: models, parse and expansion of the 464 kit devices,
+   once a run. One deck a challenge paid about 1.4 for each challenge"
+   "Set-up and operating point of each ``tran``", "0.31", "Repeated at every transient"
+   "Known-answer cycles", "0.02", "0.24 core-seconds a run with brctl alone"
+   "The transient itself", "5.9", "23.6 ns of simulated time, 4.5 ns before release and the 1 ns hold included"
+
+The stop rule's hold of 1 ns takes 4 ns off every stopped challenge, 15 % of its simulated time at ss and 21 and
+26 % at tt and ff. The settle
 times of the 320 responses of each corner are given below, with no transient at full length, so the share of
 full-length runs at this sizing is below 1 in 480 at every corner. The bench's ``minutes`` is 10, from its longest
-run of 181 core-seconds.
+run of 127 core-seconds and room for two full-length challenges of about 210 core-seconds each.
 
 .. csv-table::
    :header: "Corner", "Median", "90th percentile", "Longest"
    :widths: 20, 20, 20, 20
 
-   "tt", "0.90 ns", "15.8 ns", "95.4 ns"
-   "ss", "1.42 ns", "33.7 ns", "170.9 ns"
-   "ff", "0.52 ns", "10.7 ns", "79.8 ns"
+   "tt", "0.89 ns", "15.6 ns", "77.3 ns"
+   "ss", "1.40 ns", "28.2 ns", "170.9 ns"
+   "ff", "0.51 ns", "11.0 ns", "79.8 ns"
 
-The lines below were measured on the same CI deck at ss outside CI, by ngspice runs of decks written by
-botari/bench_ring.tcl from the header and netlist of ss sample 1 of the CI runs of adb4901 and 6b98e52, up to three at
-once while tests ran beside them, so single figures may read up to a third high.
+``option bypass=1`` is not used. A ``signoff sim`` of the ring bench with it, outside CI on 2026-12-24, failed the
+start-state check of ff sample 8, moved one response of the other 29 runs and 387 of their 928 settle times, and
+cost no less (doc/design_review.rst, P4).
+
+The lines below were measured before the change on the same CI deck at ss outside CI, by ngspice runs of decks
+written by botari/bench_ring.tcl from the header and netlist of ss sample 1 of the CI runs of adb4901 and 6b98e52,
+up to three at once while tests ran beside them, so single figures may read up to a third high.
 
 .. csv-table::
    :header: "Item", "Measured", "Notes"
    :widths: 30, 20, 50
 
-   "ngspice start of the two-ring deck", "1.4 and 1.4 core-seconds", "Parse, KLU set-up and the operating point,
-   with ``tran 50p 0.1n``; one start for each deck"
    "A full-length challenge, both rings, without brctl", "185 core-seconds for 1,000.5 ns", "0.185 core-seconds a
    ns, the rings latched early and then held"
    "The same with brctl", "210 core-seconds for 1,001 ns", "d_cosim adds 25 core-seconds (14 %)"
-   "Four settled challenges, one deck, without brctl", "20.3 core-seconds, 59.4 ns", "Challenges 0 to 3"
-   "The same with brctl, one deck each", "15.1 core-seconds, 59.6 ns, and 11.3 for the known-answer cycles", "Run
-   after the others, with less load beside it; responses equal"
    "Ring A alone, ring B held in reset with its noise off", "12.6 core-seconds for 4 challenges, 57.1 ns", "0.195
    core-seconds a ns after the start; responses equal to those of the joint CI run"
    "Ring B alone, ring A held in reset with its noise off", "9.3 core-seconds for 4 challenges, 48.0 ns", "0.165
@@ -66,58 +81,51 @@ two rings one at a time cost more than one joint transient whenever both latch e
 the same on the schematic ring in the CI run of fa2c20c: 25.9 core-seconds for three joint challenges against 11.0
 and 19.4 for the rings one at a time. The bench therefore runs both rings in one transient.
 
-The other lines of the CI run of 6b98e52 are given below.
+The other lines of the CI run of 3af1e85 are given below.
 
 .. csv-table::
    :header: "Item", "Measured", "Notes"
    :widths: 30, 20, 50
 
-   "``make rtl``", "about 10 s wall", "``ngspice vlnggen``: Verilator and g++ at -Os"
+   "``make rtl``", "about 10 s wall", "Verilator and g++ at -Os with Botari's shim"
    "``make tb``", "under 1 s wall", "Seven Icarus testbenches"
-   "``signoff run``, spec check", "493 s wall", "The ring bench's 30 runs and the stage and layout benches"
-   "The faults nor_pulldown_4x and halved_confirmation", "925 s wall for both", "Copy, patch, build, extraction and 30 runs of
-   the row each"
-   "Test suites (``make test``)", "303.5 s wall", "307 tests. Their 71 ngspice runs cost 567 core-seconds"
-   "Stage bench", "2.3 to 2.6 core-seconds a corner", "Three decks, 2.2 ns of transient"
+   "``signoff run``, spec check", "341 s wall", "The ring bench's 30 runs and the stage and layout benches"
+   "Fault nor_pulldown_4x", "1,496 core-seconds", "30 runs of the inter_hd row on the patched ring; 453, 637
+   and 406 at tt, ss and ff"
+   "Fault halved_confirmation", "2,215 core-seconds", "30 runs of the settled row with the patched brctl"
+   "Both faults", "625 s wall", "Copy, patch, build, extraction and 60 runs"
+   "Test suites (``make test``)", "309.6 s wall", "354 tests. Their 82 ngspice runs cost 582 core-seconds"
+   "Stage bench", "3.1 to 4.2 core-seconds a corner", "Three decks, 2.2 ns of transient"
    "Counter", "under 1 s", "Over the 30 run folders and report.json"
-   "Whole .ci/run", "1,741 s wall", "Tools present, so nothing was installed"
+   "Whole .ci/run", "1,297 s wall", "Tools present, so nothing was installed"
 
 2. Projection
 =============
 
-The whole brpuf sign-off run will hold the benches and reruns below. The ring bench and the fault that reruns the
-settled row are counted at the measured 3,426 core-seconds with brctl, and the noise and temperature benches at the
-2,409 of the bench without it, because their rows need no flag of the monitor, each with every run stopping early as
-in the CI runs.
+The whole brpuf sign-off run will hold the benches and reruns below, each ring bench run counted at the 2,248
+core-seconds of the ring bench in the CI run of 3af1e85, with every run stopping early as there, and the faults at
+their measured cost in the same run.
 
 .. csv-table::
    :header: "Item", "Bench runs at three corners", "Core-seconds"
    :widths: 40, 25, 20
 
-   "ring, with brctl", "1", "3,426"
-   "ring_noise, noise seeds 1 to 5, ripple and 0.9 x VDD", "7", "16,863"
-   "ring_temp, -40, 27 and 125 C", "3", "7,227"
-   "Fault nor_pulldown_4x, the inter_hd row with brctl", "1", "about 2,100"
-   "Fault halved_confirmation, the settled row with brctl", "1", "3,426"
-   "Test suites, stage and layout benches", "", "about 800"
-   "Total", "", "about 33,800"
+   "ring", "1", "2,248"
+   "ring_noise, noise seeds 1 to 5, ripple and 0.9 x VDD", "7", "15,736"
+   "ring_temp, -40, 27 and 125 C", "3", "6,744"
+   "Fault nor_pulldown_4x, the inter_hd row", "1", "1,496"
+   "Fault halved_confirmation, the settled row", "1", "2,215"
+   "Test suites, stage and layout benches", "", "about 600"
+   "Total", "", "about 29,000"
 
-The nor_pulldown_4x line scales the 1,498 core-seconds that its rerun cost without brctl by the 42 % that brctl
-adds. This is about 20,800 core-seconds (2.6 times) over the budget of 13,000. It would take about 70 minutes on 8
-cores and 4.7 hours on 2 cores, against the 60 minutes that CI allows. The two factors are the time simulated, 21 ns
-a challenge on average against the 12 ns that the architecture's estimate assumed, and the cost of two extracted
-rings, 0.24 core-seconds a ns against 0.05 to 0.09 for two schematic rings of minimum devices. Even with no latching
-time at all, a challenge would hold 9.5 ns and cost about 2.2 core-seconds, and the 13 bench runs about 14,000
-core-seconds, so sizing alone cannot meet the budget.
-
-The lever tried next is the first of the Botari architecture, Sec. 10: sizing for fast settling, the hard constraint
-of the sizing search (Sec. 3.2), which the next stage sizing issue builds. The cost of a nanosecond is the second
-target, by solver options. Single runs of 100 ns of the two extracted rings at tt, outside CI on 2026-12-24, showed
-KLU 15 % faster than the default solver with the same final states and settle times, so the bench uses it, and
-``option bypass=1`` 16 % faster than the default but with one settle time moved by 0.56 ns, so bypass needs the
-bench's equality tests before it can be used. Running brctl's known-answer cycles and challenges in one deck would
-save about 1.4 core-seconds a challenge once ngspice's Verilator shim reports every output of a new transient. The
-noise sample time of 100 ps stays, because the noise study set it.
+This is about 16,000 core-seconds (2.2 times) over the budget of 13,000, against about 33,800 before the change (CI
+run of 6b98e52). On 8 cores it takes about 61 minutes of simulation, and on 2 cores about 4 hours, against the 60
+minutes that CI allows. The transient itself is now 94 % of a challenge at ss, so the levers left act on the cost
+of a simulated nanosecond and on the simulated time. The next is the noise source: trrandom sets a breakpoint at
+every 100 ps sample, and a steering probe of the CI deck at tt with breakpoint-free filesource currents gave 3.0
+core-seconds a challenge against 5.6, about the cost without noise. Sizing for fast settling (the hard constraint of
+the sizing search) shortens the simulated time. The noise sample time of 100 ps stays, because the noise study set
+it.
 
 3. Noise sources
 ================

@@ -280,15 +280,35 @@ bench's decks outside CI on one schematic sample at tt. They are listed in the t
 
    C1, "ngspice's Verilator shim keeps the model's last outputs in a static table across transients and reports only
    the bits that differ. After the known-answer cycles, the first challenge's transient drove c = 0100 0000 for
-   challenge 0 (a7 in the table), and the rings evaluated a challenge that is not on the list.", high, "Each
-   transient runs in its own ngspice deck, one after another.", "The bench's check of the applied challenge before reset in every run, and
-   tests/ring_bench.test 7.5, where brctl in the loop gives the responses of the source-driven run."
+   challenge 0 (a7 in the table), and the rings evaluated a challenge that is not on the list.", high, "First each
+   transient ran in its own ngspice deck. Now brctl is linked with Botari's own shim (rtl/brctl_shim.cpp), which
+   keeps the table with each model instance and fills it at set-up with a value no output can hold, so every
+   output is reported at the first step of each transient and all challenges run in one circuit (Sec. 9).", "The
+   bench's check of the applied challenge before reset in every run, tests/shim.test 2.1 to 2.4 (three transients
+   of brctl alone, which fail with ngspice's shim), and tests/ring_bench.test 7.7 and 7.8 (one circuit against one
+   deck a challenge)."
    C2, "A digital node given twice in one DAC bridge's list (brctl's rst to both rings) scrambled every output of the
    bridge.", high, "Ring B's reset has a bridge of its own.", "The same check and test as C1."
    C3, "d_cosim evaluates the model only when an input changes, so every output is low at the operating point, and
    c = cb = 0 until run rises.", medium, "run rises at 0.05 ns, and the pull that sets the previous latched state
    holds the ring until 0.3 ns, so the inner nodes settle with the challenge in place before reset at 0.5 ns.",
    "The bench's start-state check before reset in every run."
+   C4, "ngspice 45 runs no XSPICE event in a transient that follows a ``destroy`` of the plots without a ``reset``,
+   so with the plots destroyed after each challenge brctl drove nothing from the second challenge on, the rings sat
+   high and every later challenge ran full length.", high, "The bench keeps its plots and starts each ``tran``
+   from an empty plot (``setplot new``), so a failed ``tran`` still cannot leave the previous waveform to be
+   written.", "tests/shim.test 2.3 (plots kept after each transient) and tests/ring_bench.test 7.8 (each transient
+   of the circuit sees its own challenge at 0.1 ns and at release)."
+   C5, "d_cosim passes on only the outputs that differ from its own copy of them, and in a later transient of one
+   circuit that copy can still hold values of an earlier transient. In the fault rerun of nor_pulldown_4x of a .ci/run
+   of a clean clone of 6fb190e, ss sample 10, challenge 8 was applied with c1 = 0 where the list has 1 (c1 was 1 in challenge
+   7 as well), the rings never stopped and the run failed, so the fault was not counted as caught. The same deck
+   run again outside CI applied c1 = 1, so the copy depends on the heap and the case does not repeat.", high, "At
+   the first step of each transient the shim reports every output as unknown, which leaves d_cosim's copy unknown
+   for every bit, and the levels follow at the next step, so every level differs from the copy. The bridges see
+   the levels about 1 ps later than before.", "The bench's check of the applied challenge before reset in every
+   run, which found the case. No test repeats it, because the stale copy comes from the heap; the CI runs after
+   the fix are the evidence (Sec. 9.1)."
 
 8. Review of the bench departures
 =================================
@@ -305,7 +325,10 @@ listed in the table below.
 
    R1, "The whole brpuf run projects to about 34,000 core-seconds with ring_noise and ring_temp, 72 minutes on 8
    cores and far past 60 minutes on 2. The 17 ngspice starts of each ring run cost 714 core-seconds a bench against
-   200 planned for all starts.", high, "Not fixed. The projection and its levers stand in doc/budget.rst, Sec. 2.
+   200 planned for all starts.", high, "Partly fixed. Each run is now one circuit with Botari's own shim, the
+   known answers run with brctl alone and the hold is 1 ns (Sec. 9), which brings the ring bench from 3,426 to 2,248
+   core-seconds and the projection to about 29,000. The rest of the projection and its levers stand in
+   doc/budget.rst, Sec. 2.
    The reviewer's idea of driving every output of brctl to its complement for one step, so that ngspice's shim
    reports every bit in a second transient, would change the controller to suit a simulator and was not
    taken.", "doc/budget.rst. The ring_noise and ring_temp benches are not built, so CI does not overrun yet (1,741 s
@@ -320,8 +343,9 @@ listed in the table below.
    to 15. A sizing where reset leaves 20 % of responses following the previous one passes every row, yet in use,
    in any order, up to about 10 % of responses change, and `make mc` on several machines would start each block
    from response 0.", medium, "Every challenge starts from the same latched state (response 0), so no response
-   depends on those before it. The sensitivity to that start state is not measured yet.", "The start-state check in
-   every run. A study of the start state (0 against 1) stays open and is named in the closing note of the issue."
+   depends on those before it. Challenges 0 to 3 of one schematic sample give the same responses from the latched
+   state of response 1 (Sec. 9), so the 4 ns reset erases the start state.", "The start-state check in every run
+   and tests/ring_bench.test 7.9 (challenges 0 to 3 from both latched states)."
    R4, "Each of the 17 processes parses the netlist again, so a seed that reached each parse differently would draw
    new mismatch for every challenge, and a brctl that applied the wrong challenge would go unseen.", medium, "None
    needed: the header fixes the seed for every parse, and every run checks the applied c against the list before
@@ -336,3 +360,63 @@ listed in the table below.
    cycles exercise its monitor in CI.", low, "None; as planned.", "The known-answer cycles of every run and
    tests/ring_bench.test 7.6."
    R8, "Both faults catch as intended.", low, "None.", "The faults check of every ``signoff run``."
+
+9. One circuit a run
+====================
+
+The ring bench now runs the 16 challenges of a run as successive transients of one circuit, with brctl linked to
+Botari's own d_cosim shim, runs the known-answer cycles in a deck of brctl alone, and holds the stop rule for 1 ns
+in place of 5 ns. These changes follow the architecture (Sec. 5, 7.2 and 10) and its review of the cost change
+(design review of the plan, Sec. 5). The cases that the work showed are listed in the table below, with C4 of
+Sec. 7.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   P1, "A ring that reaches a valid state and leaves it again after more than 1 ns would be stopped with a wrong
+   response under the 1 ns hold, where the 5 ns hold had let it run on.", high, "None needed. Over the 960 rings
+   (10 samples, two rings and 16 challenges at tt, ss and ff) of ``signoff sim signoff/brpuf.toml ring`` on a clean
+   clone of 4c71fcc on 2026-12-24, whose corner figures equal those of the CI runs of 6b98e52 and 4c71fcc, every
+   ring reached a valid state after release, and none left it again in the rest of its waveform. With the 1 ns hold
+   no response, settle time or flag of that population moved (Sec. 9.1).", "The stop rule of every run against its
+   waveform, tests/ring_bench.test 3.8 and 3.9 (valid for 0.9 ns then broken does not stop, valid for 1.1 ns
+   stops). No test shows that a stopped ring would not have left its state later; the count above is the
+   evidence."
+   P2, "ngspice goes on with the next command after a ``tran`` that fails, so inside one circuit a failed
+   transient leaves a short waveform like a stopped one, and a ``wrdata`` after a ``tran`` that never started
+   writes the previous challenge's plot.", high, "The deck echoes a marker before each challenge. The bench reads
+   from the log how each transient ended (stop condition, full length or error) and fails on an error line, a
+   missing or repeated marker, or a waveform whose end disagrees with the log, naming the challenge. Each ``tran``
+   starts from an empty plot, so a failed one leaves nothing to write.", "tests/ring_bench.test 6.8 to 6.14 (logs
+   and waveforms that disagree, an error line in a middle transient, a missing or repeated marker, a missing log)
+   and 7.10 (a circuit whose middle ``tran`` is broken fails with challenge 1 named)."
+   P3, "Time points 14.5 and 15.5 ns differ by a hair less than 1 ns in binary, so a ring valid from 14.5 ns did
+   not meet a hold of exactly 1 ns at 15.5 ns.", low, "The rule allows 1 fs of slack.", "tests/ring_bench.test
+   3.3."
+   P4, "``option bypass=1`` changed the bench's result.", high, "Not used. With bypass, ff sample 8 failed the
+   start-state check at challenge 9 (ring A not latched before reset), one response of the other 29 runs moved (ff
+   sample 10, ring B, challenge 5) and 387 of 928 settle times moved by up to 14.9 ns, with no saving of
+   core-seconds in that run (Sec. 9.1).", "The start-state check in every run."
+
+9.1 Runs of the change
+----------------------
+
+The runs below were made outside CI on 2026-12-24, each a ``signoff sim signoff/brpuf.toml ring`` of 10 samples
+at tt, ss and ff on the extracted netlists, in a clean clone of the named state, with up to eight runs at once on
+this machine's 8 cores and other work beside them.
+
+.. csv-table::
+   :header: "Run", "Core-seconds at tt, ss, ff", "Responses against 4c71fcc"
+   :widths: 30, 30, 40
+
+   "4c71fcc (one deck a transient, 5 ns hold)", "1,114, 1,267, 902", "the reference"
+   "The change (the code of 6fb190e)", "721, 1,086, 630", "none of 960 moved; every settle time and flag equal"
+   "The change with ``option bypass=1``", "929, 1,357, 526 (ff with 9 samples)", "ff sample 8 failed; 1 of 928 moved"
+
+The .ci/run of a clean clone of 6fb190e on 2026-12-24 (8 cores, HOME unset) gave the same 960 responses, with 695,
+979 and 482 core-seconds at tt, ss and ff, and failed on finding C5 in the nor_pulldown_4x rerun. The .ci/run of a
+clean clone of 3af1e85, with the fix of C5, passed (365 passed, 0 failed, 1,297 s wall) with the same 960
+responses, settle times and flags and the same 90 known-answer results as 4c71fcc, 637, 1,006 and 605 core-seconds
+at tt, ss and ff, and both faults caught (nor_pulldown_4x at an inter-HD of 8.75 % at ff, halved_confirmation at a
+settled share of 0 % at every corner).

@@ -142,8 +142,11 @@ The 16 challenges are drawn once from Tcl's generator with seed 2012 and are the
 instance and corner. Every ring node carries the noise source of Sec. 1.2 at noise seed 1, and
 `setseed` runs before every transient.
 
-Each challenge is its own transient in the one deck. The times of one transient are given below,
-after the cycle of the Botari architecture, Sec. 5, shifted by 0.5 ns.
+The 16 challenges of a run are successive transients of one circuit, so ngspice expands the two
+extracted rings once a run and sets the circuit up again at every `tran`. The times of one transient
+are given below, after the cycle of the Botari architecture, Sec. 5, shifted by 0.5 ns. They are kept
+once, in botari/timing.tcl, and tests/timing.test compares them with brctl's parameters, its
+challenge table and the testbenches.
 
 | time | event |
 |---|---|
@@ -159,15 +162,28 @@ Before each challenge every ring node is pulled through 1 kOhm to its level in t
 of response 0, until 0.3 ns, and the pull fades out by 0.35 ns. The inner nodes of the stages
 therefore start from a real reset after a latched evaluation, not from a DC operating point
 (doc/design_review.rst, S4), and the same state before every challenge keeps each response free
-of the challenges run before it (finding R3).
+of the challenges run before it (finding R3). tests/ring_bench.test runs challenges 0 to 3 of one
+schematic sample from the latched state of response 0 and of response 1 and requires equal
+responses.
 
-A run stops early once both rings have sat in a valid state for 5 ns, where every ring node lies
+A run stops early once both rings have sat in a valid state for 1 ns, where every ring node lies
 within 10 % of a rail and the nodes alternate round the ring, and only when that state began at
-least 5 ns before 903.5 ns. A monitor in the deck does this: a B source is 1 while a ring is
+least 1 ns before 903.5 ns. A monitor in the deck does this: a B source is 1 while a ring is
 valid, a 1 nF capacitor charges at 1 A while both are valid after release and before the limit
-and discharges at once otherwise, and `stop when v(hold) > 5` ends the transient. The bench
+and discharges at once otherwise, and `stop when v(hold) > 1` ends the transient. The bench
 applies the same rule in Tcl to every waveform it reads and fails the run when the two disagree
-by more than 0.25 ns. A run that does not stop goes to 1001 ns.
+by more than 0.25 ns. A run that does not stop goes to 1001 ns. The hold was 5 ns in the first
+release. Of the 960 rings of the run before the change, every one reached a valid state after
+release and none left it again (doc/design_review.rst, Sec. 9), so 1 ns loses no response.
+
+ngspice goes on with the next command after a `tran` that fails, and a failed transient leaves a
+short waveform like a stopped one. The deck therefore echoes a marker before each challenge, and
+the bench reads from the log how each transient ended: stopped by the rule (ngspice prints the
+stop condition), at full length, or with an error. An error line, a missing or repeated marker, or
+a waveform whose end disagrees with the log fails the run with the challenge named. Each `tran`
+starts from an empty plot (`setplot new`), so a failed one cannot write the previous challenge's
+waveform. Every run writes transients.csv, one row a challenge with its ending and its last time
+point.
 
 The response of a ring is its buffered ring0 (resp) at the end of the run. Its settle time is
 the last crossing of half the supply on any of its ring nodes after release. A run that stops
@@ -194,11 +210,13 @@ monitor (the monitor's flag), and three rows of ring R with condition reference,
 known-answer cycle. Every run also logs each flag that disagrees with its waveform.
 The counter (`tclsh botari/counter.tcl build/signoff/brpuf`) shares no code with the bench. It
 reads every run folder, recomputes inter_hd_pct, hw_pct, waveform_settled_pct, settled_pct and
-monitor_agrees, compares them
-with each run's printed figures, with spec/values.csv and with report.json, and gives the HD over
+monitor_agrees, compares them with each run's printed figures and with the means of
+spec/values.csv, requires report.json to hold an item for each of the four rows (their verdicts are
+signoff's and are not judged again), and gives the HD over
 all pairs of the 20 instances of each corner, as Eq. 1 of "Ultra-Lightweight and Reconfigurable
 Tristate Inverter Based Physical Unclonable Function Design" (Sec. III-B-1). It fails on a
-missing or garbled file, a duplicated or missing row, a figure that differs, or an all-pairs HD
+missing or garbled file, a duplicated or missing row, a figure that differs, a ring whose 16
+settle times repeat those of another instance (a run folder copied under another number), or an all-pairs HD
 outside 40 to 60 %. .ci/run runs it after `signoff run`. The cost figures are not recomputed by
 the counter, as responses.csv does not hold them.
 
@@ -215,8 +233,17 @@ those of the whole run, and requires the joint run's monitor to stop where the r
 third full-length run releases reset 925 ns late, so that both rings latch inside the window,
 and the rule must not stop it.
 
-The figures below are from the `signoff run` in .ci/run on a clean clone of commit 6b98e52, on
-2026-12-24, with brctl in the loop. Each is the mean over the 10 samples of a corner, with the
+With brctl in the loop the same test runs challenges 0 to 3 as four transients of one circuit and
+again as one deck a challenge, and requires equal challenge bits at 0.1 ns and at release, equal
+responses, settle times, waveform flags and monitor flags. It also breaks the `tran` line of the
+middle challenge of a three-challenge circuit (a start time past its end) and requires the run to
+fail with that challenge named.
+
+The figures below are from the `signoff run` in .ci/run on a clean clone of commit 3af1e85, on
+2026-12-24, with brctl in the loop and all challenges of a run in one circuit. The 960 responses,
+settle times and flags equal those of the bench before that change (one deck a transient and a
+5 ns hold, `signoff sim` of 4c71fcc on the same day), whose corner figures equal those of the CI
+run of 6b98e52. Each is the mean over the 10 samples of a corner, with the
 least and greatest sample in brackets. The all-pairs HD is the counter's, over the 20 instances
 of each corner.
 
@@ -231,14 +258,15 @@ the 320 responses of a corner are given below.
 
 | corner | median | 90th percentile | longest |
 |---|---|---|---|
-| tt | 0.90 ns | 15.8 ns | 95.4 ns |
-| ss | 1.42 ns | 33.7 ns | 170.9 ns |
-| ff | 0.52 ns | 10.7 ns | 79.8 ns |
+| tt | 0.89 ns | 15.6 ns | 77.3 ns |
+| ss | 1.40 ns | 28.2 ns | 170.9 ns |
+| ff | 0.51 ns | 11.0 ns | 79.8 ns |
 
 The same bench without brctl (CI run of fa2c20c) gave the same figures at tt and ss, and at ff
 an inter-HD of 43.75 % and a weight of 61.9 %, two responses fewer at 1. brctl applies the
-challenge 0.05 ns into the transient, where the voltage sources applied it at the operating
-point, and its events change the time steps, so a response near its balance point can move. The
+challenge in the first picoseconds of the transient, where the voltage sources applied it at the
+operating point, and its events change the time steps, so a response near its balance point can
+move. The
 Hamming weight misses its row at ff by 2.5 points and stays in signoff/pending with these figures. In three of the ten samples (2, 6 and 7)
 the mean weight of the two rings is 84 to 100 % at every corner, and single rings reach 75 to
 100 %, while the other seven samples average 41.5 % (tt), 42.0 % (ss) and 48.2 % (ff). The row's
@@ -246,8 +274,8 @@ mean therefore rests on a few strongly biased instances (doc/design_review.rst, 
 
 The fault nor_pulldown_4x (tests/faults/nor_pulldown_4x.patch) widens the two NOR pull-downs
 of stage XS3 to four times wn_in in the ring netlist and the layout. Its rerun must fail the
-inter_hd row. Its rerun in the CI run of 6b98e52 gave an inter-HD of 8.75 % at ff and 8.75 to
-20.6 % over the three corners, so signoff counts it caught. Run outside CI with all rows and
+inter_hd row. Its rerun in the .ci/run of a clean clone of 3af1e85 gave an inter-HD of 8.75 % at ff
+and 8.75 to 20.6 % over the three corners, so signoff counts it caught. Run outside CI with all rows and
 without brctl, the patched design gave the figures below. Both rows leave their limits at every corner, and the
 fault's entry names inter_hd, the row that the clean design meets.
 
@@ -298,33 +326,46 @@ of 0.3 ns inside the window, a stop of run during evaluation, the challenge sequ
 list with the reset and hold timing, and the three known-answer cycles. Each fails on a wrong
 flag. `verilator --lint-only -Wall rtl/brctl.v` passes with two waivers explained in the source.
 
-`make rtl` builds brctl into build/rtl/brctl.so with `ngspice vlnggen` (Verilator, its default
--Os, about 10 s in the CI run of 6b98e52). In the ring bench brctl drives rst, c and cb of both rings through DAC bridges
+`make rtl` verilates brctl and links it with Botari's own d_cosim shim (rtl/brctl_shim.cpp) into
+build/rtl/brctl.so, with Verilator's default -Os and the cosim.h and cmtypes.h headers of the
+ngspice on PATH. It writes the port lists inputs.h and outputs.h from Verilator's model header and
+fails when a port gets no line there. In the ring bench brctl drives rst, c and cb of both rings through DAC bridges
 with 20 ps edges and watches respa, respb and the reference through ADC bridges with the 1 ns
 delay of the architecture. An XSPICE d_osc gives the clock, whose rising edges fall at 0.5 ns past
 each nanosecond, so count 0 starts at 0.5 ns as in Sec. 1.3. d_cosim takes the ports in the order
 that Verilator's model declares them, which is not the order of the source, so the bench reads
 that order from the build (build/rtl/brctl_obj_dir/inputs.h and outputs.h). Before its first
-challenge every run drives three known-answer cycles with both rings held in reset, the noise
-sources idle and a maximum step of 1 ns, with reference edges 900, 930 and 980 ns into cycles 1,
-2 and 3. brctl must flag the first settled and the other two not. Each run also checks that
-brctl applied the listed challenge before reset.
+challenge every run drives three known-answer cycles in a deck of brctl, its bridges and the
+reference source alone, with the response inputs tied low, rst held and a maximum step of 1 ns,
+and reference edges 900, 930 and 980 ns into cycles 1, 2 and 3. brctl must flag the first settled
+and the other two not. The rings play no part in these cycles, and the deck costs well under a
+core-second against 11 to 19 with the two extracted rings in it. Each run also checks that brctl
+applied the listed challenge before reset.
 
-ngspice's Verilator shim keeps the last outputs of a model in a static table across transients
-and passes on only the bits that differ from it, so in a second transient of one ngspice process
-some of brctl's outputs never reached their bridges (the ring saw c = 0100 0000 for challenge
-0). The bench therefore runs the known-answer cycles and each challenge as a deck of its own,
-one after another. d_cosim also evaluates the
-model only when an input changes, so brctl's outputs are low at the operating point and the
-challenge reaches the ring when run rises at 0.05 ns, while the pull of Sec. 1.3 still holds
-the ring in its latched state. XSPICE lowers trtol to 1 when a deck holds A devices. The bench
+The project carries its own shim because ngspice 45's Verilator shim keeps the last value of every
+output in a static table that its set-up never clears, and passes on only the bits that differ
+from it. d_cosim calls the set-up at every `tran`, so in the second transient of one circuit the
+bits that were already 1 never reached their bridges (the ring saw c = 0100 0000 for challenge
+1). Botari's shim keeps that table with each model instance and fills it at set-up with a value
+no output can hold, so the first step of every transient reports every output. d_cosim itself
+passes on only the outputs that differ from its own copy, and that copy can still hold values of
+an earlier transient, so the shim reports every output as unknown at the first step and the
+levels at the next, a picosecond or so later. tests/shim.test
+runs challenges 0, 1 and 0 as three transients of one circuit of brctl alone and requires each
+transient's c and cb at 0.1 ns and 1.9 ns to equal the challenge table. With ngspice's shim the
+second and third transients fail there (c = 0x40 and 0xa0 for 0x47 and 0xa7). d_cosim calls the
+shim's clean-up only when the circuit is reset, so each transient of a run leaves one small brctl
+model allocated. ngspice 45 runs no XSPICE event after a `destroy` of the plots without a
+`reset`, so the bench keeps its plots. d_cosim does not step the model at the operating
+point, so brctl's outputs are low there and the challenge reaches the ring at the first time
+step, about 1 ps in, while the pull of Sec. 1.3 still holds the ring in its latched state. XSPICE lowers trtol to 1 when a deck holds A devices. The bench
 sets it back to 7 (`set xtrtol=7`), the value of every deck without brctl, because brctl's
 events are breakpoints of their own.
 
 The fault halved_confirmation (tests/faults/halved_confirmation.patch, build `make rtl`) halves
 the window to 48 periods. The second known-answer reference is then flagged settled, so every
-run prints settled_pct as 0 and the row settled fails. Its rerun in the CI run of 6b98e52 gave
-settled 0 % at tt, ss and ff. Under the patch four of the seven
+run prints settled_pct as 0 and the row settled fails. Its rerun in the .ci/run of a clean clone
+of 3af1e85 gave settled 0 % at tt, ss and ff. Under the patch four of the seven
 testbenches fail, among them the edge inside 904 to 952 ns and the known-answer cycles.
 
 ## 2. Use
