@@ -338,8 +338,9 @@ that order from the build (build/rtl/brctl_obj_dir/inputs.h and outputs.h). Befo
 challenge every run drives three known-answer cycles in a deck of brctl, its bridges and the
 reference source alone, with the response inputs tied low, rst held and a maximum step of 1 ns,
 and reference edges 900, 930 and 980 ns into cycles 1, 2 and 3. brctl must flag the first settled
-and the other two not. The rings play no part in these cycles, and the deck costs well under a
-core-second against 11 to 19 with the two extracted rings in it. Each run also checks that brctl
+and the other two not. The rings play no part in these cycles, and the deck cost 0.19 to 0.37
+core-seconds a run in the .ci/run of a clean clone of 3af1e85, against 11 to 19 with the two
+extracted rings in it (CI run of 6b98e52). Each run also checks that brctl
 applied the listed challenge before reset.
 
 The project carries its own shim because ngspice 45's Verilator shim keeps the last value of every
@@ -353,7 +354,8 @@ an earlier transient, so the shim reports every output as unknown at the first s
 levels at the next, a picosecond or so later. tests/shim.test
 runs challenges 0, 1 and 0 as three transients of one circuit of brctl alone and requires each
 transient's c and cb at 0.1 ns and 1.9 ns to equal the challenge table. With ngspice's shim the
-second and third transients fail there (c = 0x40 and 0xa0 for 0x47 and 0xa7). d_cosim calls the
+second and third transients fail there (c = 0x40 and 0xa0 for 0x47 and 0xa7, in a run of the test
+against a library built by `ngspice vlnggen` outside the project on 2026-12-24). d_cosim calls the
 shim's clean-up only when the circuit is reset, so each transient of a run leaves one small brctl
 model allocated. ngspice 45 runs no XSPICE event after a `destroy` of the plots without a
 `reset`, so the bench keeps its plots. d_cosim does not step the model at the operating
