@@ -34,7 +34,11 @@ lassign [botari::mag::pin $stage out] - out_y
 set margin    $well_margin
 set gate_one  [expr {$margin + $end_run + $size(l_buf) / 2}]
 set gate_two  [expr {$gate_one + $size(l_buf) + $gate_gap}]
-set width     [expr {$gate_two + $size(l_buf) / 2 + $end_run + $margin}]
+set x_drain   [expr {$gate_two + $size(l_buf) / 2 + $contact_gate + $contact / 2}]
+set shield_x1 [expr {$x_drain + $via_half + $metal_reach + $metal1_space}]
+set shield_x2 [expr {$shield_x1 + $metal1_width}]
+set width     [expr {max($gate_two + $size(l_buf) / 2 + $end_run + $margin, $shield_x2)}]
+set width     [expr {($width + 2 * $grid - 1) / (2 * $grid) * 2 * $grid}]
 set n_base    [expr {$out_y - $contact_rise}]
 set p_base    [expr {$well_bottom + $well_margin}]
 set input_y   [expr {$n_base + $size(wn_buf) + $npoly_contact + $contact / 2}]
@@ -120,6 +124,17 @@ foreach y [list $y_n $y_p] {
 rect metal1 [expr {$x_out - $metal_half}] [expr {$y_n - $metal_end}] \
             [expr {$x_out + $metal_half}] [expr {$y_p + $metal_end}]
 via_pad $x_out $output_y
+
+# ---- shield ------------------------------------------------------
+
+# The output moves against the ring net of the stage on the right, so
+# its coupling to that stage counts about twice, and at the row ends a
+# dummy buffer stands there instead. A vss strip on metal1 at the right
+# edge gives every stage the same static neighbour.
+if {$x_out != $x_drain} {
+    error "the output drain lies at x $x_out, the shield was placed for $x_drain"
+}
+rect metal1 $shield_x1 0 $shield_x2 [expr {$height - $rail_height - $metal1_space}]
 
 # ---- contacts ----------------------------------------------------
 

@@ -226,6 +226,50 @@ for {set k 0} {$k < 8} {incr k} {
     ring_net ring$k $from $to {*}$tracks
 }
 
+# ---- track shield ------------------------------------------------
+
+# A ring net on one row's track runs opposite a ring net on the other
+# row's track that moves with it, while the two crossing nets have no
+# such neighbour and couple to the rails instead. Segments of a vdd
+# strip on metal4 along the shared rail stand in for that neighbour.
+# They repeat with the stage pitch about the centre of the turned rows,
+# so every track sees the same length of strip, and they end a wire
+# space short of the crossing nets' drops. The segment length was set
+# with the balance bench (doc/design_review.rst, Sec. 10): longer
+# segments overshoot the balance and spread the extracted capacitance
+# past the row ring_cap_match.
+set shield_length 2400
+set shield_half   [expr {$metal4_width / 2}]
+set shield_pad    [expr {$via3_half + 40}]
+lassign [pin_point XS0 in] shield_x1
+lassign [pin_point XS4 in] shield_x2
+set shield_x1 [expr {$shield_x1 + $wire_half + $wire_space}]
+set shield_x2 [expr {$shield_x2 - $wire_half - $wire_space}]
+lassign [pin_point XS1 in] centre_a
+lassign [pin_point XS5 in] centre_b
+set ring_centre [expr {($centre_a + $centre_b) / 2}]
+set segments 0
+for {set centre [expr {$ring_centre - 2 * $pitch}]} {$centre <= $ring_centre + 2 * $pitch} {incr centre $pitch} {
+    set x1 [expr {$centre - $shield_length / 2}]
+    set x2 [expr {$centre + $shield_length / 2}]
+    if {$x1 < $shield_x1 || $x2 > $shield_x2} {
+        continue
+    }
+
+    # strip, then a stack down to the rail at its middle
+    rect metal4 $x1 [expr {$height - $shield_half}] $x2 [expr {$height + $shield_half}]
+    square metal4 $centre $height $shield_pad
+    rect metal3 [expr {$centre - $wire_width}] [expr {$height - $wire_half}] \
+                [expr {$centre + $wire_width}] [expr {$height + $wire_half}]
+    square via3 $centre $height $via3_half
+    via2_pad $centre $height
+    square via1 $centre $height [botari::rules::get via_half]
+    incr segments
+}
+if {$segments != 3} {
+    error "the track shield has $segments segments, not one for each of the three tracks a row"
+}
+
 # ---- buffers -----------------------------------------------------
 
 # The stage's out bar stops short of its edge, so metal2 joins it to
