@@ -253,7 +253,7 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 
 
-def capacitances(path, names):
+def capacitors(path):
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
             text = handle.read()
@@ -274,8 +274,7 @@ def capacitances(path, names):
     # Only the plain form C name node node value is read. Keyword values
     # (c=, value=) and trailing parameters such as m= fail rather than
     # being summed wrongly.
-    wanted = {name.lower(): name for name in names}
-    totals = {}
+    found = []
     for number, card in cards:
         if card[0] not in "Cc":
             continue
@@ -288,13 +287,89 @@ def capacitances(path, names):
         if not value:
             raise Failure(f"{path}:{number}: cannot parse value '{words[3]}' of {words[0]}")
         farads = float(value[1]) * SCALES.get((value[2] or "").lower(), 1.0)
-        for node in {words[1].lower(), words[2].lower()}:
+        found.append((number, words[0], words[1].lower(), words[2].lower(), farads))
+    return found
+
+
+def capacitances(found, names, path):
+    wanted = {name.lower(): name for name in names}
+    totals = {}
+    for _, _, first, second, farads in found:
+        for node in sorted({first, second}):
             if node in wanted:
                 totals[wanted[node]] = totals.get(wanted[node], 0.0) + farads
 
     for name in names:
         if name not in totals:
             raise Failure(f"no capacitor on ring net {name} in {path}")
+    return totals
+
+
+# ---- phase -------------------------------------------------------
+
+INDEX = r"(0|[1-9][0-9]*)"
+
+# net pattern, offset from its index to the ring net it follows,
+# inverted, share of the challenges in which it follows
+FOLLOWERS = [
+    (re.compile(f"ring{INDEX}"),       0, False, 1.0),
+    (re.compile(r"load([1-9][0-9]*)"), 0, False, 1.0),
+    (re.compile(f"xb{INDEX}_mid"),     0, True,  1.0),
+    (re.compile(f"xs{INDEX}_in[ab]"), -1, False, 0.5),
+    (re.compile(f"xs{INDEX}_f[ab]"),   0, False, 0.5),
+]
+STATIC_INDEXED = [re.compile(f"c{INDEX}"), re.compile(f"cb{INDEX}"), re.compile(f"xs{INDEX}_x[ab]")]
+STATIC         = {"vdd", "vss", "0", "rst"}
+STATIC_PREFIX  = ("dummy", "xds", "xdb", "net_")
+
+
+def ring_indices(names):
+    expected = [f"ring{index}" for index in range(len(names))]
+    if sorted(name.lower() for name in names) != sorted(expected):
+        raise Failure(f"--nets must name ring0 to ring{len(names) - 1} for the phase weights")
+
+    # An odd ring has no latched state, so opposite levels are undefined.
+    if len(names) % 2:
+        raise Failure(f"a ring of {len(names)} stages has no latched state for the phase weights")
+    return {name: int(name[4:]) for name in names}
+
+
+# Weight of a coupling capacitor between ring net own and net node:
+# 2 to a net at the opposite level, 0 at the same level, 1 when static.
+def weight(node, own, count):
+    if node in STATIC or node.startswith(STATIC_PREFIX):
+        return 1.0
+    for pattern in STATIC_INDEXED:
+        match = pattern.fullmatch(node)
+        if match and int(match[1]) < count:
+            return 1.0
+
+    followed = None
+    if node == "resp":
+        followed = (0, False, 1.0)
+    for pattern, offset, inverted, share in FOLLOWERS:
+        match = pattern.fullmatch(node)
+        if match and int(match[1]) < count:
+            followed = ((int(match[1]) + offset) % count, inverted, share)
+    if followed is None:
+        return None
+    index, inverted, share = followed
+    opposite = ((index - own) % 2 == 1) != inverted
+    return share * (2.0 if opposite else 0.0) + (1.0 - share)
+
+
+def phase_capacitances(found, names, path):
+    indices = ring_indices(names)
+    wanted = {name.lower(): name for name in names}
+    totals = {name: 0.0 for name in names}
+    for number, capacitor, first, second, farads in found:
+        for own, other in ((first, second), (second, first)):
+            if own not in wanted or own == other:
+                continue
+            factor = weight(other, indices[wanted[own]], len(names))
+            if factor is None:
+                raise Failure(f"{path}:{number}: phase of net {other} next to ring net {wanted[own]} is unknown ({capacitor})")
+            totals[wanted[own]] += factor * farads
     return totals
 
 
@@ -322,7 +397,11 @@ def measure(options):
         raise Failure(f"{shortest} has zero routed length")
 
     closed, reason = guard_ring(layout, top)
-    loads = capacitances(options.extracted, options.names) if options.extracted else None
+    loads = None
+    if options.extracted:
+        found = capacitors(options.extracted)
+        loads = capacitances(found, options.names, options.extracted)
+        phases = phase_capacitances(found, options.names, options.extracted)
 
     # figures
     lines = [f"{name}_length_um = {lengths[name]:.3f}" for name in options.names]
@@ -336,6 +415,10 @@ def measure(options):
         most, least = spread(loads)
         lines.append(f"ring_cap_spread_ff = {(loads[most] - loads[least]) * 1e15:.4f}")
         lines.append(f"# most {most}, least {least}")
+        lines += [f"{name}_phase_cap_ff = {phases[name] * 1e15:.4f}" for name in options.names]
+        most, least = spread(phases)
+        lines.append(f"ring_phase_spread_ff = {(phases[most] - phases[least]) * 1e15:.4f}")
+        lines.append(f"# phase most {most}, least {least}")
     return lines
 
 

@@ -188,9 +188,11 @@ test ring_geometry-3.11 {one net or an unknown cell fails} -body {
 
 # ring0: C0 1.5 + C2 0.5 + c5 0.25 = 2.25 fF
 # ring1: C1 2.25 + C2 0.5 + C3 0.12 = 2.87 fF, spread 0.62 fF
+# Phase weighted, ring0: 1.5 x 1 + 0.5 x 2 + 0.25 x 0.5 (xs1_ina follows
+# ring0) = 2.625 fF, ring1: 2.25 x 1 + 0.5 x 2 + 0.12 x 1 = 3.37 fF.
 test ring_geometry-4.1 {per-net sums match the hand sums} -body {
     figures --gds [gds spread_4] --nets ring0,ring1 --extracted [spice caps]
-} -result {0 {ring0_length_um = 10.000} {ring1_length_um = 10.400} {ring_wire_spread_pct = 4.000} {guard_ring_closed = 1} {ring0_cap_ff = 2.2500} {ring1_cap_ff = 2.8700} {ring_cap_spread_ff = 0.6200}}
+} -result {0 {ring0_length_um = 10.000} {ring1_length_um = 10.400} {ring_wire_spread_pct = 4.000} {guard_ring_closed = 1} {ring0_cap_ff = 2.2500} {ring1_cap_ff = 2.8700} {ring_cap_spread_ff = 0.6200} {ring0_phase_cap_ff = 2.6250} {ring1_phase_cap_ff = 3.3700} {ring_phase_spread_ff = 0.7450}}
 
 test ring_geometry-4.2 {the capacitance spread is the same in either order} -body {
     lassign [measure --gds [gds spread_4] --nets ring0,ring1 --extracted [spice caps]] code kept
@@ -213,5 +215,72 @@ test ring_geometry-4.5 {a c= value is refused} -body {
 test ring_geometry-4.6 {a missing netlist fails} -body {
     measure --gds [gds spread_4] --nets ring0,ring1 --extracted [spice absent]
 } -match glob -result {1 {ring_geometry: cannot read extracted netlist */absent.spice: No such file or directory}}
+
+
+# ---- phase weights -----------------------------------------------
+
+# Four ring nets, weights against ring k in the latched state:
+# ring0: C0 ring1 0.1 x 2 + C1 ring2 0.2 x 0 + C2 load3 0.3 x 2
+#        + C3 resp 0.4 x 0 + C4 xb0_mid 0.5 x 2
+#        + C5 xs0_ina (ring3) 0.6 x 1.5 + C6 xs1_inb (ring0) 0.7 x 0.5
+#        + C7 xs0_fa (ring0) 0.8 x 0.5 + C8 xs1_fb (ring1) 0.9 x 1.5
+#        + C9 vdd 1.0 + C10 vss 1.1 + C11 net_1_2_3 1.2
+#        = 0.2 + 0.6 + 1.0 + 0.9 + 0.35 + 0.4 + 1.35 + 3.3 = 8.10 fF,
+#        C12 from ring0 to itself left out (its total is 7.8 + 5 = 12.8 fF)
+# ring1: C0 0.1 x 2 + rst, c1, cb2, xs1_xa 0.01 + 0.02 + 0.04 + 0.08 = 0.35 fF
+# ring2: C1 0.2 x 0 + dummy0, xds1_ina, xdb0_mid, 0 0.15 x 1 = 0.15 fF
+# ring3: C21 xs0_inb (ring3) 0.3 x 0.5 + C22 xb0_mid 0.5 x 0
+#        + C23 resp 0.7 x 2 + C24 xs0_fb (ring0) 0.9 x 1.5 = 2.90 fF
+# Phase spread 8.10 - 0.15 = 7.95 fF. C25 touches no ring net.
+test ring_geometry-5.1 {phase weighted sums match the hand sums for every weight class} -body {
+    figures --gds [gds four_nets] --nets ring0,ring1,ring2,ring3 --extracted [spice phase_weights]
+} -result {0 {ring0_length_um = 10.000} {ring1_length_um = 10.100} {ring2_length_um = 10.200} {ring3_length_um = 10.300} {ring_wire_spread_pct = 3.000} {guard_ring_closed = 1} {ring0_cap_ff = 12.8000} {ring1_cap_ff = 0.2500} {ring2_cap_ff = 0.3500} {ring3_cap_ff = 2.4000} {ring_cap_spread_ff = 12.5500} {ring0_phase_cap_ff = 8.1000} {ring1_phase_cap_ff = 0.3500} {ring2_phase_cap_ff = 0.1500} {ring3_phase_cap_ff = 2.9000} {ring_phase_spread_ff = 7.9500}}
+
+test ring_geometry-5.2 {the phase comment names the largest and smallest net} -body {
+    lassign [measure --gds [gds four_nets] --nets ring0,ring1,ring2,ring3 --extracted [spice phase_weights]] code output
+    list $code [regexp -inline -line {^# phase .*$} $output]
+} -result {0 {{# phase most ring0, least ring2}}}
+
+# ring0: 0.2 fF to ring1 x 2 + 0.1 aF to vss x 1 = 0.4001 fF
+# ring1: 0.2 fF to ring0 x 2 = 0.4000 fF
+# ring2: 0.7998 fF to xs3_ina, which follows ring2, x 0.5 = 0.3999 fF
+# ring3: 0.2 fF to its own xb3_mid x 2 = 0.4000 fF
+# A weight off by a factor of two moves a figure by 0.2 fF or more.
+test ring_geometry-5.3 {figures just above and below 0.4 fF} -body {
+    lassign [measure --gds [gds four_nets] --nets ring0,ring1,ring2,ring3 --extracted [spice phase_round]] code output
+    list $code {*}[lmap name {ring0 ring1 ring2 ring3} {figure ${name}_phase_cap_ff $output}] \
+        [figure ring_phase_spread_ff $output]
+} -result {0 0.4001 0.4000 0.3999 0.4000 0.0002}
+
+# phase_round_mirror.spice is phase_round.spice with every index moved
+# on by two, so ring0 and ring2 trade figures.
+test ring_geometry-5.4 {the most and least phase nets swap with the netlist, in either --nets order} -body {
+    set lines {}
+    foreach netlist {phase_round phase_round_mirror} {
+        foreach nets {ring0,ring1,ring2,ring3 ring3,ring2,ring1,ring0} {
+            lassign [measure --gds [gds four_nets] --nets $nets --extracted [spice $netlist]] code output
+            lappend lines "$netlist $nets: $code [figure ring0_phase_cap_ff $output] [figure ring2_phase_cap_ff $output]\
+                [figure ring_phase_spread_ff $output] [regexp -inline -line {^# phase .*$} $output]"
+        }
+    }
+    join $lines \n
+} -result {phase_round ring0,ring1,ring2,ring3: 0 0.4001 0.3999 0.0002 {# phase most ring0, least ring2}
+phase_round ring3,ring2,ring1,ring0: 0 0.4001 0.3999 0.0002 {# phase most ring0, least ring2}
+phase_round_mirror ring0,ring1,ring2,ring3: 0 0.3999 0.4001 0.0002 {# phase most ring2, least ring0}
+phase_round_mirror ring3,ring2,ring1,ring0: 0 0.3999 0.4001 0.0002 {# phase most ring2, least ring0}}
+
+test ring_geometry-5.5 {a net of unknown phase next to a ring net fails} -body {
+    measure --gds [gds spread_4] --nets ring0,ring1 --extracted [spice unknown_net]
+} -match glob -result {1 {ring_geometry: */unknown_net.spice:5: phase of net x1/a next to ring net ring1 is unknown (C2)}}
+
+test ring_geometry-5.6 {a stage index past the ring's count fails} -body {
+    measure --gds [gds four_nets] --nets ring0,ring1,ring2,ring3 --extracted [spice index_past_ring]
+} -match glob -result {1 {ring_geometry: */index_past_ring.spice:5: phase of net xs4_ina next to ring net ring3 is unknown (C2)}}
+
+test ring_geometry-5.7 {nets other than ring0 to ringN-1, or an odd count, fail with a netlist} -body {
+    list [measure --gds [gds four_nets] --nets ring0,ring1,ring3 --extracted [spice phase_round]] \
+        [measure --gds [gds four_nets] --nets ring0,ring1,ring2 --extracted [spice phase_round]] \
+        [measure --gds [gds four_nets] --nets ring1,ring2 --extracted [spice phase_round]]
+} -result {{1 {ring_geometry: --nets must name ring0 to ring2 for the phase weights}} {1 {ring_geometry: a ring of 3 stages has no latched state for the phase weights}} {1 {ring_geometry: --nets must name ring0 to ring1 for the phase weights}}}
 
 cleanupTests

@@ -8,5 +8,5 @@ C2 ring0 ring1 0.5f
 C3 ring1 vdd
 + 1.2e-16
 C4 vdd vss 9e-15
-c5 ring0 x1/a 250a
+c5 ring0 xs1_ina 250a
 .ends brring8

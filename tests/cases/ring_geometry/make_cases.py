@@ -102,6 +102,16 @@ def two_nets(name, first, second, gap=0, outside=False):
     return case
 
 
+# Four ring nets of 10.00 to 10.30 um, for the phase weights of a
+# ring with an even stage count above two.
+def four_nets():
+    case = Case("four_nets")
+    for index in range(4):
+        case.ring_wire(f"ring{index}", 0, index * 4000, 10000 + index * 100)
+    case.guard_ring(-2000, -1000, 13500, 14500)
+    return case
+
+
 def shapes():
     case = Case("shapes")
     case.box(MET3, 0, 0, 5000, 300)
@@ -203,6 +213,7 @@ def cases():
         two_nets("spread_5_1", ("ring0", 10000), ("ring1", 10510)),
         two_nets("guard_gap", ("ring0", 10000), ("ring1", 10400), gap=100),
         two_nets("guard_outside", ("ring0", 10000), ("ring1", 10400), outside=True),
+        four_nets(),
         shapes(),
         layers(),
         floating_label(),
