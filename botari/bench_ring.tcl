@@ -113,7 +113,6 @@ proc botari::ring_bench::valid_expression {ring vdd} {
 proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing controller} {
     variable rings
     variable stages
-    variable pull
     set circuit [list ".include \"$netlist\"" "Vdd vdd 0 {vdd}"]
 
     # reset and challenge sources, or brctl driving both rings
@@ -148,27 +147,41 @@ proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing co
         lappend circuit {*}[ring_sources $ring $sigma $sample_time $active]
     }
     foreach ring $active {
-        lappend circuit "Vlevel${ring}_even level${ring}_even 0 0" "Vlevel${ring}_odd level${ring}_odd 0 {vdd}"
-        foreach node [nodes $ring] stage $stages {
-            set level level${ring}_[expr {$stage % 2 ? "odd" : "even"}]
-            lappend circuit "Bpre_[string map {. _} $node] 0 $node I = (v($level) - v($node)) *\
-                [format %.6g $pull] * min(1, max(0, (0.35n - time) / 50p))"
-        }
+        lappend circuit {*}[start_lines $ring]
     }
+    lappend circuit {*}[monitor_lines $rings $active $vdd $timing]
+    return $circuit
+}
 
-    # stop monitor
+# Every node of RING is pulled into the latched state that the sources
+# level<ring>_even and level<ring>_odd set, response 0 until altered.
+proc botari::ring_bench::start_lines {ring} {
+    variable stages
+    variable pull
+    set lines [list "Vlevel${ring}_even level${ring}_even 0 0" "Vlevel${ring}_odd level${ring}_odd 0 {vdd}"]
+    foreach node [nodes $ring] stage $stages {
+        set level level${ring}_[expr {$stage % 2 ? "odd" : "even"}]
+        lappend lines "Bpre_[string map {. _} $node] 0 $node I = (v($level) - v($node)) *\
+            [format %.6g $pull] * min(1, max(0, (0.35n - time) / 50p))"
+    }
+    return $lines
+}
+
+# stop monitor
+proc botari::ring_bench::monitor_lines {rings active vdd timing} {
+    set lines {}
     set valid {}
     foreach ring $rings {
-        lappend circuit "Bvalid$ring valid$ring 0 V = [valid_expression $ring $vdd]"
+        lappend lines "Bvalid$ring valid$ring 0 V = [valid_expression $ring $vdd]"
         if {$ring in $active} {
             lappend valid v(valid$ring)
         }
     }
     set release [format %.6g [dict get $timing release]]
     set limit   [format %.6g [dict get $timing limit]]
-    lappend circuit "Chold hold 0 1n" "Rhold hold 0 1e12" \
+    lappend lines "Chold hold 0 1n" "Rhold hold 0 1e12" \
         "Bhold 0 hold I = ([join $valid *]*(time>$release)*(time<$limit) > 0.5) ? 1 : -1000*v(hold)"
-    return $circuit
+    return $lines
 }
 
 # A ring held in reset keeps its sources at zero sigma, so that they

@@ -17,13 +17,14 @@ namespace eval botari {
   netlist brring8 [-o FILE]                 write cells/brring8.spice
   equations brstage [CORNER] [-sizing FILE] trip point and delays from the record
   compare brstage [CORNER ...] [-sizing FILE] equations against simulation
-  bench stage|layout|ring                   sign-off command benches
+  bench stage|layout|ring|balance           sign-off command benches
   noise [-o FILE]                           measure botari/noise.table
   study crossings [-netlist FILE] [-o FILE] stage bench at the corner crossings
+  study balance [-corner C] [-added FF]     nominal ring under noise, FF on the even nets
   geometry brstage EXTRACTED [-netlist FILE] diffusion against the extraction}
 }
 
-foreach part {kit rules corners ngspice fit capacitance equations sizing netlist ring mag noise noise_runs bench_stage bench_layout timing controller bench_ring study geometry} {
+foreach part {kit rules corners ngspice fit capacitance equations sizing netlist ring mag noise noise_runs bench_stage bench_layout timing controller bench_ring bench_balance study geometry} {
     source [file join $botari::here $part.tcl]
 }
 
@@ -263,7 +264,8 @@ proc botari::do_bench {words} {
         stage   { botari::bench::stage }
         layout  { botari::bench::layout }
         ring    { botari::ring_bench::command }
-        default { error "unknown bench '[join $words]': the benches are stage, layout and ring" }
+        balance { botari::balance_bench::command }
+        default { error "unknown bench '[join $words]': the benches are stage, layout, ring and balance" }
     }
 }
 

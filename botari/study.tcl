@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# study.tcl   stage bench at the corner crossings
+# study.tcl   corner crossings and the nominal ring's balance
 # ------------------------------------------------------------------
 
 namespace eval botari::study {
@@ -241,11 +241,92 @@ proc botari::study::crossings {words} {
     }
 }
 
+# ---- nominal ring under noise ------------------------------------
+
+# The extracted ring with mismatch off and ADDED farads on every even
+# ring net of both rings (on the odd nets when negative), through the
+# ring bench's challenges at noise seeds 1 to SEEDS.
+proc botari::study::balance_jobs {corner header netlist added seeds} {
+    lassign [botari::ring_bench::noise_of [dict get $corner name]] sigma sample_time
+    set items {}
+    foreach bits [botari::ring_bench::challenges] {
+        lappend items [list [llength $items] $bits]
+    }
+    set jobs {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        set job [botari::ring_bench::job balance$seed $corner $header $netlist $sigma $sample_time $items \
+            -noise_seed $seed]
+        foreach ring $botari::ring_bench::rings {
+            foreach node [botari::ring_bench::nodes $ring] stage $botari::ring_bench::stages {
+                set value [expr {$stage % 2 ? max(-$added, 0.0) : max($added, 0.0)}]
+                dict lappend job circuit [format "Cadd_%s %s 0 %.6g" [string map {. _} $node] $node $value]
+            }
+        }
+        lappend jobs $job
+    }
+    return $jobs
+}
+
+proc botari::study::balance {words} {
+    lassign [botari::options $words {-netlist -corner -added -seeds}] options rest
+    if {[llength $rest]} {
+        error "study balance takes no arguments"
+    }
+    set path [botari::option $options -netlist [botari::default_path build/extracted/brring8.spice]]
+    if {![file isfile $path]} {
+        error "extracted netlist $path is missing: run make layout and signoff extract signoff/brpuf.toml brring8 first"
+    }
+    set path [file normalize $path]
+    botari::netlist::check $path brring8 $botari::ring::ports
+    set added [botari::option $options -added 0]
+    set seeds [botari::option $options -seeds 3]
+    if {![string is double -strict $added]} {
+        error "-added is '$added', not a capacitance in fF"
+    }
+    if {![string is integer -strict $seeds] || $seeds < 1} {
+        error "-seeds is '$seeds', not a count of noise seeds"
+    }
+
+    lassign [botari::setup] kit corners
+    set corner [lindex [botari::corners::pick $corners [list [botari::option $options -corner tt]]] 0]
+    set header [dict create lines [botari::kit::header $kit $corner]]
+    botari::ngspice::configure -base [botari::default_path build/botari/balance]
+    file delete -force [botari::default_path build/botari/balance]
+    set jobs [balance_jobs $corner $header $path [expr {$added * 1e-15}] $seeds]
+
+    set ones  0
+    set count 0
+    set seconds 0.0
+    foreach job $jobs outcome [botari::ngspice::outcomes $jobs] {
+        lassign $outcome kind result
+        if {$kind ne "ok"} {
+            error $result
+        }
+        set counts [botari::ring_bench::outcomes $job $result]
+        set seed_ones 0
+        set seed_count 0
+        dict for {ring list} [dict get $counts outcomes] {
+            foreach found $list {
+                incr seed_ones [dict get $found response]
+                incr seed_count
+            }
+        }
+        puts [format "seed %s: %d of %d responses are 1, %.2f core-seconds" [string range [dict get $job tag] 7 end] \
+            $seed_ones $seed_count [dict get $counts core_seconds]]
+        incr ones $seed_ones
+        incr count $seed_count
+        set seconds [expr {$seconds + [dict get $counts core_seconds]}]
+    }
+    puts [format "corner %s, %.4g fF on the even nets: hw_pct = %.2f (%d of %d), core_seconds = %.2f" \
+        [dict get $corner name] $added [expr {100.0 * $ones / $count}] $ones $count $seconds]
+}
+
 proc botari::study::command {words} {
     set words [lassign $words study]
     switch -- $study {
         crossings { crossings $words }
-        ""        { error "study needs a name: the only study is crossings" }
-        default   { error "unknown study '$study': the only study is crossings" }
+        balance   { balance $words }
+        ""        { error "study needs a name: the studies are crossings and balance" }
+        default   { error "unknown study '$study': the studies are crossings and balance" }
     }
 }

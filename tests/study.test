@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# study.test   working rule of the corner-crossing study
+# study.test   corner-crossing rule and the balance study
 # ------------------------------------------------------------------
 
 package require tcltest
@@ -150,6 +150,48 @@ test study-4.2 {a netlist that never closes the cell fails before any run} -body
 
 test study-4.3 {an unknown study fails} -body {
     study corners
-} -result {1 {botari: unknown study 'corners': the only study is crossings}}
+} -result {1 {botari: unknown study 'corners': the studies are crossings and balance}}
+
+# ---- balance study -----------------------------------------------
+
+set ring [file join $root cells brring8.spice]
+
+test study-5.1 {the balance study without its extracted netlist fails before any run} -body {
+    study balance -netlist [file join $cases absent.spice]
+} -match glob -result {1 {botari: extracted netlist *absent.spice is missing: run make layout and signoff extract signoff/brpuf.toml brring8 first}}
+
+test study-5.2 {an added capacitance that is no number fails} -body {
+    study balance -netlist $ring -added 0.1f
+} -result {1 {botari: -added is '0.1f', not a capacitance in fF}}
+
+test study-5.3 {no noise seed fails} -body {
+    study balance -netlist $ring -seeds 0
+} -result {1 {botari: -seeds is '0', not a count of noise seeds}}
+
+test study-5.4 {an unknown corner fails} -body {
+    study balance -netlist $ring -corner nokit
+} -match glob -result {1 {botari: corner 'nokit' is not in the limits file*}}
+
+set corner [dict create name tt vdd 1.8 temp 27]
+set header [dict create lines {}]
+
+proc added {value} {
+    set jobs [botari::study::balance_jobs $::corner $::header ring.spice $value 2]
+    set loads {}
+    foreach line [dict get [lindex $jobs 1] circuit] {
+        if {[regexp {^Cadd_(\S+) (\S+) 0 (\S+)$} $line -> name node farads]} {
+            lappend loads $node $farads
+        }
+    }
+    list [llength $jobs] [dict get [lindex $jobs 1] tag] $loads
+}
+
+test study-5.5 {a positive value loads the even nets of both rings} -body {
+    added 0.1e-15
+} -result {2 balance2 {xa.ring0 1e-16 xa.ring1 0 xa.ring2 1e-16 xa.ring3 0 xa.ring4 1e-16 xa.ring5 0 xa.ring6 1e-16 xa.ring7 0 xb.ring0 1e-16 xb.ring1 0 xb.ring2 1e-16 xb.ring3 0 xb.ring4 1e-16 xb.ring5 0 xb.ring6 1e-16 xb.ring7 0}}
+
+test study-5.6 {a negative value loads the odd nets} -body {
+    lindex [added -0.1e-15] 2
+} -result {xa.ring0 0 xa.ring1 1e-16 xa.ring2 0 xa.ring3 1e-16 xa.ring4 0 xa.ring5 1e-16 xa.ring6 0 xa.ring7 1e-16 xb.ring0 0 xb.ring1 1e-16 xb.ring2 0 xb.ring3 1e-16 xb.ring4 0 xb.ring5 1e-16 xb.ring6 0 xb.ring7 1e-16}
 
 cleanupTests
