@@ -99,33 +99,68 @@ The other lines of the CI run of 3af1e85 are given below.
    "Counter", "under 1 s", "Over the 30 run folders and report.json"
    "Whole .ci/run", "1,297 s wall", "Tools present, so nothing was installed"
 
+1.1 The balanced ring
+---------------------
+
+Shielding the buffer outputs and the row tracks removed the ring's lean toward response 1
+(doc/design_review.rst, Sec. 10). A ring without that lean takes longer to resolve, so the same bench
+costs more. The figures below come from the .ci/run of a clean clone of 5d203ca on 2026-12-24, on the 8 cores
+of this machine with HOME unset.
+
+.. csv-table::
+   :header: "Corner", "Core-seconds", "A run, least to greatest", "Simulated time a challenge", "Core-seconds a challenge", "Median settle time"
+   :widths: 10, 14, 18, 19, 19, 20
+
+   "tt", "796", "46.2 to 144.6", "18.7 ns", "4.97", "1.23 ns"
+   "ss", "1,381", "72.0 to 220.2", "34.4 ns", "8.63", "2.35 ns"
+   "ff", "574", "42.5 to 76.1", "12.4 ns", "3.59", "0.60 ns"
+   "All", "2,751", "42.5 to 220.2", "21.8 ns", "5.73", ""
+
+That is 22 % more than the 2,248 core-seconds of the run of 3af1e85, and 37 % more at ss, where the 90th
+percentile settle time went from 28.2 to 44.2 ns. No challenge ran to full length. The other lines of the same
+run are given below.
+
+.. csv-table::
+   :header: "Item", "Measured", "Notes"
+   :widths: 30, 20, 50
+
+   "Balance bench", "25.2 core-seconds", "8.43, 9.04 and 7.77 at tt, ss and ff, 20 transients of one ring each"
+   "Fault nor_pulldown_4x", "1,693 core-seconds", "582, 684 and 427 at tt, ss and ff"
+   "Fault halved_confirmation", "2,779 core-seconds", "891, 1,298 and 590"
+   "Fault ring1_coupling", "147 core-seconds", "45, 79 and 23, the balance bench alone"
+   "All three faults", "1,446 s wall", "Against 625 s for two faults in the run of 3af1e85"
+   "``signoff run``, spec check", "380 s wall", ""
+   "Test suites", "388.5 s wall", "392 tests"
+   "Whole .ci/run", "2,238 s wall", "Against 1,297 s in the run of 3af1e85"
+
 2. Projection
 =============
 
-The whole brpuf sign-off run will hold the benches and reruns below, each ring bench run counted at the 2,248
-core-seconds of the ring bench in the CI run of 3af1e85, with every run stopping early as there, and the faults at
-their measured cost in the same run.
+The whole brpuf sign-off run will hold the benches and reruns below, each ring bench run counted at the 2,751
+core-seconds of the ring bench in the .ci/run of 5d203ca, with every run stopping early as there, and the faults
+at their measured cost in the same run.
 
 .. csv-table::
    :header: "Item", "Bench runs at three corners", "Core-seconds"
    :widths: 40, 25, 20
 
-   "ring", "1", "2,248"
-   "ring_noise, noise seeds 1 to 5, ripple and 0.9 x VDD", "7", "15,736"
-   "ring_temp, -40, 27 and 125 C", "3", "6,744"
-   "Fault nor_pulldown_4x, the inter_hd row", "1", "1,496"
-   "Fault halved_confirmation, the settled row", "1", "2,215"
-   "Test suites, stage and layout benches", "", "about 600"
-   "Total", "", "about 29,000"
+   "ring", "1", "2,751"
+   "ring_noise, noise seeds 1 to 5, ripple and 0.9 x VDD", "7", "19,257"
+   "ring_temp, -40, 27 and 125 C", "3", "8,253"
+   "balance", "1", "25"
+   "Fault nor_pulldown_4x, the inter_hd row", "1", "1,693"
+   "Fault halved_confirmation, the settled row", "1", "2,779"
+   "Fault ring1_coupling, the ring_balance row", "1", "147"
+   "Test suites, stage and layout benches", "", "about 700"
+   "Total", "", "about 35,600"
 
-This is about 16,000 core-seconds (2.2 times) over the budget of 13,000, against about 33,800 before the change (CI
-run of 6b98e52). On 8 cores it takes about 61 minutes of simulation, and on 2 cores about 4 hours, against the 60
-minutes that CI allows. The transient itself is now 94 % of a challenge at ss, so the levers left act on the cost
-of a simulated nanosecond and on the simulated time. The next is the noise source: trrandom sets a breakpoint at
-every 100 ps sample, and a steering probe of the CI deck at tt with breakpoint-free filesource currents gave 3.0
-core-seconds a challenge against 5.6, about the cost without noise. Sizing for fast settling (the hard constraint of
-the sizing search) shortens the simulated time. The noise sample time of 100 ps stays, because the noise study set
-it.
+This is about 22,600 core-seconds (2.7 times) over the budget of 13,000, against about 29,000 before the ring was
+balanced (.ci/run of 3af1e85) and 33,800 before the ring bench ran in one circuit (CI run of 6b98e52). On 8 cores it
+takes about 74 minutes of simulation, and on 2 cores about 5 hours, against the 60 minutes that CI allows. The
+balance moved the cost because the settling tail grew, so sizing for fast settling (the hard constraint of the
+sizing search) is now worth as much as the next lever on the simulator side, the breakpoint-free noise source: a
+steering probe of the CI deck at tt with filesource currents gave 3.0 core-seconds a challenge against 5.6, about
+the cost without noise. The noise sample time of 100 ps stays, because the noise study set it.
 
 3. Noise sources
 ================

@@ -266,7 +266,8 @@ bench then measured the weight on 20 instances at each corner (README, Sec. 1.3)
 ss and 2.5 points above it at ff (CI run of 6b98e52, with brctl in the loop; 1.9 points in the run of fa2c20c
 without it), and the row stays in signoff/pending with those figures. The same three samples
 (2, 6 and 7) give mean weights of 84 to 100 % at every corner, so the excess at ff comes from a few strongly biased
-instances, and whether the 0.056 fF imbalance adds to it has not been measured.
+instances, and whether the 0.056 fF imbalance adds to it has not been measured. Sec. 10 measured the imbalance
+with the balance bench, found two causes that total capacitance does not show and fixed both.
 
 7. The controller in the loop
 =============================
@@ -420,3 +421,126 @@ clean clone of 3af1e85, with the fix of C5, passed (365 passed, 0 failed, 1,297 
 responses, settle times and flags and the same 90 known-answer results as 4c71fcc, 637, 1,006 and 605 core-seconds
 at tt, ss and ff, and both faults caught (nor_pulldown_4x at an inter-HD of 8.75 % at ff, halved_confirmation at a
 settled share of 0 % at every corner).
+
+10. Balance of the drawn ring
+=============================
+
+Without mismatch and noise, the extracted brring8 of commit d763a51 latched with ring0 high for every challenge,
+and the mean Hamming weight of the CI population sat above 50 % at every corner (57.2, 56.6 and 62.5 % at tt, ss and
+ff in the CI run of 6b98e52). The balance bench (README, Sec. 1.5) measures this directly: it finds by bisection
+the capacitance that must be added to each even ring net, or to each odd one when negative, for the nominal ring to
+flip its latched state. The layout bench prints each ring net's coupling weighted by phase, which locates the cause.
+The cases are listed in the table below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   N1, "Each buffer output ran 0.33 um from the left drain column of the next stage, whose output is the next ring
+   net, with 0.272 fF between them. A buffer output moves with its own ring net and so against the next one, which
+   makes that coupling count about twice. Stages 0 and 4 had a dummy buffer beside them instead, whose output is
+   static, so ring0 and ring4 were lighter than the other six ring nets by about 0.28 fF of phase-weighted
+   coupling.", high, "brbuf carries a vss strip on metal1 at its right edge, a metal1 space from its output, and is
+   0.12 um wider. The coupling of a buffer output to the next ring net fell from 0.272 to 0.035 fF, the rest on li,
+   and every stage now has a static neighbour on its left.", "The row ring_balance in every ``signoff run``, and the
+   fault ring1_coupling."
+   N2, "Both nets that change rows are odd (ring3 and ring7, as for any ring folded into two rows of four). A ring
+   net on a row's track runs opposite the ring net on the other row's track, 2.4 um away, which moves with it
+   (ring0 and ring6, ring1 and ring5, ring2 and ring4, 0.106 fF), while the crossing nets have no such neighbour and
+   couple 0.15 fF more to the rails. With N1 fixed, the crossing nets were still 0.12 fF heavier in phase-weighted
+   coupling, and the balance was 0.07 to 0.11 fF.", high, "Segments of a vdd strip on metal4, 0.3 um wide and 2.4
+   um long, along the shared rail between the tracks, one for each track pair, repeated with the stage pitch
+   about the centre of the turned rows and tied to the rail at their middles. They take the place of the
+   opposite track for the six nets that have one.", "The row ring_balance, and ring_cap_match for the capacitance
+   that the strips add."
+   N3, "The two rows' ring nets extract to equal total capacitance, so ring_cap_match passed (0.028 fF) while N1
+   and N2 held. A check of total capacitance cannot see a coupling that moves with or against the net.", medium,
+   "The own row ring_balance, from the balance bench, and the phase-weighted coupling in the layout bench's
+   output.", "tests/balance.test, tests/ring_geometry.test 5.1 to 5.7."
+
+10.1 Measurements
+-----------------
+
+The balance bench was run with ``signoff sim signoff/brpuf.toml balance`` outside CI on 2026-12-24, in a clean
+clone of d763a51 with the bench added (before), and on the working tree with N1 fixed and with N1 and N2 fixed,
+which is the committed layout. The results are listed in the table below, in fF, for challenges 0x00 and 0xff. The
+bisection spans -1 to +1 fF in eight steps of 0.0078 fF.
+
+.. csv-table::
+   :header: "Layout", "tt", "ss", "ff"
+   :widths: 28, 24, 24, 24
+
+   "d763a51", "0.168, 0.191", "0.168, 0.199", "0.199, 0.238"
+   "N1 fixed", "0.066, 0.098", "0.074, 0.105", "0.066, 0.105"
+   "N1 and N2 fixed", "-0.004, 0.020", "-0.004, 0.027", "-0.004, 0.027"
+
+The strip length of N2 was scanned from 0.8 to 4.7 um at tt, ss and ff. Longer strips move the balance negative
+and spread the extracted capacitance (0.003 fF at 0.8 um, 0.043 fF at 2.5 um, 0.080 fF at 4.7 um), so 2.4 um keeps
+both ring_balance and ring_cap_match with margin (0.027 fF against 0.044 fF, 0.043 fF against 0.05 fF). Challenge
+0xff gives a balance 0.02 to 0.04 fF above that of 0x00 in every layout, so part of the imbalance depends on which
+path of the stages is selected. It has not been traced.
+
+The phase-weighted coupling of the eight ring nets, from the layout bench on the extracted netlists, is given
+below in fF.
+
+.. csv-table::
+   :header: "Layout", "ring0, ring4", "ring1, ring5", "ring2, ring6", "ring3, ring7"
+   :widths: 28, 18, 18, 18, 18
+
+   "d763a51", "6.109", "6.391", "6.390", "6.512"
+   "N1 fixed", "6.203", "6.247", "6.247", "6.369"
+   "N1 and N2 fixed", "6.357", "6.401", "6.401", "6.368"
+
+The limit of ring_balance comes from the Hamming weight's sensitivity to a capacitance on one node. With 1 fF
+added to ring0 of both rings, ``signoff sim signoff/brpuf.toml ring`` (10 samples, layout with N1 fixed) gave a
+weight lower by 15.9 points at tt, 13.8 at ss (7 samples, 3 timed out under other load) and 16.9 at ff, and no
+response moved from 0 to 1. A balance is added to each of the four even nets, so it moves the weight about 68
+points for each fF, and the 3 points that ring_cap_match allows give 0.044 fF. The sensitivity is about a quarter
+of the 6 points for each 0.1 fF of S2, which came from a schematic ring without noise; ring_cap_match keeps its
+limit.
+
+The bisection was compared once with a second simulation, the nominal ring with noise through the ring bench's
+16 challenges at three noise seeds and both rings (``tclsh botari/botari.tcl study balance -corner tt -added FF``,
+96 responses a run), on the layout of d763a51, whose balance at tt is 0.191 fF. The weights are listed below.
+
+.. csv-table::
+   :header: "Added to each even net", "0", "0.096 fF (half)", "0.191 fF (the balance)", "0.383 fF (twice)"
+   :widths: 28, 18, 18, 18, 18
+
+   "Hamming weight", "100 %", "95.8 %", "41.7 %", "0 %"
+
+So the ring with noise crosses 50 % close to the bisection's result, and a factor of 2 either way or a swapped
+sign would give 96 %, 0 % or 100 %. On the committed layout the same study gave 53.1 % with nothing added and 36.5 %
+with 0.020 fF, the balance of challenge 0xff. Its 16 challenges flip at balances between those of 0x00 and 0xff, so
+the study's weight falls steeply within that range.
+
+10.2 Population
+---------------
+
+The Hamming weight and inter-HD of the ring bench's population (10 samples, 20 instances, 16 challenges) are
+listed below. The first row is the CI run of 6b98e52 and the last the .ci/run of a clean clone of 5d203ca,
+which gave the same 960 responses as a ``signoff sim signoff/brpuf.toml ring`` of that layout outside CI. The
+middle row is such a ``signoff sim`` of the layout with N1 fixed, on 2026-12-24.
+
+.. csv-table::
+   :header: "Layout", "Hamming weight tt, ss, ff", "Inter-HD tt, ss, ff"
+   :widths: 30, 35, 35
+
+   "d763a51 (CI run of 6b98e52)", "57.2, 56.6, 62.5 %", "44.4, 46.9, 42.5 %"
+   "N1 fixed", "50.6, 50.0, 50.3 %", "56.3, 50.0, 58.1 %"
+   "N1 and N2 fixed (.ci/run of 5d203ca)", "44.1, 45.3, 45.0 %", "49.4, 50.6, 58.8 %"
+
+The weight moves with the balance as the sensitivity above predicts, about 6 points for the 0.09 fF between the
+last two rows. This fixed population therefore sits about 5 points below 50 % when the ring is balanced, and the
+layout with N1 fixed met the row at 50 % only because its remaining imbalance offset the draw of its seeds. The
+hamming_weight row is met in both and its pending row was removed; this issue counts as the first attempt on that
+row. Inter-HD at ff is 1.25 points inside its limit of 60 %. The balanced ring resolves more slowly, and the ring
+bench cost 2,751 core-seconds in that run against 2,248 before (doc/budget.rst, Sec. 1.1).
+
+10.3 Rule for later rings
+-------------------------
+
+Every coupling of a buffer output or midpoint to a ring net is drawn alike on every node, with the row ends closed
+by cells whose nets couple to the end stages as the ring's own buffers do to the others. Any net that a ring net
+runs beside, a ring net of the other row included, must either be static or be the same net relative to its
+neighbour on every node. The 32-stage ring must meet ring_balance at every corner before its population is run.

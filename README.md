@@ -57,7 +57,9 @@ resp, but every buffer output drops to the edge of its row on the same metal3 wi
 stage closes each row end, with a dummy buffer beside the one on the left of row A and on the
 right of row B, so that every stage has a buffer on both sides. The dummy stages hold their
 inputs low and c high, so each drives its output to the inverse of rst and draws no static
-current.
+current. A buffer output moves against the ring net of the stage on its right, so brbuf carries
+a vss strip on metal1 at its right edge, and every stage sees the same static neighbour on its
+left, at the row ends too (doc/design_review.rst, Sec. 10).
 
 The ports are listed below.
 
@@ -74,6 +76,10 @@ stage's input. The two wires that change rows rise to their own row's track heig
 shared rail on metal4 and drop from the other row's track. The track height is chosen so that
 both kinds have the same centre-line length, and the generator prints each wire's length. rst
 joins the two rows' tracks at both outer ends, so the two crossing wires see the same rst wire.
+A wire on one row's track runs opposite a wire on the other row's track that moves with it, and
+the two crossing wires, both odd ring nets, have no such neighbour. Three segments of a vdd strip
+on metal4, 2.4 um long, lie along the shared rail between the tracks, one for each pair of
+opposite wires, so that both kinds see a static net there.
 The eight ring nets and resp are labelled on metal in the top cell with the schematic's names.
 
 The layout bench (`tclsh botari/botari.tcl bench layout`, layout/ring_geometry.py run by
@@ -83,21 +89,36 @@ guard_ring_closed as 1 only when the top cell's tap merges into one polygon with
 holds every device. From the extracted netlist that signoff hands it, it sums each ring net's
 capacitance and prints the spread in fF. Hamming weight moves by about 6 points for each 0.1 fF on
 one ring node (doc/design_review.rst, S2), so signoff/brpuf.toml adds its own row ring_cap_match,
-which holds that spread to 0.05 fF.
+which holds that spread to 0.05 fF. It also prints each ring net's coupling weighted by phase
+(ringk_phase_cap_ff and ring_phase_spread_ff), with each capacitor counted twice to a net at the
+opposite level in the latched state, not at all to a net at the same level and once to a static
+net. The selected input and footer node of a stage follow their ring nets for one challenge value
+and are static for the other, so they count as the mean of the two. A net whose phase the script
+cannot name fails the bench, except Magic's unnamed nets (net_...), which are taken as static
+because in this ring they are the dummies' nets.
 
 The figures of the committed layouts are given below, from the `signoff run` in .ci/run on a
-clean clone of commit 05f5574. Each ring net's length is the wiring drawn in the top cell, with
+clean clone of commit 5d203ca. Each ring net's length is the wiring drawn in the top cell, with
 the wire ends and via pads, and the generator's centre line from via to via is 9.615 um for each.
 
 | figure | value | limit |
 |---|---|---|
 | brstage.area_um2 (row stage_area) | 24.67 um2 | at most 60 um2 |
-| brring8.area_um2 (stretch row ring_area_per_stage) | 439.59 um2 (36.36 x 12.09 um with the implant edges) | at most 480 um2 |
+| brring8.area_um2 (stretch row ring_area_per_stage) | 446.85 um2 (36.96 x 12.09 um with the implant edges) | at most 480 um2 |
 | ring0 to ring7 drawn length | 11.750 um each | none |
 | layout.ring_wire_spread_pct (row wire_match) | 0 % | at most 5 % |
 | layout.guard_ring_closed (row guard_ring) | 1 | at least 1 |
-| ring net capacitance, ring0 to ring3 and ring4 to ring7 | 5.8218, 5.8226, 5.8230, 5.8502 fF | none |
-| layout.ring_cap_spread_ff (own row ring_cap_match) | 0.0285 fF | at most 0.05 fF |
+| ring net capacitance, ring0 to ring3 and ring4 to ring7 | 5.9909, 5.9915, 5.9919, 5.9492 fF | none |
+| layout.ring_cap_spread_ff (own row ring_cap_match) | 0.0427 fF | at most 0.05 fF |
+| phase-weighted coupling, ring0 to ring3 and ring4 to ring7 | 6.3574, 6.4014, 6.4009, 6.3680 fF | none |
+| layout.ring_phase_spread_ff | 0.0441 fF | none |
+| balance.balance_ff (own row ring_balance, Sec. 1.5) | 0.0195 to 0.0273 fF | -0.044 to 0.044 fF |
+
+The shields made brbuf 0.12 um wider and the ring 0.6 um wider (439.59 um2 before). The track
+shield adds about 0.065 fF to the six ring nets that have an opposite track, which brings the
+spread of total capacitance from 0.023 to 0.043 fF, and the phase-weighted spread falls from 0.404
+to 0.044 fF. The phase weights are a static estimate: the balance bench, not this figure, is the
+measure the specification's rows rest on.
 
 ### 1.2 Noise sources
 
@@ -239,44 +260,43 @@ responses, settle times, waveform flags and monitor flags. It also breaks the `t
 middle challenge of a three-challenge circuit (a start time past its end) and requires the run to
 fail with that challenge named.
 
-The figures below are from the `signoff run` in .ci/run on a clean clone of commit 3af1e85, on
-2026-12-24, with brctl in the loop and all challenges of a run in one circuit. The 960 responses,
-settle times and flags equal those of the bench before that change (one deck a transient and a
-5 ns hold, `signoff sim` of 4c71fcc on the same day), whose corner figures equal those of the CI
-run of 6b98e52. Each is the mean over the 10 samples of a corner, with the
-least and greatest sample in brackets. The all-pairs HD is the counter's, over the 20 instances
-of each corner.
+The figures below are from the `signoff run` in .ci/run on a clean clone of commit 5d203ca, on
+2026-12-24, with the ring balanced as in Sec. 1.1 and 1.5, brctl in the loop and all challenges
+of a run in one circuit. Each is the mean over the 10 samples of a corner, with the least and
+greatest sample in brackets. The all-pairs HD is the counter's, over the 20 instances of each
+corner.
 
 | corner | inter_hd_pct (row inter_hd, 40 to 60 %) | hw_pct (row hamming_weight, 40 to 60 %) | all-pairs HD | settled_pct (row settled, at least 80 %) | monitor_agrees |
 |---|---|---|---|---|---|
-| tt | 44.4 % (0 to 87.5) | 57.2 % (12.5 to 100) | 50.1 % | 100 % | 1 in 10 of 10 samples |
-| ss | 46.9 % (0 to 87.5) | 56.6 % (6.25 to 100) | 50.4 % | 100 % | 1 in 10 of 10 samples |
-| ff | 42.5 % (0 to 81.25) | 62.5 % (31.25 to 100), unmet | 48.0 % | 100 % | 1 in 10 of 10 samples |
+| tt | 49.4 % (25 to 75) | 44.1 % (18.75 to 71.9) | 50.4 % | 100 % | 1 in 10 of 10 samples |
+| ss | 50.6 % (37.5 to 75) | 45.3 % (25 to 68.75) | 49.9 % | 100 % | 1 in 10 of 10 samples |
+| ff | 58.75 % (43.75 to 81.25) | 45.0 % (28.1 to 71.9) | 51.3 % | 100 % | 1 in 10 of 10 samples |
 
 Every one of the 480 challenges stopped early, so every response is settled. The settle times of
 the 320 responses of a corner are given below.
 
 | corner | median | 90th percentile | longest |
 |---|---|---|---|
-| tt | 0.89 ns | 15.6 ns | 77.3 ns |
-| ss | 1.40 ns | 28.2 ns | 170.9 ns |
-| ff | 0.51 ns | 11.0 ns | 79.8 ns |
+| tt | 1.23 ns | 23.7 ns | 97.0 ns |
+| ss | 2.35 ns | 44.2 ns | 221.7 ns |
+| ff | 0.60 ns | 13.8 ns | 45.0 ns |
 
-The same bench without brctl (CI run of fa2c20c) gave the same figures at tt and ss, and at ff
-an inter-HD of 43.75 % and a weight of 61.9 %, two responses fewer at 1. brctl applies the
-challenge in the first picoseconds of the transient, where the voltage sources applied it at the
-operating point, and its events change the time steps, so a response near its balance point can
-move. The
-Hamming weight misses its row at ff by 2.5 points and stays in signoff/pending with these figures. In three of the ten samples (2, 6 and 7)
-the mean weight of the two rings is 84 to 100 % at every corner, and single rings reach 75 to
-100 %, while the other seven samples average 41.5 % (tt), 42.0 % (ss) and 48.2 % (ff). The row's
-mean therefore rests on a few strongly biased instances (doc/design_review.rst, Sec. 6).
+Before the ring was balanced (CI run of 6b98e52, the same in the .ci/run of 3af1e85), the weight
+was 57.2, 56.6 and 62.5 % at tt, ss and ff, and ff missed the row. The inter-HD was 44.4, 46.9
+and 42.5 %, and the median settle times 0.89, 1.40 and 0.51 ns. A ring that no longer leans
+toward one state takes longer to resolve, so the balanced ring costs more to simulate (doc/budget.rst,
+Sec. 1.1). The weight of this fixed population sits about 5 points below 50 % at every corner.
+With the buffers shielded but not the tracks, a balance of 0.07 to 0.11 fF brought it to 50.0 to
+50.6 %, which the sensitivity of Sec. 1.5 accounts for, so the offset comes from the draw of the
+10 seeds and not from the layout (doc/design_review.rst, Sec. 10.2). Inter-HD at ff lies 1.25
+points inside its limit.
 
 The fault nor_pulldown_4x (tests/faults/nor_pulldown_4x.patch) widens the two NOR pull-downs
 of stage XS3 to four times wn_in in the ring netlist and the layout. Its rerun must fail the
-inter_hd row. Its rerun in the .ci/run of a clean clone of 3af1e85 gave an inter-HD of 8.75 % at ff
-and 8.75 to 20.6 % over the three corners, so signoff counts it caught. Run outside CI with all rows and
-without brctl, the patched design gave the figures below. Both rows leave their limits at every corner, and the
+inter_hd row. Its rerun in the .ci/run of a clean clone of 5d203ca, on the balanced ring, gave an
+inter-HD of 33.1 to 36.9 % over the three corners, so signoff counts it caught (8.75 to 20.6 % on
+the ring before, .ci/run of 3af1e85). Run outside CI with all rows and
+without brctl, the patched design of fa2c20c gave the figures below. Both rows leave their limits at every corner, and the
 fault's entry names inter_hd, the row that the clean design meets.
 
 | corner | inter_hd_pct | hw_pct |
@@ -367,8 +387,51 @@ events are breakpoints of their own.
 The fault halved_confirmation (tests/faults/halved_confirmation.patch, build `make rtl`) halves
 the window to 48 periods. The second known-answer reference is then flagged settled, so every
 run prints settled_pct as 0 and the row settled fails. Its rerun in the .ci/run of a clean clone
-of 3af1e85 gave settled 0 % at tt, ss and ff. Under the patch four of the seven
+of 5d203ca gave settled 0 % in every sample. Under the patch four of the seven
 testbenches fail, among them the edge inside 904 to 952 ns and the known-answer cycles.
+
+### 1.5 Balance bench
+
+The balance bench (`tclsh botari/botari.tcl bench balance`, botari/bench_balance.tcl) measures
+how far the drawn ring leans toward one response. signoff runs it once at each corner, with
+mismatch off. Its deck holds one brring8 instance of the extracted netlist, its reset and
+challenge sources, the ring bench's starting state and stop rule, no noise, and a capacitor from
+every ring net to ground. For a value C, each even ring net gets C when C is positive and each
+odd one gets -C when C is negative. For challenges 0x00 and 0xff, which select every stage's one
+path and then its other, the deck runs the ring at C = -1 fF and +1 fF, which must latch in
+opposite states, and then bisects between them in eight steps. The bisection runs inside the
+ngspice control script, one transient of one circuit a step, and echoes each step's C to the log.
+The bench reads every step's waveform, requires the ring to have latched and held for 1 ns before
+the end of the cycle (a run that ends undecided fails the bench), replays the bisection from the
+responses and requires the logged C of every step to match. The balance is the middle of the last
+bracket, 0.0078 fF wide. The bench prints balance_0_ff and balance_255_ff, and balance_ff, the one
+of larger size, which the project's own row ring_balance holds within 0.044 fF of zero.
+
+The limit comes from the Hamming weight's sensitivity, measured with 1 fF on ring0 of both rings
+in the ring bench's population: at most 17 points for each fF on one node. A balance loads four
+nets, so 0.044 fF moves the weight by about 3 points (doc/design_review.rst, Sec. 10.1). The
+figures of the committed layout are given below, from the `signoff run` in .ci/run on a clean
+clone of commit 5d203ca. Each corner took 20 transients, every one stopped early.
+
+| corner | balance_0_ff | balance_255_ff | balance_ff (row ring_balance, -0.044 to 0.044 fF) | core-seconds |
+|---|---|---|---|---|
+| tt | -0.0039 fF | 0.0195 fF | 0.0195 fF | 8.43 |
+| ss | -0.0039 fF | 0.0273 fF | 0.0273 fF | 9.04 |
+| ff | -0.0039 fF | 0.0273 fF | 0.0273 fF | 7.77 |
+
+Before the fix the same bench gave 0.168 to 0.238 fF (doc/design_review.rst, Sec. 10.1).
+
+The bisection was compared once with a second simulation, the nominal ring under noise with the
+balance added to the even nets (`tclsh botari/botari.tcl study balance -corner tt -added FF`, the
+ring bench's 16 challenges at noise seeds 1 to 3 in both rings). On the layout before the fix,
+whose balance at tt was 0.191 fF, the weight was 100 % with nothing added, 41.7 % with 0.191 fF
+and 0 % and 95.8 % with twice and half of it. The study deletes build/botari/balance when it
+starts, so two studies must not run at once in one tree.
+
+The fault ring1_coupling (tests/faults/ring1_coupling.patch, build `make layout`) draws a vss
+strip on metal4 under ring1's track, about 0.5 fF on ring1 alone. Its rerun must fail
+ring_balance. Its rerun in the same .ci/run gave 0.137, 0.145 and 0.145 fF at tt, ss and ff, so
+signoff counts it caught.
 
 ## 2. Use
 
@@ -385,6 +448,10 @@ build/signoff/brpuf`, Sec. 1.3). CI also prints the stage bench's figures on the
 netlist at tt, ss and ff with `signoff sim signoff/brpuf.toml stage`. No row of the
 specification judges them yet. `signoff sim signoff/brpuf.toml ring --corner tt --samples 2`
 runs the ring bench on two samples while designing (about 100 s on two cores).
+`signoff sim signoff/brpuf.toml balance` runs the balance bench at tt, ss and ff in under 10
+core-seconds a corner, so a layout change can be checked against ring_balance before the ring
+bench runs. `tclsh botari/botari.tcl study balance -corner tt -added FF` runs the nominal ring
+under noise with FF fF on the even nets (about 400 core-seconds, not run in CI).
 
 The committed LEF views in lef/ are Magic's `lef write` of the built layouts. `signoff run`
 checks each against its layout and compares it with the one just built (`[[rebuilt]]`), so a
