@@ -533,8 +533,7 @@ middle row is such a ``signoff sim`` of the layout with N1 fixed, on 2026-12-24.
 The weight moves with the balance as the sensitivity above predicts, about 6 points for the 0.09 fF between the
 last two rows. This fixed population therefore sits about 5 points below 50 % when the ring is balanced, and the
 layout with N1 fixed met the row at 50 % only because its remaining imbalance offset the draw of its seeds. The
-hamming_weight row is met in both and its pending row was removed; this issue counts as the first attempt on that
-row. Inter-HD at ff is 1.25 points inside its limit of 60 %. The balanced ring resolves more slowly, and the ring
+hamming_weight row is met in both, and its pending row was removed. Inter-HD at ff is 1.25 points inside its limit of 60 %. The balanced ring resolves more slowly, and the ring
 bench cost 2,751 core-seconds in that run against 2,248 before (doc/budget.rst, Sec. 1.1).
 
 10.3 Rule for later rings
