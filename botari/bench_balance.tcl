@@ -254,19 +254,7 @@ proc botari::balance_bench::command {} {
     variable challenges
     variable span
     variable steps
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set: bench balance runs under the sign-off tool's command bench"
-        }
-    }
-    foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![string is double -strict $env($name)]} {
-            error "$name is '$env($name)', not a number"
-        }
-    }
-    if {![file isdirectory $env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR $env(SIGNOFF_DIR) is not a folder"
-    }
+    botari::bench::settings balance
     botari::netlist::check $env(SIGNOFF_NETLIST) brring8 $botari::ring::ports
 
     botari::ngspice::configure -base [file join $env(SIGNOFF_DIR) botari] -limit 1

@@ -833,21 +833,9 @@ proc botari::ring_bench::noise_of {corner_name} {
 proc botari::ring_bench::command {} {
     global env
     variable noise_seed
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set: bench ring runs under the sign-off tool's command bench"
-        }
-    }
-    foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![string is double -strict $env($name)]} {
-            error "$name is '$env($name)', not a number"
-        }
-    }
+    botari::bench::settings ring SIGNOFF_SEED
     if {![string is integer -strict $env(SIGNOFF_SEED)]} {
         error "SIGNOFF_SEED is '$env(SIGNOFF_SEED)', not a whole number"
-    }
-    if {![file isdirectory $env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR $env(SIGNOFF_DIR) is not a folder"
     }
     botari::netlist::check $env(SIGNOFF_NETLIST) brring8 $botari::ring::ports
 

@@ -123,12 +123,14 @@ proc botari::bench::simulate {corner header netlist} {
 
 # ---- sign-off command bench --------------------------------------
 
-proc botari::bench::stage {} {
+# The sign-off tool's settings that a command bench reads, each
+# present, with the corner's supply and temperature as numbers and its
+# run folder in place. NAMES adds settings of the bench's own.
+proc botari::bench::settings {bench {names {}}} {
     global env
-    # settings
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+    foreach name [list SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP {*}$names] {
         if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set: bench stage runs under the sign-off tool's command bench"
+            error "$name is not set: bench $bench runs under the sign-off tool's command bench"
         }
     }
     foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
@@ -139,6 +141,11 @@ proc botari::bench::stage {} {
     if {![file isdirectory $env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR $env(SIGNOFF_DIR) is not a folder"
     }
+}
+
+proc botari::bench::stage {} {
+    global env
+    settings stage
 
     # The sign-off tool runs corners side by side, so the three decks of
     # one corner run one after another.

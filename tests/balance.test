@@ -209,6 +209,42 @@ test balance-5.3 {no control line compares with >, which ngspice reads as a redi
     lsearch -all -inline -regexp $control {^(let|if) .*>}
 } -result {}
 
+# ---- settings ----------------------------------------------------
+
+# the bench's command line with SETTINGS in its environment
+proc command_with {settings} {
+    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP}
+    set saved [array get ::env SIGNOFF_*]
+    foreach name $names {
+        set ::env($name) [file join $::scratch x]
+    }
+    file mkdir [file join $::scratch x]
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_VDD) 1.8
+    set ::env(SIGNOFF_TEMP) 27
+    foreach {name value} $settings {
+        set ::env($name) $value
+    }
+    set code [catch {exec [info nameofexecutable] [file join $::root botari botari.tcl] bench balance 2>@1} output]
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $saved
+    return [list $code [string map {"\nchild process exited abnormally" ""} $output]]
+}
+
+test balance-7.1 {a run outside the sign-off tool fails} -body {
+    command_with {SIGNOFF_NETLIST {}}
+} -result {1 {botari: SIGNOFF_NETLIST is not set: bench balance runs under the sign-off tool's command bench}}
+
+test balance-7.2 {a supply that is not a number fails} -body {
+    command_with {SIGNOFF_VDD 1.8V}
+} -result {1 {botari: SIGNOFF_VDD is '1.8V', not a number}}
+
+test balance-7.3 {a missing run folder fails} -body {
+    command_with [list SIGNOFF_DIR [file join $scratch absent]]
+} -match glob -result {1 {botari: SIGNOFF_DIR */absent is not a folder}}
+
 # ---- simulated ring ----------------------------------------------
 
 # The schematic ring at tt with mismatch off and 0.4 fF more on ring1,
