@@ -6,7 +6,6 @@ namespace eval botari::balance_bench {
     variable span       1e-15
     variable steps      8
     variable challenges {{0 0 0 0 0 0 0 0} {1 1 1 1 1 1 1 1}}
-    variable agree      0.25e-9
 }
 
 # ---- deck --------------------------------------------------------
@@ -91,8 +90,11 @@ proc botari::balance_bench::control {challenges vdd timing} {
                 lappend lines "alter c$side$stage = \$&$side"
             }
 
-            # In a control line > redirects output, so the comparison is gt.
-            lappend lines "echo [marker $index $step] added \$&added" $tran \
+            # A tran that fails leaves the previous plot current, so each
+            # starts from an empty plot and a failed one leaves nothing to
+            # write. In a control line > redirects output, so the
+            # comparison is gt.
+            lappend lines "echo [marker $index $step] added \$&added" "setplot new" $tran \
                 "wrdata balance${index}_$step.dat [join $probes]" \
                 "let last = length(v(xa.ring0)) - 1" \
                 "let level = v(xa.ring0)\[last\] gt half"
@@ -142,7 +144,7 @@ proc botari::balance_bench::logged {log} {
 # ring valid for the hold time: a run that reaches the end undecided
 # fails the bench.
 proc botari::balance_bench::response {waveform vdd timing where} {
-    variable agree
+    set agree $botari::ring_bench::agree
     set hold  $botari::ring_bench::hold
     set last  [lindex [dict get $waveform rows] end 0]
     if {$last >= [dict get $timing end] - 1e-12} {

@@ -258,7 +258,7 @@ proc botari::study::balance_jobs {corner header netlist added seeds} {
             -noise_seed $seed]
         foreach ring $botari::ring_bench::rings {
             foreach node [botari::ring_bench::nodes $ring] stage $botari::ring_bench::stages {
-                set value [expr {$stage % 2 ? max(-$added, 0.0) : max($added, 0.0)}]
+                set value [expr {[botari::balance_bench::side $stage] eq "odd" ? max(-$added, 0.0) : max($added, 0.0)}]
                 dict lappend job circuit [format "Cadd_%s %s 0 %.6g" [string map {. _} $node] $node $value]
             }
         }
@@ -296,8 +296,10 @@ proc botari::study::balance {words} {
 
     set ones  0
     set count 0
+    set seed  0
     set seconds 0.0
     foreach job $jobs outcome [botari::ngspice::outcomes $jobs] {
+        incr seed
         lassign $outcome kind result
         if {$kind ne "ok"} {
             error $result
@@ -311,7 +313,7 @@ proc botari::study::balance {words} {
                 incr seed_count
             }
         }
-        puts [format "seed %s: %d of %d responses are 1, %.2f core-seconds" [string range [dict get $job tag] 7 end] \
+        puts [format "seed %d: %d of %d responses are 1, %.2f core-seconds" $seed \
             $seed_ones $seed_count [dict get $counts core_seconds]]
         incr ones $seed_ones
         incr count $seed_count

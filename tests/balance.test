@@ -204,6 +204,15 @@ test balance-5.2 {ten transients a challenge, each with its marker and waveform}
         [lsearch -inline -regexp $control {^alter vc3 }]
 } -result {20 10 10 {alter vc3 dc = 0}}
 
+test balance-5.4 {every tran starts from an empty plot} -body {
+    set control [botari::balance_bench::control {{0 {0 0 0 0 0 0 0 0}}} $vdd $timing]
+    set missing 0
+    foreach index [lsearch -all -regexp $control {^tran }] {
+        incr missing [expr {[lindex $control [expr {$index - 1}]] ne "setplot new"}]
+    }
+    list [llength [lsearch -all -regexp $control {^tran }]] $missing
+} -result {10 0}
+
 test balance-5.3 {no control line compares with >, which ngspice reads as a redirection} -body {
     set control [botari::balance_bench::control {{0 {0 0 0 0 0 0 0 0}}} $vdd $timing]
     lsearch -all -inline -regexp $control {^(let|if) .*>}

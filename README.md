@@ -114,10 +114,11 @@ the wire ends and via pads, and the generator's centre line from via to via is 9
 | layout.ring_phase_spread_ff | 0.0441 fF | none |
 | balance.balance_ff (own row ring_balance, Sec. 1.5) | 0.0195 to 0.0273 fF | -0.044 to 0.044 fF |
 
-The shields made brbuf 0.12 um wider and the ring 0.6 um wider (439.59 um2 before). The track
-shield adds about 0.065 fF to the six ring nets that have an opposite track, which brings the
-spread of total capacitance from 0.023 to 0.043 fF, and the phase-weighted spread falls from 0.404
-to 0.044 fF. The phase weights are a static estimate: the balance bench, not this figure, is the
+The shields made brbuf 0.12 um wider and the ring 0.6 um wider (439.59 um2 in the .ci/run of
+05f5574). The track shield adds about 0.065 fF to the six ring nets that have an opposite track,
+which brings the spread of total capacitance from 0.023 fF (buffers shielded only, `signoff
+extract` outside CI) to 0.043 fF, and the phase-weighted spread falls from 0.404 fF (layout of
+d763a51) to 0.044 fF (doc/design_review.rst, Sec. 10.1). The phase weights are a static estimate: the balance bench, not this figure, is the
 measure the specification's rows rest on.
 
 ### 1.2 Noise sources
@@ -423,8 +424,8 @@ Before the fix the same bench gave 0.168 to 0.238 fF (doc/design_review.rst, Sec
 
 The bisection was compared once with a second simulation, the nominal ring under noise with the
 balance added to the even nets (`tclsh botari/botari.tcl study balance -corner tt -added FF`, the
-ring bench's 16 challenges at noise seeds 1 to 3 in both rings). On the layout before the fix,
-whose balance at tt was 0.191 fF, the weight was 100 % with nothing added, 41.7 % with 0.191 fF
+ring bench's 16 challenges at noise seeds 1 to 3 in both rings, run outside CI on 2026-12-24).
+On the layout of d763a51, before the fix, whose balance at tt was 0.191 fF, the weight was 100 % with nothing added, 41.7 % with 0.191 fF
 and 0 % and 95.8 % with twice and half of it. The study deletes build/botari/balance when it
 starts, so two studies must not run at once in one tree.
 
