@@ -480,8 +480,9 @@ both ring_balance and ring_cap_match with margin (0.027 fF against 0.044 fF, 0.0
 0xff gives a balance 0.02 to 0.04 fF above that of 0x00 in every layout, so part of the imbalance depends on which
 path of the stages is selected. It has not been traced.
 
-The phase-weighted coupling of the eight ring nets, from the layout bench on the extracted netlists, is given
-below in fF.
+The phase-weighted coupling of the eight ring nets is given below in fF, from layout/ring_geometry.py on the
+netlist extracted in the .ci/run of d763a51, on a ``signoff extract`` of the working tree with N1 fixed, and in
+the .ci/run of 5d203ca.
 
 .. csv-table::
    :header: "Layout", "ring0, ring4", "ring1, ring5", "ring2, ring6", "ring3, ring7"
