@@ -13,11 +13,11 @@ LAYOUT  := layout/run.tcl layout/paint.tcl botari/*.tcl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all equations netlist layout rtl tb geometry signoff test size crossings lock clean
+.PHONY: all equations netlist layout rtl tb geometry noise-files signoff test size crossings lock clean
 
 # ---- main job ----------------------------------------------------
 
-all: equations netlist layout rtl geometry signoff
+all: equations netlist layout rtl geometry noise-files signoff
 
 equations:
 	$(BOTARI) equations brstage
@@ -88,7 +88,13 @@ geometry: netlist layout
 	signoff extract signoff/brpuf.toml brstage
 	$(BOTARI) geometry brstage build/extracted/brstage.spice
 
-signoff: netlist layout rtl
+# The ring benches' noise sequences depend on neither the corner nor the
+# mismatch sample, so they are drawn once into build/noise before any
+# bench reads them. A file that is already whole is kept.
+noise-files:
+	$(BOTARI) noise-files
+
+signoff: netlist layout rtl noise-files
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ---- tests -------------------------------------------------------

@@ -110,7 +110,7 @@ proc botari::ring_bench::valid_expression {ring vdd} {
 # every active ring is valid between release and the limit, and
 # discharges it at once otherwise, so hold > 1 is the stop rule. The
 # rings start latched, so the monitor must ignore the time before release.
-proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing controller} {
+proc botari::ring_bench::circuit {netlist vdd sigma active timing controller} {
     variable rings
     variable stages
     set circuit [list ".include \"$netlist\"" "Vdd vdd 0 {vdd}"]
@@ -143,9 +143,7 @@ proc botari::ring_bench::circuit {netlist vdd sigma sample_time active timing co
     }
 
     # noise and the starting latched state
-    foreach ring $rings {
-        lappend circuit {*}[ring_sources $ring $sigma $sample_time $active]
-    }
+    lappend circuit {*}[noise_lines $sigma $active]
     foreach ring $active {
         lappend circuit {*}[start_lines $ring]
     }
@@ -184,27 +182,45 @@ proc botari::ring_bench::monitor_lines {rings active vdd timing} {
     return $lines
 }
 
-# A ring held in reset keeps its sources at zero sigma, so that they
-# still draw from the random stream and the active ring sees the same
-# noise as in a joint run.
-proc botari::ring_bench::ring_sources {ring sigma sample_time active} {
-    set lines [botari::noise::source_lines [nodes $ring] $sigma $sample_time]
-    if {$ring in $active} {
-        return $lines
+# One filesource output on every ring node. A ring held in reset keeps
+# its columns of the file at zero sigma, so that the active ring sees
+# the noise of a joint run.
+proc botari::ring_bench::noise_lines {sigma active} {
+    variable rings
+    set nodes  {}
+    set scales {}
+    foreach ring $rings {
+        foreach node [nodes $ring] {
+            lappend nodes $node
+            lappend scales [expr {$ring in $active ? $sigma : 0}]
+        }
     }
-    return [lmap line $lines {
-        regsub {trrandom\((\S+) (\S+) (\S+) \S+ (\S+)\)$} $line {trrandom(\1 \2 \3 0 \4)}
-    }]
+    return [botari::noise::source_lines $nodes $scales]
 }
 
-# source lines as the deck holds them, for the restart before each seed
-proc botari::ring_bench::source_lines {sigma sample_time active} {
+proc botari::ring_bench::columns_of_noise {} {
     variable rings
-    set lines {}
-    foreach ring $rings {
-        lappend lines {*}[ring_sources $ring $sigma $sample_time $active]
+    variable stages
+    return [expr {[llength $rings] * [llength $stages]}]
+}
+
+# The noise file of one challenge, checked against the transient's end
+proc botari::ring_bench::noise_file {noise_seed index sample_time end} {
+    set columns [columns_of_noise]
+    set path [botari::noise::file_path $noise_seed $index $columns $sample_time $end]
+    return [botari::noise::check_file $path $columns $sample_time $end]
+}
+
+# Noise files of every challenge at each of NOISE_SEEDS, for a full-length transient
+proc botari::ring_bench::draw_files {noise_seeds sample_time} {
+    set end [dict get [cycle] end]
+    set paths {}
+    foreach noise_seed $noise_seeds {
+        for {set index 0} {$index < [llength [challenges]]} {incr index} {
+            lappend paths [botari::noise::draw_file $noise_seed $index [columns_of_noise] $sample_time $end]
+        }
     }
-    return $lines
+    return $paths
 }
 
 # Control lines for CHALLENGES, a list of {index bits}. Every challenge
@@ -215,15 +231,13 @@ proc botari::ring_bench::source_lines {sigma sample_time active} {
 # strong leaves the operating point no other state, draws no current
 # once the node sits at its level, and holds the ring while brctl applies
 # the challenge in the first picoseconds.
-proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time active timing stop controller \
-        previous} {
+proc botari::ring_bench::control {challenges noise_seed vdd sample_time active timing stop controller previous} {
     variable rings
     variable stages
     variable step
     variable hold
-    set end     [format %.6g [dict get $timing end]]
-    set tran    "tran [format %.6g $step] $end"
-    set sources [source_lines $sigma $sample_time $active]
+    set end     [dict get $timing end]
+    set tran    [botari::noise::tran_line $step $end $sample_time]
     set probes  {}
     foreach ring $rings {
         lappend probes {*}[vectors $ring]
@@ -266,11 +280,11 @@ proc botari::ring_bench::control {challenges noise_seed vdd sigma sample_time ac
                 "alter vlevel${ring}_even dc = \$&level_${ring}_even" \
                 "alter vlevel${ring}_odd dc = \$&level_${ring}_odd"
         }
+        set path [noise_file $noise_seed $index $sample_time $end]
         if {$controller} {
-            set run [list {*}[first_lines $index $vdd] {*}[botari::noise::restart_lines $sources] \
-                "setseed [botari::noise::seed $noise_seed $index]" $tran]
+            set run [list {*}[first_lines $index $vdd] [botari::noise::link_line $path] $tran]
         } else {
-            set run [botari::noise::challenge_lines $index $bits $noise_seed $tran $vdd $sources]
+            set run [botari::noise::challenge_lines $index $bits $vdd $path $tran]
         }
 
         # The marker names the transient in the log. A tran that fails
@@ -313,8 +327,8 @@ proc botari::ring_bench::job {tag corner header netlist sigma sample_time challe
     set timing  [cycle [dict get $options -reset]]
     set vdd     [dict get $corner vdd]
     set job [dict create tag $tag corner $corner \
-        circuit [circuit $netlist $vdd $sigma $sample_time $active $timing [dict get $options -controller]] \
-        control [control $challenges [dict get $options -noise_seed] $vdd $sigma $sample_time $active $timing \
+        circuit [circuit $netlist $vdd $sigma $active $timing [dict get $options -controller]] \
+        control [control $challenges [dict get $options -noise_seed] $vdd $sample_time $active $timing \
             [dict get $options -stop] [dict get $options -controller] [dict get $options -previous]] \
         results {}]
     dict set job active $active
@@ -594,6 +608,7 @@ proc botari::ring_bench::outcomes {job result} {
     set outcomes [dict create]
     set full 0
     set simulated 0.0
+    set points 0
     set ended {}
     foreach item [dict get $job challenges] {
         set index [lindex $item 0]
@@ -602,11 +617,13 @@ proc botari::ring_bench::outcomes {job result} {
         set last [lindex [dict get $waveform rows] end 0]
         set stopped [expr {$last < $end - 1e-12}]
         set simulated [expr {$simulated + $last}]
+        incr points [llength [dict get $waveform rows]]
         if {$stopped != ([dict get $endings $index] eq "stopped")} {
             error "$where: the waveform ends at [format %.4g [expr {$last * 1e9}]] ns, but the log says the\
                 transient [expr {$stopped ? "ran full length" : "stopped"}]"
         }
-        lappend ended [list $index [dict get $endings $index] [format %.4f [expr {$last * 1e9}]]]
+        lappend ended [list $index [dict get $endings $index] [format %.4f [expr {$last * 1e9}]] \
+            [llength [dict get $waveform rows]]]
         if {!$stopped} {
             incr full
         }
@@ -635,7 +652,7 @@ proc botari::ring_bench::outcomes {job result} {
         }
     }
     return [dict create outcomes $outcomes full_length_runs $full endings $ended \
-        transients [llength [dict get $job challenges]] sim_ns [expr {$simulated * 1e9}] \
+        transients [llength [dict get $job challenges]] sim_ns [expr {$simulated * 1e9}] time_points $points \
         core_seconds [dict get $result core_seconds]]
 }
 
@@ -647,7 +664,7 @@ proc botari::ring_bench::reference_job {tag corner header} {
     set timing [cycle]
     set circuit [list {*}[botari::controller::lines $vdd] "Vrespa respa 0 0" "Vrespb respb 0 0"]
     set control [list "set wr_singlescale" "set wr_vecnames" "set xtrtol=7" \
-        {*}[botari::controller::reference_lines $vdd [dict get $timing start] {}]]
+        {*}[botari::controller::reference_lines $vdd [dict get $timing start]]]
     set job [dict create tag $tag corner $corner circuit $circuit control $control results {} timing $timing]
     return [botari::bench::source_of $job $header]
 }
@@ -809,9 +826,9 @@ proc botari::ring_bench::write_responses {path corner sample outcomes references
     botari::ngspice::write_lines $path $lines
 }
 
-# how each transient ended: challenge, stopped or full, end in ns
+# how each transient ended: challenge, stopped or full, end in ns and time points
 proc botari::ring_bench::write_endings {path endings} {
-    set lines [list challenge,ending,end_ns]
+    set lines [list challenge,ending,end_ns,time_points]
     foreach ending $endings {
         lappend lines [join $ending ,]
     }
@@ -863,11 +880,11 @@ proc botari::ring_bench::command {} {
     dict set figures settle_max_ns [expr {[longest_settle_ps [dict get $counts outcomes]] / 1000.0}]
     dict set figures early_stop_pct [expr {100.0 * ([dict get $counts transients] - [dict get $counts full_length_runs]) \
         / [dict get $counts transients]}]
-    foreach name {core_seconds reference_core_seconds sim_ns full_length_runs transients} {
+    foreach name {core_seconds reference_core_seconds sim_ns time_points full_length_runs transients} {
         dict set figures $name [dict get $counts $name]
     }
     foreach name {inter_hd_pct hw_pct settled_pct monitor_agrees waveform_settled_pct settle_max_ns early_stop_pct \
-            core_seconds reference_core_seconds sim_ns full_length_runs transients} {
+            core_seconds reference_core_seconds sim_ns time_points full_length_runs transients} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }
 }

@@ -19,6 +19,7 @@ namespace eval botari {
   compare brstage [CORNER ...] [-sizing FILE] equations against simulation
   bench stage|layout|ring|balance           sign-off command benches
   noise [-o FILE]                           measure botari/noise.table
+  noise-files                               draw the ring benches' noise files under build/noise
   study crossings [-netlist FILE] [-o FILE] stage bench at the corner crossings
   study balance [-corner C] [-added FF]     nominal ring under noise, FF on the even nets
   geometry brstage EXTRACTED [-netlist FILE] diffusion against the extraction}
@@ -197,6 +198,16 @@ proc botari::do_noise {words} {
     puts "wrote $path"
 }
 
+proc botari::do_noise_files {words} {
+    if {[llength $words]} {
+        error "noise-files takes no arguments"
+    }
+    set table [botari::noise::load [default_path botari/noise.table]]
+    set paths [botari::ring_bench::draw_files [list $botari::ring_bench::noise_seed] \
+        [expr {[dict get $table sample_ps] * 1e-12}]]
+    puts "[llength $paths] noise files in [botari::noise::folder]"
+}
+
 # recorded sizes at corners
 proc botari::evaluate {kit corners names sizing} {
     set sizes  [botari::sizing::column [botari::sizing::load $sizing $kit] final]
@@ -292,6 +303,7 @@ proc botari::main {words} {
         compare     { do_compare $words }
         bench       { do_bench $words }
         noise       { do_noise $words }
+        noise-files { do_noise_files $words }
         study       { botari::study::command $words }
         geometry    { botari::geometry::command $words }
         help        { puts $usage }

@@ -118,11 +118,10 @@ proc botari::controller::lines {vdd} {
     return $lines
 }
 
-# Control lines of the known-answer cycles: three cycles with both rings
-# held in reset and the sources idle, whose reference edges fall 900,
-# 930 and 980 ns into cycles 1, 2 and 3. SOURCES are the deck's noise
-# source lines.
-proc botari::controller::reference_lines {vdd start sources} {
+# Control lines of the known-answer cycles: three cycles of brctl with
+# no ring, whose reference edges fall 900, 930 and 980 ns into cycles
+# 1, 2 and 3.
+proc botari::controller::reference_lines {vdd start} {
     set references [botari::timing::reference_times]
     set cycle      [botari::timing::cycle_length]
     set high [format %.6g $vdd]
@@ -138,10 +137,6 @@ proc botari::controller::reference_lines {vdd start sources} {
         incr index
     }
     set lines [list "alter vhold dc = $high" "alter @vreference\[pwl\] = \[ [join $points] \]"]
-    foreach line $sources {
-        regexp {^(\S+)} $line -> name
-        lappend lines "alter @$name\[trrandom\] = \[ 2 1e-06 0 0 0 \]"
-    }
     set end [format %.6g [expr {$start + 3 * $cycle + 0.5e-9}]]
     lappend lines "tran 50p $end 0 1n" \
         "wrdata reference.dat v(reference_v) v(settled_ref) v(valid) v(rsta) v(rstb)" \

@@ -35,6 +35,8 @@ namespace eval botari::ngspice {
         {failed!}
         {out of interval}
         {Warning: .*(upper|lower) limit}
+        {(?i)some error occurr?ed during reading}
+        {^ln: }
     }
 }
 

@@ -10,7 +10,8 @@ namespace eval botari::noise {
     variable points      20
     variable record_ns   1000
     variable settle_ns   5
-    variable sample_ps   {50 100 200 400 800}
+    variable sample_ps   {25 50 75 100 150 200 300 400}
+    variable fine_share  0.25
     variable low_ratio   0.8
     variable high_ratio  1.25
     variable floor_band  {1e9 3e10}
@@ -101,24 +102,31 @@ proc botari::noise::spectrum_job {corner header netlist devices} {
     return [botari::bench::source_of $job $header]
 }
 
-# The stage driven by the trrandom source alone, since devices make no
+# The stage driven by the noise source alone, since devices make no
 # noise in a transient. The variance of the output over the record is
-# the node noise that the source gives.
-proc botari::noise::transient_job {corner header netlist trip sigma sample_ps} {
+# the node noise that the source gives. The time step is held to SHARE
+# of the sample time, by default the ring benches' share, and PHASE
+# delays the samples by that part of the sample time.
+proc botari::noise::transient_job {corner header netlist trip sigma sample_ps {share {}} {phase 0}} {
     variable record_ns
     variable settle_ns
     variable stage_seed
+    variable step_share
+    if {$share eq ""} {
+        set share $step_share
+    }
     set sample  [expr {$sample_ps * 1e-12}]
+    set stop    [expr {($settle_ns + $record_ns) * 1e-9}]
+    set path    [draw_file $stage_seed 0 1 $sample $stop]
     set circuit [stage_circuit $netlist $trip]
-    lappend circuit {*}[source_lines {out} $sigma $sample]
-    set stop [expr {$settle_ns + $record_ns}]
+    lappend circuit {*}[source_lines {out} [list $sigma] [expr {$phase * $sample}]]
     set control [list \
-        "setseed $stage_seed" \
-        [format "tran 10p %gn 0 %g" $stop [expr {$sample / 4}]] \
-        "meas tran mean avg v(out) from=${settle_ns}n to=${stop}n" \
-        "meas tran rms_v rms v(out) from=${settle_ns}n to=${stop}n" \
+        [link_line $path] \
+        "tran 10p [format %g $stop] 0 [format %.6g [expr {[checked_positive $share "step share"] * $sample}]]" \
+        "meas tran mean avg v(out) from=${settle_ns}n to=[format %g $stop]" \
+        "meas tran rms_v rms v(out) from=${settle_ns}n to=[format %g $stop]" \
         "let variance = rms_v^2 - mean^2"]
-    set job [dict create tag noise-$sample_ps corner $corner circuit $circuit control $control \
+    set job [dict create tag noise-$sample_ps-$share-$phase corner $corner circuit $circuit control $control \
         results {mean rms_v variance}]
     return [botari::bench::source_of $job $header]
 }
@@ -175,7 +183,7 @@ proc botari::noise::spectra {voltage impedance} {
     }
     set variance [integral $power]
     set white    [expr {$variance / [integral $squared]}]
-    return [dict create variance $variance current $current white $white \
+    return [dict create variance $variance current $current white $white impedance [lindex $impedance 0 1] \
         bandwidth [expr {[integral $squared] / [lindex $squared 0 1]}]]
 }
 
@@ -219,14 +227,16 @@ proc botari::noise::at {points frequency} {
 
 # ---- study -------------------------------------------------------
 
-# Sigma of a held Gaussian sample whose one-sided density at low
-# frequency is 2 sigma^2 T.
+# Sigma of Gaussian samples T apart, linear between them, whose
+# one-sided density at low frequency is 2 sigma^2 T, as for held samples.
 proc botari::noise::sigma {white sample_ps} {
     return [expr {sqrt($white / (2.0 * $sample_ps * 1e-12))}]
 }
 
 proc botari::noise::measure {kit corners names} {
     variable sample_ps
+    variable step_share
+    variable fine_share
     set netlist [netlist]
     set devices [input_devices $netlist $kit]
 
@@ -248,29 +258,35 @@ proc botari::noise::measure {kit corners names} {
             core_seconds [dict get $result core_seconds]]]
     }
 
-    # transients at each sample time
+    # transients at each sample time: the benches' time step with the
+    # samples on the step grid and half a sample off it, and a fine step
     set jobs {}
     set keys {}
     foreach name $names {
         set corner [dict get $corners $name]
         set row    [dict get $rows $name]
         foreach sample $sample_ps {
-            lappend jobs [transient_job $corner [dict create lines [botari::kit::header $kit $corner]] $netlist \
-                [dict get $row trip_v] [sigma [dict get $row white] $sample] $sample]
-            lappend keys [list $name $sample]
+            foreach {kind share phase} [list ratio $step_share 0 offset $step_share 0.5 fine $fine_share 0] {
+                lappend jobs [transient_job $corner [dict create lines [botari::kit::header $kit $corner]] $netlist \
+                    [dict get $row trip_v] [sigma [dict get $row white] $sample] $sample $share $phase]
+                lappend keys [list $name $sample $kind]
+            }
         }
     }
     foreach key $keys result [botari::ngspice::batch $jobs] {
-        lassign $key name sample
+        lassign $key name sample kind
         set variance [dict get $result values variance]
-        dict set rows $name ratio $sample [expr {$variance / [dict get $rows $name variance]}]
-        dict set rows $name cost $sample [dict get $result core_seconds]
+        dict set rows $name $kind $sample [expr {$variance / [dict get $rows $name variance]}]
+        dict set rows $name cost $sample $kind [dict get $result core_seconds]
     }
     return [dict create netlist $netlist rows $rows]
 }
 
-# The longest sample time whose ratio lies in the tolerance at every
-# corner, and every shorter one too.
+# The longest sample time whose ratios lie in the tolerance at every
+# corner, and every shorter one too. Whether the benches' time points
+# land on the source's corners depends on the circuit, and the variance
+# moves with it, so the ratio must hold on the grid, half a sample off
+# it and with a fine step.
 proc botari::noise::choose {rows} {
     variable sample_ps
     variable low_ratio
@@ -278,9 +294,11 @@ proc botari::noise::choose {rows} {
     set chosen ""
     foreach sample [lsort -integer $sample_ps] {
         dict for {name row} $rows {
-            set ratio [dict get $row ratio $sample]
-            if {$ratio < $low_ratio || $ratio > $high_ratio} {
-                return $chosen
+            foreach kind {ratio offset fine} {
+                set ratio [dict get $row $kind $sample]
+                if {$ratio < $low_ratio || $ratio > $high_ratio} {
+                    return $chosen
+                }
             }
         }
         set chosen $sample
@@ -291,7 +309,7 @@ proc botari::noise::choose {rows} {
 # ---- table -------------------------------------------------------
 
 namespace eval botari::noise {
-    variable columns {trip_v density_a2hz bandwidth_mhz floor_a2hz floor_ghz hand_a2hz sigma_na}
+    variable columns {trip_v density_a2hz bandwidth_mhz impedance_kohm node_uv floor_a2hz floor_ghz hand_a2hz sigma_na}
     variable decades {1e7 1e8 1e9 1e10}
 }
 
@@ -301,6 +319,8 @@ proc botari::noise::table_lines {study command} {
     variable sample_ps
     variable low_ratio
     variable high_ratio
+    variable step_share
+    variable fine_share
     set rows   [dict get $study rows]
     set chosen [choose $rows]
     if {$chosen eq ""} {
@@ -314,12 +334,14 @@ proc botari::noise::table_lines {study command} {
         "# ------------------------------------------------------------------" \
         "# $netlist with NOR A selected and its input held at the trip point." \
         "# density: .noise output power over |Z|^2, the white current that gives the node its variance" \
+        "# bandwidth: noise bandwidth of |Z|^2; impedance: |Z| at 1 MHz; node: .noise rms of the output" \
         "# floor: least current density from 1 to 30 GHz; hand: 4 k T (gm_n + gm_p), gamma 1" \
-        "# sigma: trrandom Gaussian of the sample time below, whose density is 2 sigma^2 T" \
+        "# sigma: Gaussian samples one sample time apart, linear between them, density 2 sigma^2 T" \
         [format "# %-6s %s" corner [join $columns "  "]]]
     dict for {name row} $rows {
-        lappend lines [format "%-8s %.4f  %.4e  %.1f  %.4e  %.2f  %.4e  %.1f" $name \
+        lappend lines [format "%-8s %.4f  %.4e  %.1f  %.3f  %.1f  %.4e  %.2f  %.4e  %.1f" $name \
             [dict get $row trip_v] [dict get $row white] [expr {[dict get $row bandwidth] / 1e6}] \
+            [expr {[dict get $row impedance] / 1e3}] [expr {sqrt([dict get $row variance]) * 1e6}] \
             [dict get $row floor] [expr {[dict get $row floor_hz] / 1e9}] [dict get $row hand] \
             [expr {[sigma [dict get $row white] $chosen] * 1e9}]]
     }
@@ -328,12 +350,16 @@ proc botari::noise::table_lines {study command} {
         set densities [lmap f $decades { format %.4e [at [dict get $row current] $f] }]
         lappend lines [format "spectrum %-4s %s" $name [join $densities "  "]]
     }
-    lappend lines "# transient variance over .noise variance at [join $sample_ps {, }] ps"
-    dict for {name row} $rows {
-        set ratios [lmap sample $sample_ps { format %.3f [dict get $row ratio $sample] }]
-        lappend lines [format "ratio    %-4s %s" $name [join $ratios "  "]]
+    lappend lines "# transient variance over .noise variance at [join $sample_ps {, }] ps: ratio and offset with" \
+        "# the benches' time step of [format %g $step_share] sample time, offset with the samples half a sample late," \
+        "# fine with a step of [format %g $fine_share] sample time"
+    foreach kind {ratio offset fine} {
+        dict for {name row} $rows {
+            set ratios [lmap sample $sample_ps { format %.3f [dict get $row $kind $sample] }]
+            lappend lines [format "%-8s %-4s %s" $kind $name [join $ratios "  "]]
+        }
     }
-    lappend lines "# The sample time is the longest at which the ratio lies within $low_ratio to $high_ratio at every corner."
+    lappend lines "# The sample time is the longest at which the three ratios lie within $low_ratio to $high_ratio at every corner."
     lappend lines "sample_ps $chosen"
     return $lines
 }
@@ -341,6 +367,7 @@ proc botari::noise::table_lines {study command} {
 # corner -> {trip_v density_a2hz ... sigma_na}, with sample_ps
 proc botari::noise::load {path} {
     variable columns
+    variable sample_ps
     if {![file isfile $path]} {
         error "noise table $path is missing: run 'tclsh botari/botari.tcl noise'"
     }
@@ -354,7 +381,18 @@ proc botari::noise::load {path} {
         }
         set where "$path:$number"
         switch -- [lindex $words 0] {
-            spectrum - ratio {}
+            spectrum {}
+            ratio - offset - fine {
+                if {[llength $words] != [llength $sample_ps] + 2} {
+                    error "$where: expected a corner and [llength $sample_ps] ratios, got '$line'"
+                }
+                foreach word [lrange $words 2 end] {
+                    if {![string is double -strict $word] || $word <= 0} {
+                        error "$where: ratio '$word' is not a positive number"
+                    }
+                }
+                dict set table [lindex $words 0] [lindex $words 1] [lrange $words 2 end]
+            }
             sample_ps {
                 if {[llength $words] != 2 || ![string is integer -strict [lindex $words 1]] || [lindex $words 1] <= 0} {
                     error "$where: unreadable sample time '$line'"

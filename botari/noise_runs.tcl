@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------
-# noise_runs.tcl   seeded ring noise sources and challenge runs
+# noise_runs.tcl   seeded ring noise files, sources and challenge runs
 # ------------------------------------------------------------------
 
 namespace eval botari::noise {
     variable noise_seeds       {1 99}
     variable challenge_indices {0 999}
+    variable files             {}
+    variable link              noise.txt
+    variable digits            4
+    variable step_share        1.0
 }
 
 # ---- checks ------------------------------------------------------
@@ -27,6 +31,23 @@ proc botari::noise::checked_positive {value what} {
     return [format %.9g $value]
 }
 
+proc botari::noise::checked_scale {value what} {
+    if {![string is double -strict $value] || !($value >= 0.0) || $value == Inf} {
+        error "$what '$value' is not a current of zero or more"
+    }
+    return [format %.9g $value]
+}
+
+# A time in s to whole picoseconds; the files count time in ps.
+proc botari::noise::picoseconds {value what} {
+    set value [checked_positive $value $what]
+    set ps [expr {round($value * 1e12)}]
+    if {$ps < 1 || abs($ps - $value * 1e12) > 1e-6 * $ps} {
+        error "$what $value s is not a whole number of picoseconds"
+    }
+    return $ps
+}
+
 # ---- seeds -------------------------------------------------------
 
 proc botari::noise::seed {noise_seed challenge} {
@@ -37,45 +58,181 @@ proc botari::noise::seed {noise_seed challenge} {
     return [expr {1000 * $noise_seed + $challenge}]
 }
 
-# ---- noise sources -----------------------------------------------
+# ---- noise files -------------------------------------------------
 
-# SIGMA in A and SAMPLE_TIME in s, as plain numbers.
-proc botari::noise::source_lines {nodes sigma sample_time} {
-    set sigma       [checked_positive $sigma "noise current sigma"]
-    set sample_time [checked_positive $sample_time "noise sample time"]
-    if {![llength $nodes]} {
-        error "no nodes to put noise sources on"
+proc botari::noise::folder {} {
+    variable files
+    if {$files eq ""} {
+        return [botari::default_path build/noise]
     }
+    return $files
+}
 
-    set lines {}
-    set names {}
-    foreach node $nodes {
-        if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.]*$} $node]} {
-            error "'$node' is not a node name"
+proc botari::noise::configure_files {path} {
+    variable files
+    set files [file normalize $path]
+}
+
+proc botari::noise::file_path {noise_seed challenge columns sample_time length} {
+    seed $noise_seed $challenge
+    checked_integer $columns 1 64 "column count"
+    set sample [picoseconds $sample_time "noise sample time"]
+    set span   [picoseconds $length "noise file length"]
+    return [file join [folder] [format "noise%d_challenge%d_%dx%dps_%dps.txt" $noise_seed $challenge $columns \
+        $sample $span]]
+}
+
+proc botari::noise::row_count {sample_time length} {
+    set sample [picoseconds $sample_time "noise sample time"]
+    set span   [picoseconds $length "noise file length"]
+    return [expr {($span + $sample - 1) / $sample + 1}]
+}
+
+# Rows of unit Gaussians, COLUMNS a row, one every SAMPLE_TIME from 0
+# to at least LENGTH, by Box-Muller from Tcl's generator seeded with
+# the noise seed and challenge, which gives the same sequence on every
+# platform.
+proc botari::noise::sequence_lines {noise_seed challenge columns sample_time length} {
+    variable digits
+    set number [seed $noise_seed $challenge]
+    set sample [picoseconds $sample_time "noise sample time"]
+    set rows   [row_count $sample_time $length]
+    set value  "%.${digits}f"
+    set lines [list "# Botari noise: seed $noise_seed, challenge $challenge, $columns columns, time in ps"]
+    set angle [expr {2.0 * acos(-1.0)}]
+    expr {srand($number)}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line [expr {$row * $sample}]
+        for {set column 0} {$column < $columns} {incr column 2} {
+            set radius [expr {sqrt(-2.0 * log(rand()))}]
+            set phase  [expr {$angle * rand()}]
+            append line " " [format $value [expr {$radius * cos($phase)}]]
+            if {$column + 1 < $columns} {
+                append line " " [format $value [expr {$radius * sin($phase)}]]
+            }
         }
-        set name inoise_[string tolower [string map {. _} $node]]
-        if {$name in $names} {
-            error "node $node is given twice, or maps to the same source as another"
-        }
-        lappend names $name
-        lappend lines "$name $node 0 trrandom(2 $sample_time 0 $sigma 0)"
+        lappend lines $line
     }
     return $lines
 }
 
+# Past its last line a filesource holds its last value, and garbage in
+# a line can read as a number, so a file is checked for its row count,
+# its first and last time, its columns and its characters before a
+# deck uses it.
+proc botari::noise::check_file {path columns sample_time length} {
+    set sample [picoseconds $sample_time "noise sample time"]
+    set rows   [row_count $sample_time $length]
+    if {![file isfile $path]} {
+        error "noise file $path is missing: run 'tclsh botari/botari.tcl noise-files'"
+    }
+    set text [string trimright [botari::ngspice::read_text $path] \n]
+    set start [string first \n $text]
+    if {![string match "# Botari noise: *" $text] || $start < 0} {
+        error "noise file $path has no header line"
+    }
+    set body [string range $text $start+1 end]
+    if {[regexp {[^-0-9. \n]} $body character]} {
+        error "noise file $path holds the character '$character'"
+    }
+    set lines [split $body \n]
+    if {[llength $lines] != $rows} {
+        error "noise file $path has [llength $lines] rows, not $rows"
+    }
+    set number 1
+    foreach line $lines {
+        incr number
+        if {[llength $line] != $columns + 1} {
+            error "noise file $path line $number has [llength $line] values, not [expr {$columns + 1}]"
+        }
+    }
+    set first [lindex $lines 0 0]
+    set last  [lindex $lines end 0]
+    set end   [expr {($rows - 1) * $sample}]
+    if {$first ne "0" || $last ne $end} {
+        error "noise file $path runs from $first to $last ps, not from 0 to $end ps"
+    }
+    return $path
+}
+
+# The file of one noise seed and challenge, drawn when it is missing or
+# fails its check. It is written under a private name and renamed, so
+# a run that reads it in parallel never sees half a file.
+proc botari::noise::draw_file {noise_seed challenge columns sample_time length} {
+    set path [file_path $noise_seed $challenge $columns $sample_time $length]
+    if {![catch {check_file $path $columns $sample_time $length}]} {
+        return $path
+    }
+    file mkdir [file dirname $path]
+    set partial "$path.[pid].part"
+    botari::ngspice::write_lines $partial [sequence_lines $noise_seed $challenge $columns $sample_time $length]
+    file rename -force $partial $path
+    return [check_file $path $columns $sample_time $length]
+}
+
+# ---- noise sources -----------------------------------------------
+
+# One XSPICE filesource with an output current a node, read from the
+# run folder's link, linear between samples. SCALES gives each node's
+# sigma in A; 0 keeps a node quiet while the file stays the same.
+# OFFSET in s delays the file, for the density study.
+proc botari::noise::source_lines {nodes scales {offset 0}} {
+    variable link
+    if {![llength $nodes]} {
+        error "no nodes to put noise sources on"
+    }
+    if {[llength $scales] != [llength $nodes]} {
+        error "[llength $nodes] nodes but [llength $scales] noise scales"
+    }
+    set seen {}
+    foreach node $nodes {
+        if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.]*$} $node]} {
+            error "'$node' is not a node name"
+        }
+        if {[string tolower $node] in $seen} {
+            error "node $node is given twice"
+        }
+        lappend seen [string tolower $node]
+    }
+    set scales [lmap scale $scales {checked_scale $scale "noise current sigma"}]
+    set offset [checked_scale $offset "noise time offset"]
+    set offsets [lrepeat [llength $nodes] 0]
+    return [list \
+        "anoise %i(\[[join $nodes]\]) noise_file" \
+        ".model noise_file filesource (file=\"$link\" amploffset=\[[join $offsets]\]\
+            amplscale=\[[join $scales]\] timeoffset=$offset timescale=1e-12 timerelative=false amplstep=false)"]
+}
+
+# The control line that points the run folder's link at PATH. The
+# filesource opens it at the next tran, whose circuit set-up reads the
+# whole file again.
+proc botari::noise::link_line {path} {
+    variable link
+    if {[string match {*[ '"\\]*} $path] || [file pathtype $path] ne "absolute"} {
+        error "noise file path '$path' must be absolute and hold no blank or quote"
+    }
+    return "shell ln -sfn $path $link"
+}
+
+# A tran of STEP to END whose time step stays at or below the sample
+# time, because the filesource sets no breakpoint and a longer step
+# would pass over samples.
+proc botari::noise::tran_line {step end sample_time} {
+    variable step_share
+    set step   [checked_positive $step "print step"]
+    set end    [checked_positive $end "transient end"]
+    set sample [checked_positive $sample_time "noise sample time"]
+    return "tran $step $end 0 [format %.6g [expr {$step_share * $sample}]]"
+}
+
 # ---- challenge runs ----------------------------------------------
 
-# challenge_lines CHALLENGE BITS NOISE_SEED TRAN VDD SOURCES -> control lines of one run
+# challenge_lines CHALLENGE BITS VDD PATH TRAN -> control lines of one run
 #
-# Bit k sets Vc<k> to VDD and Vcb<k> to 0 when it is 1. SOURCES are the
-# deck's lines from source_lines. Every source is given its trrandom
-# parameters again before the seed is set, which clears the value it
-# still holds from the previous run. Without that, the operating point
-# of the next run sees the old value, and the ring's release amplifies
-# the difference to a tenth of a volt.
-proc botari::noise::challenge_lines {challenge bits noise_seed tran vdd sources} {
-    set number [seed $noise_seed $challenge]
-    set vdd    [checked_positive $vdd "supply"]
+# Bit k sets Vc<k> to VDD and Vcb<k> to 0 when it is 1. PATH is the
+# challenge's noise file, already checked.
+proc botari::noise::challenge_lines {challenge bits vdd path tran} {
+    set vdd [checked_positive $vdd "supply"]
     if {![llength $bits]} {
         error "challenge $challenge has no bits"
     }
@@ -96,18 +253,6 @@ proc botari::noise::challenge_lines {challenge bits noise_seed tran vdd sources}
         incr stage
     }
 
-    lappend lines {*}[restart_lines $sources] "setseed $number" $tran
-    return $lines
-}
-
-# Alter lines that give every source of SOURCES its deck parameters again
-proc botari::noise::restart_lines {sources} {
-    set lines {}
-    foreach line $sources {
-        if {![regexp -nocase {^(inoise_\S+)\s+\S+\s+\S+\s+trrandom\(([^()]*)\)$} $line -> name parameters]} {
-            error "'$line' is not a noise source line"
-        }
-        lappend lines "alter @$name\[trrandom\] = \[ $parameters \]"
-    }
+    lappend lines [link_line $path] $tran
     return $lines
 }

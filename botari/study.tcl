@@ -248,6 +248,11 @@ proc botari::study::crossings {words} {
 # ring bench's challenges at noise seeds 1 to SEEDS.
 proc botari::study::balance_jobs {corner header netlist added seeds} {
     lassign [botari::ring_bench::noise_of [dict get $corner name]] sigma sample_time
+    set noise_seeds {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        lappend noise_seeds $seed
+    }
+    botari::ring_bench::draw_files $noise_seeds $sample_time
     set items {}
     foreach bits [botari::ring_bench::challenges] {
         lappend items [list [llength $items] $bits]

@@ -139,6 +139,15 @@ test ngspice-4.5 {a log of no analysis fails} -body {
     canned idle 0
 } -match glob -result "ngspice run idle at tt failed: the deck ran no analysis*"
 
+# ngspice 45 spells the filesource's warning "occured"
+test ngspice-4.7 {a noise file value that does not read fails} -body {
+    canned noise_values 0
+} -match glob -result "ngspice run noise_values at tt failed: Instance: anoise   Message: WARNING: some error occured during reading the data values*"
+
+test ngspice-4.8 {a noise link that cannot be made fails} -body {
+    canned noise_link 0
+} -match glob -result "ngspice run noise_link at tt failed: ln: failed to create symbolic link*"
+
 test ngspice-4.6 {a clean log with exit 0 passes} -body {
     dict get [canned clean 0] core_seconds
 } -result 0.11

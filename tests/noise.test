@@ -43,20 +43,26 @@ foreach name {tt ss ff} result [botari::ngspice::batch $jobs] {
 
 # transient variance over .noise variance, with the source's density
 # scaled by gain (1 as the table gives it)
+# scaled by gain (1 as the table gives it), on the step grid (phase 0)
+# or half a sample off it
 set runs {}
 set jobs {}
-foreach {name time gain} [list tt $sample 1 tt [expr {$sample / 2}] 1 ff $sample 1 ff [expr {$sample / 2}] 1 \
-                               tt $sample 2] {
+foreach {name time gain phase} [list tt $sample 1 0 tt [expr {$sample / 2}] 1 0 ff $sample 1 0 \
+        ff [expr {$sample / 2}] 1 0 tt $sample 1 0.5 ff $sample 1 0.5 tt $sample 2 0] {
     set row [dict get $spectra $name]
     set sigma [botari::noise::sigma [expr {$gain * [dict get $row white]}] $time]
     lappend jobs [botari::noise::transient_job [dict get $corners $name] [header $name] $netlist \
-        [dict get $row trip_v] $sigma $time]
-    lappend runs [list $name $time $gain]
+        [dict get $row trip_v] $sigma $time {} $phase]
+    lappend runs [list $name $time $gain $phase]
 }
 set ratios [dict create]
-foreach run $runs result [botari::ngspice::batch $jobs] {
-    lassign $run name time gain
-    dict set ratios $name $time $gain [expr {[dict get $result values variance] / [dict get $spectra $name variance]}]
+set decks [dict create]
+set variances [dict create]
+foreach run $runs job $jobs result [botari::ngspice::batch $jobs] {
+    lassign $run name time gain phase
+    dict set variances $name $time $gain $phase [dict get $result values variance]
+    dict set ratios $name $time $gain $phase [expr {[dict get $result values variance] / [dict get $spectra $name variance]}]
+    dict set decks $name $time $gain $phase [dict get $job control]
 }
 
 proc within {ratio} {
@@ -76,23 +82,57 @@ test noise-1.1 {the table's densities match a fresh .noise run at every corner} 
 test noise-1.2 {the table's sample time and sigma follow from its density} -body {
     set row [dict get $table corners tt]
     list $sample [expr {abs([botari::noise::sigma [dict get $row density_a2hz] $sample] * 1e9 / [dict get $row sigma_na] - 1.0) < 0.001}]
-} -result {100 1}
+} -result {50 1}
 
 # ---- comparison --------------------------------------------------
 
 # The chosen sample time and half of it hold at tt and at ff, whose
-# wider node bandwidth sets the choice. Doubling the source's power
-# must leave the tolerance, so a factor of 2 is caught.
+# wider node bandwidth sets the choice, on the step grid and half a
+# sample off it. Doubling the source's power must leave the tolerance,
+# so a factor of 2 is caught.
 test noise-2.1 {the source reproduces the .noise variance at the chosen sample time and at half of it} -body {
     lmap name {tt ff} {
-        list $name [within [dict get $ratios $name $sample 1]] [within [dict get $ratios $name [expr {$sample / 2}] 1]]
+        list $name [within [dict get $ratios $name $sample 1 0]] [within [dict get $ratios $name [expr {$sample / 2}] 1 0]] \
+            [within [dict get $ratios $name $sample 1 0.5]]
     }
-} -result {{tt 1 1} {ff 1 1}}
+} -result {{tt 1 1 1} {ff 1 1 1}}
 
 test noise-2.2 {a source of twice the power falls outside the tolerance} -body {
-    set ratio [dict get $ratios tt $sample 2]
+    set ratio [dict get $ratios tt $sample 2 0]
     list [within $ratio] [expr {$ratio > $botari::noise::high_ratio}]
 } -result {0 1}
+
+# Hand calculation: linear interpolation between Gaussian samples of
+# sigma, T apart, gives a one-sided density of 2 sigma^2 T at low
+# frequency, and the node's variance is that density times |Z(0)|^2
+# times the noise bandwidth, from the table's own columns. It must
+# meet the transient's measured variance within the tolerance, and
+# double the density would not.
+test noise-2.3 {2 sigma^2 T |Z|^2 B from the table meets the measured output variance at tt} -body {
+    set row [dict get $table corners tt]
+    set density [expr {2.0 * ([dict get $row sigma_na] * 1e-9) ** 2 * $sample * 1e-12}]
+    set hand [expr {$density * ([dict get $row impedance_kohm] * 1e3) ** 2 * [dict get $row bandwidth_mhz] * 1e6}]
+    set measured [dict get $variances tt $sample 1 0]
+    list [expr {abs($density / [dict get $row density_a2hz] - 1.0) < 0.001}] \
+        [expr {abs(sqrt($hand) * 1e6 / [dict get $row node_uv] - 1.0) < 0.01}] \
+        [within [expr {$measured / $hand}]] [within [expr {$measured / (2.0 * $hand)}]]
+} -result {1 1 1 0}
+
+# The decks hold the time step to the sample time, as the benches do
+test noise-2.4 {every transient of the study holds its time step to the sample time} -body {
+    set steps {}
+    dict for {name times} $decks {
+        dict for {time gains} $times {
+            dict for {gain phases} $gains {
+                dict for {phase control} $phases {
+                    set line [lsearch -inline -regexp $control {^tran }]
+                    lappend steps [expr {[lindex $line 4] <= $time * 1e-12 * (1 + 1e-9)}]
+                }
+            }
+        }
+    }
+    lsort -unique $steps
+} -result 1
 
 # Hand calculation: the drain-noise floor of the current density, where
 # the inner nodes' noise no longer reaches the output, against
@@ -133,26 +173,34 @@ test noise-4.4 {the floor is the least density in its band, in either order} -bo
     list [botari::noise::floor $rising] [botari::noise::floor $falling]
 } -result {{5e9 2.0} {2e9 2.0}}
 
-test noise-4.5 {the sample time is the longest whose ratio holds at every corner, limits just past fail} -body {
-    proc rows {ratios} {
+test noise-4.5 {the sample time is the longest whose ratios hold at every corner, limits just past fail} -body {
+    proc rows {ratios {kinds {ratio offset fine}}} {
         set rows [dict create]
         foreach {name values} $ratios {
-            foreach time $botari::noise::sample_ps value $values {
-                dict set rows $name ratio $time $value
+            foreach kind {ratio offset fine} {
+                foreach time $botari::noise::sample_ps value $values {
+                    dict set rows $name $kind $time [expr {$kind in $kinds ? $value : 1.0}]
+                }
             }
         }
         return $rows
     }
-    list [botari::noise::choose [rows {tt {1.0 0.9 0.8 0.799 0.7} ff {1.0 1.0 1.0 1.0 1.0}}]] \
-         [botari::noise::choose [rows {tt {1.0 1.0 1.0 1.0 1.0} ff {1.0 1.25 1.251 1.0 1.0}}]] \
-         [botari::noise::choose [rows {tt {0.799 1.0 1.0 1.0 1.0} ff {1.0 1.0 1.0 1.0 1.0}}]]
-} -result {200 100 {}}
+    set flat [lrepeat 8 1.0]
+    list [botari::noise::choose [rows [list tt {1.0 0.9 0.8 0.799 0.7 0.7 0.7 0.7} ff $flat]]] \
+         [botari::noise::choose [rows [list tt $flat ff {1.0 1.25 1.251 1.0 1.0 1.0 1.0 1.0}]]] \
+         [botari::noise::choose [rows [list tt {0.799 1.0 1.0 1.0 1.0 1.0 1.0 1.0} ff $flat]]] \
+         [botari::noise::choose [rows [list tt $flat ff {1.0 1.0 0.799 1.0 1.0 1.0 1.0 1.0}] offset]] \
+         [botari::noise::choose [rows [list tt {1.0 1.0 1.0 1.0 0.799 1.0 1.0 1.0} ff $flat] fine]] \
+         [botari::noise::choose [rows [list tt $flat ff {1.0 1.0 1.0 1.0 1.0 1.251 1.0 1.0}] ratio]] \
+         [botari::noise::choose [rows [list tt $flat ff $flat]]]
+} -result {75 50 {} 50 100 150 400}
 
 test noise-4.6 {a missing or garbled table fails} -body {
     list [catch {botari::noise::load [file join $cases absent.table]} first] $first \
          [catch {botari::noise::load [file join $cases garbled.table]} second] $second \
-         [catch {botari::noise::load [file join $cases no_sample.table]} third] $third
-} -match glob -result {1 {noise table */absent.table is missing*} 1 {*garbled.table:3: density_a2hz 'x1.7e-23' is not a positive number} 1 {noise table */no_sample.table has no sample time or no corner}}
+         [catch {botari::noise::load [file join $cases no_sample.table]} third] $third \
+         [catch {botari::noise::load [file join $cases short_ratio.table]} fourth] $fourth
+} -match glob -result {1 {noise table */absent.table is missing*} 1 {*garbled.table:3: density_a2hz 'x1.7e-23' is not a positive number} 1 {noise table */no_sample.table has no sample time or no corner} 1 {*short_ratio.table:3: expected a corner and 8 ratios, got 'ratio *'}}
 
 test noise-4.8 {an output off the trip point by just over 5 mV fails, in either direction} -body {
     list [catch {botari::noise::check_bias {trip_v 0.9 out_v 0.9051} tt} first] $first \

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# noise_runs.test   repeatable noise runs and kept mismatch
+# noise_runs.test   repeatable noise files, runs and kept mismatch
 # ------------------------------------------------------------------
 
 package require tcltest
@@ -12,6 +12,7 @@ source [file join $root botari botari.tcl]
 file delete -force $scratch
 file mkdir $scratch
 botari::ngspice::configure -base [file join $scratch runs] -limit 3
+botari::noise::configure_files [file join $scratch noise]
 
 set kit    [botari::project_kit]
 set corner [dict get [botari::corners::load $botari::limits] tt]
@@ -19,16 +20,16 @@ set vdd    [dict get $corner vdd]
 set nodes  {x1.ring0 x1.ring1 x1.ring2 x1.ring3 x1.ring4 x1.ring5 x1.ring6 x1.ring7}
 set probes {ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 resp}
 set bits   [dict create 2 {0 1 1 0 1 0 0 1} 5 {1 0 1 1 0 0 1 0}]
-set tran   "tran 10p 40n"
+set sample 200e-12
+set length 40e-9
+set tran   [botari::noise::tran_line 10e-12 $length $sample]
 
 # ---- ring decks --------------------------------------------------
 
-# Each run is {challenge noise_seed}, and lines matching a pattern in
-# drop are left out of the control lines. The last run's waveforms are
+# Each run is {challenge noise_seed}. The last run's waveforms are
 # written as tables, with its challenge levels read at 2 ns.
-proc ring_job {tag runs {drop {}}} {
-    global root kit corner vdd nodes probes bits tran
-    set sources [botari::noise::source_lines $nodes 240e-9 200e-12]
+proc ring_job {tag runs} {
+    global root kit corner vdd nodes probes bits tran sample length
     set circuit [list \
         ".include \"[file join $root cells brstage.spice]\"" \
         ".include \"[file join $root cells brring8.spice]\"" \
@@ -37,23 +38,15 @@ proc ring_job {tag runs {drop {}}} {
     foreach stage {0 1 2 3 4 5 6 7} {
         lappend circuit "Vc$stage c$stage 0 0" "Vcb$stage cb$stage 0 0"
     }
-    lappend circuit "X1 rst c0 c1 c2 c3 c4 c5 c6 c7 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 resp vdd 0 brring8" {*}$sources
+    lappend circuit "X1 rst c0 c1 c2 c3 c4 c5 c6 c7 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 resp vdd 0 brring8" \
+        {*}[botari::noise::source_lines $nodes [lrepeat 8 240e-9]]
 
     # runs
     set control {}
     foreach run $runs {
         lassign $run challenge noise_seed
-        foreach line [botari::noise::challenge_lines $challenge [dict get $bits $challenge] $noise_seed $tran $vdd $sources] {
-            set kept 1
-            foreach pattern $drop {
-                if {[string match $pattern $line]} {
-                    set kept 0
-                }
-            }
-            if {$kept} {
-                lappend control $line
-            }
-        }
+        set path [botari::noise::draw_file $noise_seed $challenge 8 $sample $length]
+        lappend control {*}[botari::noise::challenge_lines $challenge [dict get $bits $challenge] $vdd $path $tran]
     }
 
     # waveforms and levels
@@ -72,10 +65,10 @@ proc ring_job {tag runs {drop {}}} {
 # ---- chain decks -------------------------------------------------
 
 # Four stages in a chain with mismatch on. The delay of the second
-# stage is measured after a plain run, after setseed 7, and after the
-# lines of a challenge run.
+# stage is measured after a plain run and after the lines of a
+# challenge run, which point the noise link at a file and run again.
 proc chain_job {tag mismatch_seed {again 1}} {
-    global root kit corner vdd
+    global root kit corner vdd tran sample length
     set half    [expr {$vdd / 2.0}]
     set circuit [list \
         ".include \"[file join $root cells brstage.spice]\"" \
@@ -92,45 +85,57 @@ proc chain_job {tag mismatch_seed {again 1}} {
     set control [list "tran 1p 4n" "meas tran delay_first $measure"]
     set results delay_first
     if {$again} {
-        lappend control "setseed 7" "tran 1p 4n" "meas tran delay_seeded $measure"
-        lappend control {*}[botari::noise::challenge_lines 0 {1} 7 "tran 1p 4n" $vdd {}]
-        lappend control "meas tran delay_challenge $measure"
-        lappend control "let delay_first = tran1.delay_first" "let delay_seeded = tran2.delay_seeded"
-        lappend results delay_seeded delay_challenge
+        lappend circuit {*}[botari::noise::source_lines {n4} {0}]
+        set path [botari::noise::draw_file 7 0 1 $sample $length]
+        set control [list [botari::noise::link_line $path] {*}$control]
+        lappend control {*}[botari::noise::challenge_lines 0 {1} $vdd $path "tran 1p 4n"]
+        lappend control "meas tran delay_challenge $measure" "let delay_first = tran1.delay_first"
+        lappend results delay_challenge
     }
     return [dict create tag $tag corner $corner header [botari::kit::header $kit $corner $mismatch_seed] \
         circuit $circuit control $control results $results]
 }
 
+# A deck whose link points at a file that is not there
+proc missing_job {} {
+    global root kit corner vdd nodes bits tran scratch
+    set job [ring_job missing {{5 3}}]
+    set control [lmap line [dict get $job control] {
+        if {[string match "shell ln *" $line]} {
+            botari::noise::link_line [file join $scratch noise absent.txt]
+        } else {
+            set line
+        }
+    }]
+    dict set job control $control
+    return $job
+}
+
 # ---- simulations -------------------------------------------------
 
-# Every deck runs in one batch on first use, the two-run decks first,
+# Every deck runs in one batch on first use, the two-run deck first,
 # so that the three workers finish together.
 proc simulated {name} {
     global simulations
     if {![info exists simulations]} {
         set jobs [list \
             [ring_job after {{2 1} {5 3}}] \
-            [ring_job after_unseeded {{2 1} {5 3}} {{setseed *}}] \
             [ring_job alone {{5 3}}] \
-            [ring_job alone_unseeded {{5 3}} {{setseed *}}] \
+            [ring_job other_seed {{5 4}}] \
             [chain_job chain_11 11] \
-            [chain_job chain_12 12 0]]
-        if {[catch {botari::ngspice::batch $jobs} results]} {
-            set simulations [list error $results]
-        } else {
-            set found [dict create]
-            foreach job $jobs result $results {
-                dict set found [dict get $job tag] $result
-            }
-            set simulations [list ok $found]
+            [chain_job chain_12 12 0] \
+            [missing_job]]
+        set found [dict create]
+        foreach job $jobs outcome [botari::ngspice::outcomes $jobs] {
+            dict set found [dict get $job tag] $outcome
         }
+        set simulations $found
     }
-    lassign $simulations kind found
-    if {$kind eq "error"} {
-        error $found
+    lassign [dict get $simulations $name] kind result
+    if {$kind ne "ok"} {
+        error $result
     }
-    return [dict get $found $name]
+    return $result
 }
 
 # values at every 10 ps from 0 to 40 ns, linear between time points
@@ -173,16 +178,6 @@ proc differing {first second} {
     }
 }
 
-proc differ {first second} {
-    global probes
-    foreach probe $probes {
-        if {[worst $first $second $probe] > 1e-6} {
-            return 1
-        }
-    }
-    return 0
-}
-
 proc levels {name} {
     global vdd
     lmap stage {0 1 2 3 4 5 6 7} {
@@ -196,23 +191,55 @@ proc delay {name which} {
 
 # ---- repeatability -----------------------------------------------
 
-test noise_runs-1.1 {challenge 5 at noise seed 3 gives the same waveforms alone and after challenge 2} -body {
+test noise_runs-1.1 {challenge 5 at noise seed 3 gives the same waveforms alone and after a full run of challenge 2} -body {
     list [levels alone] [levels after] [differing alone after]
 } -result {{1 0 1 1 0 0 1 0} {1 0 1 1 0 0 1 0} {}}
 
-test noise_runs-1.2 {without setseed the same two runs differ} -body {
-    differ alone_unseeded after_unseeded
+test noise_runs-1.2 {two noise seeds give different waveforms} -body {
+    expr {[llength [differing alone other_seed]] > 0}
 } -result 1
+
+test noise_runs-1.3 {a seed's sequence is the same in another process} -body {
+    set here [botari::noise::sequence_lines 3 5 8 $sample 2e-9]
+    set script [file join $scratch sequence.tcl]
+    botari::ngspice::write_lines $script [list \
+        "source [list [file join $root botari botari.tcl]]" \
+        "puts -nonewline \[join \[botari::noise::sequence_lines 3 5 8 $sample 2e-9\] \\n\]"]
+    set there [split [exec [info nameofexecutable] $script] \n]
+    list [expr {$here eq $there}] [llength $here] [llength [lindex $here 1]]
+} -result {1 12 9}
+
+test noise_runs-1.4 {drawing another seed in between leaves a seed's sequence as it was} -body {
+    set first [botari::noise::sequence_lines 3 5 8 $sample 2e-9]
+    botari::noise::sequence_lines 4 5 8 $sample 2e-9
+    expr {[botari::noise::sequence_lines 3 5 8 $sample 2e-9] eq $first}
+} -result 1
+
+test noise_runs-1.5 {the samples are unit Gaussians} -body {
+    set values {}
+    foreach line [lrange [botari::noise::sequence_lines 1 0 16 100e-12 100e-9] 1 end] {
+        lappend values {*}[lrange $line 1 end]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set square 0.0
+    foreach value $values {
+        set square [expr {$square + ($value - $mean) ** 2}]
+    }
+    set deviation [expr {sqrt($square / ([llength $values] - 1))}]
+    list [llength $values] [expr {abs($mean) < 0.05}] [expr {abs($deviation - 1.0) < 0.03}]
+} -result {16016 1 1}
+
+test noise_runs-1.6 {a link to a missing file stops ngspice and fails the run} -body {
+    simulated missing
+} -returnCodes error -match glob -result {*cannot open file noise.txt*}
 
 # ---- mismatch ----------------------------------------------------
 
-test noise_runs-2.1 {the mismatch sample keeps its stage delay across setseed and a challenge run} -body {
+test noise_runs-2.1 {the mismatch sample keeps its stage delay across a challenge run} -body {
     set deck  [botari::ngspice::read_text [file join [dict get [simulated chain_11] folder] deck.sp]]
-    set first [delay chain_11 first]
     list [regexp -line {^\.option seed=11$} $deck] [regexp -line {^\.param MC_MM_SWITCH=1$} $deck] \
-        [expr {abs([delay chain_11 seeded] - $first) < 0.01e-12}] \
-        [expr {abs([delay chain_11 challenge] - $first) < 0.01e-12}]
-} -result {1 1 1 1}
+        [expr {abs([delay chain_11 challenge] - [delay chain_11 first]) < 0.01e-12}]
+} -result {1 1 1}
 
 test noise_runs-2.2 {two mismatch seeds give different stage delays} -body {
     expr {abs([delay chain_11 first] - [delay chain_12 first]) > 0.1e-12}
@@ -244,33 +271,112 @@ test noise_runs-3.3 {garbled seeds and challenge indices fail} -body {
     }
 } -result {1 1 1 1 1 1 1}
 
-test noise_runs-3.4 {a non-positive or garbled sigma or sample time fails} -body {
-    lmap pair {{0 200e-12} {-240e-9 200e-12} {240e-9 0} {240e-9 -1e-12} {240n 200e-12} {NaN 200e-12}} {
-        catch {botari::noise::source_lines {x1.ring0} {*}$pair} message
+test noise_runs-3.4 {a negative or garbled sigma, or a sample time off whole picoseconds, fails} -body {
+    set results [lmap scale {-240e-9 240n NaN Inf {}} {
+        catch {botari::noise::source_lines {x1.ring0} [list $scale]} message
         set message
+    }]
+    foreach time {0 -1e-12 100.5e-12 x} {
+        catch {botari::noise::file_path 1 0 16 $time 1e-9} message
+        lappend results $message
     }
-} -result {{noise current sigma '0' is not a positive number} {noise current sigma '-240e-9' is not a positive number} {noise sample time '0' is not a positive number} {noise sample time '-1e-12' is not a positive number} {noise current sigma '240n' is not a positive number} {noise current sigma 'NaN' is not a positive number}}
+    set results
+} -result {{noise current sigma '-240e-9' is not a current of zero or more} {noise current sigma '240n' is not a current of zero or more} {noise current sigma 'NaN' is not a current of zero or more} {noise current sigma 'Inf' is not a current of zero or more} {noise current sigma '' is not a current of zero or more} {noise sample time '0' is not a positive number} {noise sample time '-1e-12' is not a positive number} {noise sample time 1.005e-10 s is not a whole number of picoseconds} {noise sample time 'x' is not a positive number}}
+
+# ---- files -------------------------------------------------------
+
+# A copy of a good 2 ns file of 4 columns at 200 ps with LINES changed
+proc broken {name change} {
+    global scratch sample
+    set lines [botari::noise::sequence_lines 2 1 4 $sample 2e-9]
+    set lines [apply [list lines $change] $lines]
+    set path [file join $scratch files $name.txt]
+    file mkdir [file dirname $path]
+    botari::ngspice::write_lines $path $lines
+    return $path
+}
+
+proc checked {path {length 2e-9}} {
+    global sample
+    catch {botari::noise::check_file $path 4 $sample $length} message
+    return $message
+}
+
+test noise_runs-4.1 {a whole file passes, and one just short of the transient's end fails} -body {
+    set path [broken whole {set lines}]
+    list [expr {[checked $path] eq $path}] [checked $path 2.001e-9]
+} -match glob -result {1 {noise file */whole.txt has 11 rows, not 12}}
+
+test noise_runs-4.2 {a truncated, missing or garbled file fails} -body {
+    list [checked [broken truncated {lrange $lines 0 end-1}]] \
+         [checked [file join $scratch files absent.txt]] \
+         [checked [broken letter {lreplace $lines 4 4 [string map {. x} [lindex $lines 4]]}]] \
+         [checked [broken short_line {lreplace $lines 4 4 [lrange [lindex $lines 4] 0 end-1]}]] \
+         [checked [broken headless {lrange $lines 1 end}]] \
+         [checked [broken slow {lmap line $lines {regsub {^(\d+)0 } $line {\1 }}}]]
+} -match glob -result {{noise file */truncated.txt has 10 rows, not 11} {noise file */absent.txt is missing: run 'tclsh botari/botari.tcl noise-files'} {noise file */letter.txt holds the character 'x'} {noise file */short_line.txt line 5 has 4 values, not 5} {noise file */headless.txt has no header line} {noise file */slow.txt runs from 0 to 200 ps, not from 0 to 2000 ps}}
+
+test noise_runs-4.3 {a file that fails its check is drawn again, and no partial file is left} -body {
+    set path [botari::noise::file_path 2 1 4 $sample 2e-9]
+    file mkdir [file dirname $path]
+    botari::ngspice::write_lines $path [lrange [botari::noise::sequence_lines 2 1 4 $sample 2e-9] 0 end-1]
+    botari::noise::draw_file 2 1 4 $sample 2e-9
+    list [expr {[split [string trimright [botari::ngspice::read_text $path] \n] \n] eq \
+        [botari::noise::sequence_lines 2 1 4 $sample 2e-9]}] [glob -nocomplain -directory [file dirname $path] *.part]
+} -result {1 {}}
+
+# The ring bench refuses a deck whose file is short, missing or garbled
+proc bench_with {name change} {
+    global scratch corner
+    set folder [file join $scratch bench $name]
+    botari::noise::configure_files $folder
+    set end [dict get [botari::ring_bench::cycle] end]
+    set path [botari::noise::draw_file 1 0 16 100e-12 $end]
+    set lines [split [string trimright [botari::ngspice::read_text $path] \n] \n]
+    set lines [apply [list lines $change] $lines]
+    if {[llength $lines]} {
+        botari::ngspice::write_lines $path $lines
+    } else {
+        file delete $path
+    }
+    set code [catch {botari::ring_bench::job bench $corner [dict create lines {}] ring.spice 200e-9 100e-12 \
+        [list [list 0 [lindex [botari::ring_bench::challenges] 0]]]} message]
+    botari::noise::configure_files [file join $scratch noise]
+    return [list $code $message]
+}
+
+test noise_runs-4.4 {the ring bench fails on a truncated, missing or garbled file, and runs on a whole one} -body {
+    list [lindex [bench_with whole {set lines}] 0] \
+         [bench_with truncated {lrange $lines 0 end-1}] \
+         [bench_with missing {list}] \
+         [bench_with garbled {lreplace $lines 100 100 [string map {. ,} [lindex $lines 100]]}]
+} -match glob -result {0 {1 {noise file */noise1_challenge0_16x100ps_1001000ps.txt has 10010 rows, not 10011}} {1 {noise file */noise1_challenge0_16x100ps_1001000ps.txt is missing*}} {1 {noise file */noise1_challenge0_16x100ps_1001000ps.txt holds the character ','}}}
 
 # ---- run lines ---------------------------------------------------
 
-test noise_runs-4.1 {one Gaussian trrandom source a node, and a node given twice fails} -body {
-    list [botari::noise::source_lines {x1.ring0 x2.ring0} 240e-9 200e-12] \
-        [catch {botari::noise::source_lines {x1.ring0 x1.ring0} 240e-9 200e-12}]
-} -result {{{inoise_x1_ring0 x1.ring0 0 trrandom(2 2e-10 0 2.4e-07 0)} {inoise_x2_ring0 x2.ring0 0 trrandom(2 2e-10 0 2.4e-07 0)}} 1}
+test noise_runs-5.1 {one filesource with an output a node and its own sigma, and a node given twice fails} -body {
+    list [botari::noise::source_lines {x1.ring0 x2.ring0} {240e-9 0}] \
+        [catch {botari::noise::source_lines {x1.ring0 X1.ring0} {240e-9 240e-9}}] \
+        [catch {botari::noise::source_lines {x1.ring0 x2.ring0} {240e-9}}] \
+        [catch {botari::noise::source_lines {} {}}]
+} -result {{{anoise %i([x1.ring0 x2.ring0]) noise_file} {.model noise_file filesource (file="noise.txt" amploffset=[0 0] amplscale=[2.4e-07 0] timeoffset=0 timescale=1e-12 timerelative=false amplstep=false)}} 1 1 1}
 
-test noise_runs-4.2 {a run alters the challenge, restarts every source, sets its seed and runs} -body {
-    set sources [botari::noise::source_lines {x1.ring0} 240e-9 200e-12]
-    botari::noise::challenge_lines 7 {1 0} 3 "tran 10p 40n" 1.80 $sources
-} -result {{alter vc0 dc = 1.8} {alter vcb0 dc = 0} {alter vc1 dc = 0} {alter vcb1 dc = 1.8} {alter @inoise_x1_ring0[trrandom] = [ 2 2e-10 0 2.4e-07 0 ]} {setseed 3007} {tran 10p 40n}}
+test noise_runs-5.2 {a run alters the challenge, points the link at its file and runs} -body {
+    botari::noise::challenge_lines 7 {1 0} 1.80 /data/noise7.txt "tran 10p 40n 0 2e-10"
+} -result {{alter vc0 dc = 1.8} {alter vcb0 dc = 0} {alter vc1 dc = 0} {alter vcb1 dc = 1.8} {shell ln -sfn /data/noise7.txt noise.txt} {tran 10p 40n 0 2e-10}}
 
-test noise_runs-4.3 {a bad bit, tran line, supply or source line fails} -body {
-    set sources [botari::noise::source_lines {x1.ring0} 240e-9 200e-12]
-    list [catch {botari::noise::challenge_lines 7 {1 2} 3 "tran 10p 40n" 1.80 $sources}] \
-        [catch {botari::noise::challenge_lines 7 {} 3 "tran 10p 40n" 1.80 $sources}] \
-        [catch {botari::noise::challenge_lines 7 {1 0} 3 "op" 1.80 $sources}] \
-        [catch {botari::noise::challenge_lines 7 {1 0} 3 "tran 10p 40n" 0 $sources}] \
-        [catch {botari::noise::challenge_lines 7 {1 0} 3 "tran 10p 40n" 1.80 {{R1 a 0 1k}}}] \
-        [catch {botari::noise::challenge_lines 1000 {1 0} 3 "tran 10p 40n" 1.80 $sources}]
-} -result {1 1 1 1 1 1}
+test noise_runs-5.3 {a bad bit, tran line, supply or file path fails} -body {
+    list [catch {botari::noise::challenge_lines 7 {1 2} 1.80 /data/n.txt "tran 10p 40n"}] \
+        [catch {botari::noise::challenge_lines 7 {} 1.80 /data/n.txt "tran 10p 40n"}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 /data/n.txt "op"}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 0 /data/n.txt "tran 10p 40n"}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 data/n.txt "tran 10p 40n"}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 {/data/a b.txt} "tran 10p 40n"}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 {/data/a'b.txt} "tran 10p 40n"}]
+} -result {1 1 1 1 1 1 1}
+
+test noise_runs-5.4 {a tran line holds the time step to the sample time} -body {
+    botari::noise::tran_line 50e-12 1.001e-6 200e-12
+} -result {tran 5e-11 1.001e-06 0 2e-10}
 
 cleanupTests

@@ -340,7 +340,7 @@ test ring_bench-6.1 {a run that stopped where the rule holds gives its outcomes 
     list [dict get $counts full_length_runs] [dict get $counts transients] [format %.3g [dict get $counts sim_ns]] \
         [dict get [lindex [dict get $counts outcomes a] 0] response] \
         [dict get [lindex [dict get $counts outcomes b] 0] response] [dict get $counts endings]
-} -result {0 1 6 1 0 {{0 stopped 6.0000}}}
+} -result {0 1 6 1 0 {{0 stopped 6.0000 5}}}
 
 test ring_bench-6.2 {a run that stopped where the rule does not hold fails} -body {
     set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 5.5e-9 1 0]]
@@ -441,13 +441,17 @@ foreach bits [lrange [botari::ring_bench::challenges] 0 3] {
     lappend four [list [llength $four] $bits]
 }
 set items [lrange $four 0 2]
+botari::noise::configure_files [file join $scratch noise]
+foreach item $four {
+    botari::noise::draw_file 1 [lindex $item 0] 16 $sample_time [dict get $timing end]
+}
 
 # the same circuit with TSTART past TSTOP in challenge 1's tran
 set broken [botari::ring_bench::job broken $corner $header $netlist $sigma $sample_time $items -controller 1]
 set control [dict get $broken control]
 set marker [lsearch -exact $control "echo [botari::ring_bench::marker 1]"]
 set tran [lsearch -start $marker -regexp $control {^tran }]
-lset control $tran "[lindex $control $tran] 2e-6"
+lset control $tran [lreplace [lindex $control $tran] 3 3 2e-6]
 dict set broken control $control
 
 botari::ngspice::configure -base [file join $scratch runs] -limit 4
@@ -515,6 +519,21 @@ proc signature {tag index position} {
     }
     return $result
 }
+
+# The broken circuit's tran of challenge 1 starts past its end, so the
+# circuit is left out.
+test ring_bench-7.0 {every transient of every ring deck holds its time step to the noise sample time} -body {
+    set found {}
+    foreach job $jobs {
+        if {[dict get $job tag] eq "broken" || ![llength [lsearch -all -glob [dict get $job circuit] anoise*]]} {
+            continue
+        }
+        foreach line [lsearch -all -inline -regexp [dict get $job control] {^tran }] {
+            lappend found [expr {[llength $line] == 5 && [lindex $line 4] <= $sample_time * (1 + 1e-9)}]
+        }
+    }
+    list [llength $found] [lsort -unique $found]
+} -result {23 1}
 
 test ring_bench-7.1 {one ring at a time gives the responses of the joint run} -body {
     list [expr {[responses joint a] eq [responses ring_a a]}] [expr {[responses joint b] eq [responses ring_b b]}]

@@ -174,6 +174,7 @@ test study-5.4 {an unknown corner fails} -body {
 
 set corner [dict create name tt vdd 1.8 temp 27]
 set header [dict create lines {}]
+botari::noise::configure_files [file join $root build tests study noise]
 
 proc added {value} {
     set jobs [botari::study::balance_jobs $::corner $::header ring.spice $value 2]

@@ -131,27 +131,71 @@ density, and a unit AC current into the output gives the output impedance. Their
 is the stage's current density over frequency, and the density of the source is the white
 current that gives the output node the same variance as the stage's own noise.
 
-The source is a Gaussian trrandom source, whose value is held for one sample time, so its
-density is 2 sigma^2 T at low frequency and falls as sinc^2 above. trnoise is not used, because
-it does not repeat under a fixed seed, while trrandom does. The sample time is the longest of 50,
-100, 200, 400 and 800 ps at which a transient of the stage driven by the source alone gives an
-output variance within 0.8 to 1.25 of the .noise variance at tt, ss and ff. At ff the output node
-is widest (1.3 GHz of noise bandwidth), and 200 ps there loses 30 % of the node's variance, so
-the sample time is 100 ps. The densities and sample time of the committed table are given below,
-from the run of `tclsh botari/botari.tcl noise` on the extracted stage (unchanged since commit 0e91786) that
-wrote the table committed in 84057fd.
+The source is one XSPICE filesource a deck, with one output current a ring node, linear between
+Gaussian samples one sample time T apart. Its one-sided density is
 
-| corner | trip point | density | noise bandwidth | sigma at 100 ps | transient over .noise at 100 ps, 50 ps |
-|---|---|---|---|---|---|
-| tt | 0.900 V | 1.74e-23 A^2/Hz | 515 MHz | 295 nA | 0.894, 0.926 |
-| ss | 0.891 V | 1.54e-23 A^2/Hz | 230 MHz | 277 nA | 0.933, 0.936 |
-| ff | 0.934 V | 1.54e-23 A^2/Hz | 1,299 MHz | 277 nA | 0.820, 0.893 |
+    S(f) = 2 sigma^2 T sinc^4(f T),   so S = 2 sigma^2 T at low frequency,
 
-tests/noise.test repeats the comparison at tt and ff at 100 ps and 50 ps, shows that a source of
-twice the power falls outside the tolerance, and compares the density's floor between 1 and
-30 GHz with 4 k T (gm_n + gm_p) of the two input devices. The random stream of trrandom runs on
-from one transient to the next, so every bench calls `setseed` with a number formed from the noise
-seed and the challenge index before each transient (botari/noise_runs.tcl).
+the low-frequency density of a held sample of the same sigma, which falls as sinc^2. The file
+holds unit Gaussians and the model's amplscale gives each output its sigma, so a ring held in
+reset gets zero on its outputs while the file stays the same. Botari draws the sequences with
+Tcl's generator (Box-Muller), seeded with 1000 times the noise seed plus the challenge index, so
+the same seed gives the same sequence on every machine without `setseed`. A file holds 16
+columns (the eight nodes of rings A and B), a row every T from 0 to the end of a full-length
+transient, four decimals, and the time in ps. `make noise-files` (`tclsh botari/botari.tcl
+noise-files`) draws the files of every challenge once a CI run into build/noise, as they depend
+on neither the corner nor the mismatch sample. A file is written under a private name and then
+renamed, so a parallel run never reads half of one, and a whole file already there is kept.
+
+Before each `tran` the deck points the run folder's noise.txt at the challenge's file (`shell ln
+-sfn`), and ngspice reads the whole file again when it sets the circuit up. A file of 1 us of 16
+columns at 50 ps costs about 0.03 s a transient to read (a probe deck of 16 resistors and ten
+transients, outside the project). Past its last line a filesource gave 0 A in one probe and the
+previous file's values in another, and ngspice exits 0 either way, so the bench
+checks every file before it writes the deck: its header, its characters, the value count of each
+line, the row count and the first and last time against the transient's end. A short, missing or
+garbled file fails the bench with the file named, and a link to a missing file stops ngspice
+(tests/noise_runs.test, 4.1 to 4.4 and 1.6).
+
+trnoise is not used because it does not repeat under a fixed seed. trrandom repeats, but every
+sample is a breakpoint after which ngspice restarts with a tenth of the print step, which gave
+2.3 times the time points on the extracted rings. A B source with a pwl() table is slow to read
+and cannot change between transients. A filesource sets no breakpoint, so a step longer than T
+would pass over samples and lose part of their charge. Every noisy transient therefore holds its
+maximum step to the sample time (`tran 50p 1001n 0 50p` in the ring bench), and the study
+qualifies the source with that step.
+
+The sample time is the longest of 25, 50, 75, 100, 150, 200, 300 and 400 ps at which a
+transient of the stage driven by the source alone gives an output variance within 0.8 to 1.25
+of the .noise variance at tt, ss and ff, three times over: with the benches' step and the samples
+on the step grid, with the samples half a sample off it, and with a step of T/4. Where the
+benches' time points fall depends on the circuit, and the variance moves with it (on the grid,
+100, 200 and 400 ps gave 0.94 to 1.51 at ff, while 75, 150 and 300 ps gave 0.69 to 0.40). At ff
+the output node is widest (1.3 GHz of noise bandwidth), and 100 ps there gives 0.778 half a
+sample off the grid and 0.784 with the fine step, so the sample time is 50 ps. 200 ps would pass
+on the grid alone (0.936 at ff), but a probe of sample 1 at 200 ps outside CI left one challenge
+at every corner unsettled for the whole cycle, while every challenge of the CI populations stops
+early. The
+figures below are from the run of `tclsh botari/botari.tcl noise` on the extracted stage
+(unchanged since commit 0e91786) that wrote the committed table, on 2026-12-24.
+
+| corner | trip point | density | noise bandwidth | sigma at 50 ps | transient over .noise at 50 ps: grid, half off, fine | the same at 100 ps |
+|---|---|---|---|---|---|---|
+| tt | 0.900 V | 1.74e-23 A^2/Hz | 515 MHz | 418 nA | 1.022, 0.931, 0.944 | 0.948, 0.859, 0.889 |
+| ss | 0.891 V | 1.54e-23 A^2/Hz | 230 MHz | 392 nA | 1.025, 0.980, 0.987 | 0.984, 0.936, 0.961 |
+| ff | 0.934 V | 1.54e-23 A^2/Hz | 1,299 MHz | 392 nA | 1.070, 0.875, 0.887 | 0.942, 0.778, 0.784 |
+
+At tt the formula gives 2 x (417.6 nA)^2 x 50 ps = 1.744e-23 A^2/Hz, and with the output's
+95.85 kOhm at 1 MHz and 514.5 MHz of noise bandwidth a node variance of (9.08 mV)^2, the .noise
+figure. The study's transient measured 9.18 mV rms on the grid and 8.76 mV half a sample off,
+where twice or half the density would give 12.8 or 6.4 mV. tests/noise.test repeats the
+comparison at tt and ff at 50 and 25 ps and half a sample off the grid, computes the formula from
+the table's own columns against a fresh transient, shows that a source of twice the power falls
+outside the tolerance and that every transient of the study holds its step to the sample time,
+and compares the density's floor between 1 and 30 GHz with 4 k T (gm_n + gm_p) of the two input
+devices. tests/noise_runs.test runs challenge 5 at noise seed 3 alone and after a full-length run
+of challenge 2 in the same circuit and requires equal waveforms, requires another noise seed to
+give different ones, and draws a seed's sequence in a second process and requires the same lines.
 
 ### 1.3 Ring bench
 
@@ -162,7 +206,7 @@ extracted $SIGNOFF_NETLIST and holds two brring8 instances (rings A and B) that 
 supply and the challenge sources, so each sample gives two instances and the 10 samples give 20.
 The 16 challenges are drawn once from Tcl's generator with seed 2012 and are the same for every
 instance and corner. Every ring node carries the noise source of Sec. 1.2 at noise seed 1, and
-`setseed` runs before every transient.
+each transient reads its challenge's file.
 
 The 16 challenges of a run are successive transients of one circuit, so ngspice expands the two
 extracted rings once a run and sets the circuit up again at every `tran`. The times of one transient
@@ -204,8 +248,8 @@ the bench reads from the log how each transient ended: stopped by the rule (ngsp
 stop condition), at full length, or with an error. An error line, a missing or repeated marker, or
 a waveform whose end disagrees with the log fails the run with the challenge named. Each `tran`
 starts from an empty plot (`setplot new`), so a failed one cannot write the previous challenge's
-waveform. Every run writes transients.csv, one row a challenge with its ending and its last time
-point.
+waveform. Every run writes transients.csv, one row a challenge with its ending, its last time
+point and its count of time points.
 
 The response of a ring is its buffered ring0 (resp) at the end of the run. Its settle time is
 the last crossing of half the supply on any of its ring nodes after release. A run that stops
@@ -224,7 +268,7 @@ each run are listed below.
 | waveform_settled_pct | responses settled by the waveform's flag |
 | settle_max_ns | the longest settle time of the run |
 | early_stop_pct, full_length_runs, transients | transients that stopped early, and the count that went to full length |
-| sim_ns, core_seconds, reference_core_seconds | simulated time summed over the transients, the user and system seconds of ngspice, and those of the known-answer cycles alone |
+| sim_ns, time_points, core_seconds, reference_core_seconds | simulated time and time points summed over the transients, the user and system seconds of ngspice, and those of the known-answer cycles alone |
 
 Every run writes responses.csv in its run folder, one row a ring and challenge, with the
 columns corner, sample, ring, challenge, noise_seed, condition, response, settled, settle_ps and
@@ -246,8 +290,8 @@ The two rings share one transient. A test on one schematic sample showed that ri
 alone, with the other held in reset and its sources at zero sigma, gives the same responses,
 and the joint run cost 25.9 core-seconds for three challenges against 30.4 for the two rings
 one at a time (tests/ring_bench.test, 7.1, in the CI run of fa2c20c). doc/budget.rst gives the same
-comparison on the extracted deck. The held sources keep drawing
-from the random stream, so the active ring sees the same noise either way.
+comparison on the extracted deck. The held ring's outputs of the filesource are at zero sigma and
+the file is the same, so the active ring sees the same noise either way.
 
 tests/ring_bench.test also runs challenge 0 of that sample at full length, applies the stop rule
 to its waveform and requires the responses, flags and settle times of the stopped part to equal
