@@ -133,44 +133,84 @@ run are given below.
    "Test suites", "388.5 s wall", "392 tests"
    "Whole .ci/run", "2,238 s wall", "Against 1,297 s in the run of 3af1e85"
 
+1.2 Noise sources that set no breakpoint
+---------------------------------------
+
+The trrandom sources set a breakpoint at every sample, after which ngspice restarted with a tenth of the print
+step. The filesource that replaced them (README, Sec. 1.2) sets none, and its sample time is 50 ps with a maximum
+step of 50 ps. The figures below come from the .ci/run of a clean clone of a5493ee on 2026-12-24, on the 8 cores of
+this machine with HOME unset, against the .ci/run of a clean clone of 69a9ded on the same layout.
+
+.. csv-table::
+   :header: "Corner", "Core-seconds, before and after", "A run after, least to greatest", "Time points a challenge, before and after", "Core-seconds a challenge, before and after", "Simulated time a challenge after"
+   :widths: 10, 18, 18, 20, 20, 14
+
+   "tt", "829 and 562", "31.9 to 79.3", "970 and 429", "5.18 and 3.51", "19.6 ns"
+   "ss", "1,407 and 743", "42.4 to 105.0", "1,758 and 688", "8.80 and 4.64", "32.5 ns"
+   "ff", "581 and 334", "24.2 to 53.6", "654 and 265", "3.63 and 2.09", "11.4 ns"
+   "All", "2,818 and 1,639", "24.2 to 105.0", "1,127 and 461", "5.87 and 3.41", "21.1 ns"
+
+The time points fell 2.4 times, but each point costs more (8.2 ms against 5.3 ms at tt), so the cost fell 1.7
+times, and the expected 2.5 core-seconds a challenge averaged over the corners was not reached. The same code,
+run with ``signoff sim signoff/brpuf.toml ring`` outside CI with nothing beside it, gave 470, 647 and 301
+core-seconds (2.95 a challenge on average) and the same 960 responses. A sample time of 100 ps would cost about a
+third less (a probe of sample 1 outside CI: 21.8, 48.4 and 22.8 core-seconds against 34.0, 73.0 and 28.3 at 50 ps),
+but the source then gives the ff node only 0.78 of its .noise variance when the time points fall between samples
+(doc/design_review.rst, F1). No challenge ran to full length. The other lines of the same run are given below.
+
+.. csv-table::
+   :header: "Item", "Measured", "Notes"
+   :widths: 30, 20, 50
+
+   "``make noise-files``", "10.1 s wall", "16 files of 1,001 ns, 16 columns at 50 ps, 2.5 MB each (0.63 s a file);
+   2.0 s when all are present and only checked (outside CI)"
+   "File check in the bench", "about 0.1 s a file", "16 files before each run's deck"
+   "File read by the filesource", "about 0.03 s a transient", "A probe deck of 16 resistors and ten transients"
+   "Balance bench", "25.2 core-seconds", "7.81, 9.19 and 8.16 at tt, ss and ff"
+   "Fault nor_pulldown_4x", "1,044 core-seconds", "353, 398 and 293 at tt, ss and ff"
+   "Fault halved_confirmation", "1,576 core-seconds", "511, 734 and 331"
+   "Fault ring1_coupling", "139 core-seconds", "The balance bench alone"
+   "All three faults", "866 s wall", "Against 1,446 s in the run of 5d203ca"
+   "``signoff run``, spec check", "247 s wall", "Against 380 s"
+   "Test suites", "about 260 s wall", "410 tests"
+   "Whole .ci/run", "1,402 s wall", "Against 2,246 s in the run of 69a9ded"
+
 2. Projection
 =============
 
-The whole brpuf sign-off run will hold the benches and reruns below, each ring bench run counted at the 2,751
-core-seconds of the ring bench in the .ci/run of 5d203ca, with every run stopping early as there, and the faults
+The whole brpuf sign-off run will hold the benches and reruns below, each ring bench run counted at the 1,639
+core-seconds of the ring bench in the .ci/run of a5493ee, with every run stopping early as there, and the faults
 at their measured cost in the same run.
 
 .. csv-table::
    :header: "Item", "Bench runs at three corners", "Core-seconds"
    :widths: 40, 25, 20
 
-   "ring", "1", "2,751"
-   "ring_noise, noise seeds 1 to 5, ripple and 0.9 x VDD", "7", "19,257"
-   "ring_temp, -40, 27 and 125 C", "3", "8,253"
+   "ring", "1", "1,639"
+   "ring_noise, noise seeds 1 to 5, ripple and 0.9 x VDD", "7", "11,473"
+   "ring_temp, -40, 27 and 125 C", "3", "4,917"
    "balance", "1", "25"
-   "Fault nor_pulldown_4x, the inter_hd row", "1", "1,693"
-   "Fault halved_confirmation, the settled row", "1", "2,779"
-   "Fault ring1_coupling, the ring_balance row", "1", "147"
+   "Fault nor_pulldown_4x, the inter_hd row", "1", "1,044"
+   "Fault halved_confirmation, the settled row", "1", "1,576"
+   "Fault ring1_coupling, the ring_balance row", "1", "139"
    "Test suites, stage and layout benches", "", "about 700"
-   "Total", "", "about 35,600"
+   "Total", "", "about 21,500"
 
-This is about 22,600 core-seconds (2.7 times) over the budget of 13,000, against about 29,000 before the ring was
-balanced (.ci/run of 3af1e85) and 33,800 before the ring bench ran in one circuit (CI run of 6b98e52). On 8 cores it
-takes about 74 minutes of simulation, and on 2 cores about 5 hours, against the 60 minutes that CI allows. The
-balance moved the cost because the settling tail grew, so sizing for fast settling (the hard constraint of the
-sizing search) is now worth as much as the next lever on the simulator side, the breakpoint-free noise source: a
-steering probe of the CI deck at tt with filesource currents gave 3.0 core-seconds a challenge against 5.6, about
-the cost without noise. The noise sample time of 100 ps stays, because the noise study set it.
+This is about 8,500 core-seconds (1.65 times) over the budget of 13,000, against about 35,600 with the trrandom
+sources (.ci/run of 5d203ca). On 8 cores it takes about 45 minutes of simulation, and on 2 cores about 3 hours,
+against the 60 minutes that CI allows. The noise bench's 80 files (noise seeds 1 to 5) take about 50 s to draw and
+200 MB under build/noise. The next lever is the settling tail (the hard constraint of the sizing search), since
+the slow responses at ss set most of the cost.
 
 3. Noise sources
 ================
 
-The noise study (botari/noise.table) chose a trrandom sample time of 100 ps, half the 200 ps that the
-architecture's estimate assumed, because at ff a 200 ps source gives the output node only 70 % of its .noise
-variance. Each sample is a breakpoint, so the sample time sets the cost of every noisy nanosecond. The costs below
-were measured on 2026-12-24 by single ngspice runs, one at a time, of one extracted brring8 (eight stages, ten
-buffers, four dummy stages) as built from commit 0e91786, at tt, with ``tran 50p 44n``, reset released at 4 ns,
-challenge 10110010 and noise seed 1. Each case was run twice.
+The noise study (botari/noise.table) first chose a trrandom sample time of 100 ps, because at ff a 200 ps source
+gave the output node only 70 % of its .noise variance. Each trrandom sample was a breakpoint, so the sample time set
+the cost of every noisy nanosecond. The costs below were measured on 2026-12-24 by single ngspice runs, one at a
+time, of one extracted brring8 (eight stages, ten buffers, four dummy stages) as built from commit 0e91786, at tt,
+with ``tran 50p 44n``, reset released at 4 ns, challenge 10110010 and noise seed 1, with those trrandom sources.
+Each case was run twice.
 
 .. csv-table::
    :header: "Item", "Measured", "Notes"
@@ -181,11 +221,8 @@ challenge 10110010 and noise seed 1. Each case was run twice.
    is taken off"
    "44 ns with no sources", "1.72 and 1.76 s, 895 time points", "24 ms a nanosecond; this ring latches without
    noise because its extracted capacitance is not balanced to the last 0.03 fF"
-   "Noise tests (``tests/noise.test``)", "18 s wall, 39 core-seconds", "Three .noise runs and five transients of
-   1 us of one stage, three at once"
-   "Reproducibility tests (``tests/noise_runs.test``)", "19 s wall, 41 core-seconds", "Schematic rings and chains
-   of 40 ns, three at once"
 
-Runs of the schematic ring with a 10 ps step and 240 nA sources gave 159 ms a nanosecond at 100 ps, 128 ms at 200 ps
-and 112 ms at 400 ps. The schematic ring without noise oscillated for all 40 ns, because its nodes are exactly
-alike.
+The filesource of Sec. 1.2 has no breakpoints, so its sample time sets only the maximum step. Its study runs 72
+transients of 1 us of one stage (three ratios at eight sample times and three corners) in 90 s wall with four at
+once. tests/noise.test runs three .noise analyses and seven transients, and tests/noise_runs.test three 40 ns runs
+of the schematic ring and two chains.

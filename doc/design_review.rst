@@ -544,3 +544,82 @@ Every coupling of a buffer output or midpoint to a ring net is drawn alike on ev
 by cells whose nets couple to the end stages as the ring's own buffers do to the others. Any net that a ring net
 runs beside, a ring net of the other row included, must either be static or be the same net relative to its
 neighbour on every node. The 32-stage ring must meet ring_balance at every corner before its population is run.
+
+11. Noise sources that set no breakpoint
+========================================
+
+The ring benches' trrandom sources were replaced by one XSPICE filesource a deck, with one output current a ring
+node, linear between Gaussian samples that Botari draws from a seed formed from the noise seed and the challenge
+index (README, Sec. 1.2). This follows the architecture (Sec. 6) and its review of the cost change (design review
+of the plan, Sec. 5). Findings 5.1 to 5.3 of that review, and the cases that the work showed, are listed in the
+table below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   5.1, "A filesource reads its whole file at every circuit set-up, which ngspice does at every ``tran``, so one
+   long file a run would cost about 1.3 s a transient, and drawing 1 us of 16 sequences in Tcl takes about 0.35
+   s.", high, "``make noise-files`` draws one file for each noise seed and challenge once a CI run into
+   build/noise, and each transient's link points at its own file of the full-length transient. A whole file is
+   kept, and a file is written under a private name and renamed.", "doc/budget.rst, Sec. 1.2 (drawing and
+   reading cost); tests/noise_runs.test 4.3 (a file that fails its check is drawn again, no partial file left)."
+   5.2, "Past its last line a filesource holds a value without a word and ngspice exits 0, so a truncated file
+   gives a ring with too little noise. A probe of this work showed worse: past the end of a short file it gave the
+   previous file's values, read from memory it no longer fills.", high, "The bench checks each file before it
+   writes the deck: its header, its characters, the value count of every line, the row count and the first and
+   last time against the transient's end. The filesource's warning for a value that does not read and a failed
+   link are log faults, and a link to a missing file stops ngspice.", "tests/noise_runs.test 4.1 (a file one row
+   short of the end), 4.2 (truncated, missing, a letter, a short line, no header, a wrong time step), 4.4 (the
+   ring bench fails on a truncated, a missing and a garbled file and runs on a whole one), 1.6 (a missing file
+   stops the run); tests/ngspice.test 4.7 and 4.8."
+   5.3, "With no breakpoints, a step longer than the sample time injects only part of the intended charge
+   variance, and the step grows in the slow phase after release.", high, "Every noisy ``tran`` of the benches and
+   of the study has a maximum step of the sample time.", "tests/ring_bench.test 7.0 (every ring deck's
+   transients), tests/noise.test 2.4 (every transient of the study)."
+   F1, "Whether the benches' time points land on the source's corners depends on the circuit, and the variance of
+   the stage's output moves with it. With the samples on the step grid the ratio to .noise at ff was 0.942, 0.936
+   and 1.507 at 100, 200 and 400 ps, and 0.693, 0.602 and 0.401 at 75, 150 and 300 ps. A study on the grid alone
+   chose 200 ps, where the source itself (step of a quarter sample) gives 0.632 at ff, and a probe of sample 1 at
+   200 ps outside CI left one challenge unsettled for the whole cycle at each of tt, ss and ff.", high, "The study
+   requires the ratio within 0.8 to 1.25 three times at every corner: on the grid, half a sample off it, and with
+   a step of a quarter sample. 100 ps fails at ff (0.778 half off, 0.784 fine), so the sample time is 50 ps.",
+   "tests/noise.test 4.5 (each of the three ratios failing alone, limits just past), 2.1 (the chosen time and
+   half of it on the grid, and the chosen time half off, at tt and ff)."
+   F2, "The linear source's spectrum falls as sinc^4 in place of sinc^2, so its variance and the sigma that gives
+   a density are not those of the held source.", medium, "The density at low frequency is 2 sigma^2 T for both,
+   which sets sigma, and the study measures the rest.", "tests/noise.test 2.3 (2 sigma^2 T |Z|^2 B from the
+   table's own columns against a fresh transient at tt, where twice the density falls outside), 2.2 (a source of
+   twice the power falls outside)."
+   F3, "A repeatable source must give one waveform for one seed and challenge whatever ran before it in the
+   circuit, another for another seed, and the same sequence in every process.", high, "The files are the only
+   random input. No ``setseed`` is used, and a ring held in reset keeps its columns at zero sigma in the same
+   file.", "tests/noise_runs.test 1.1 (challenge 5 at noise seed 3 alone and after a full-length run of challenge
+   2), 1.2 (another seed), 1.3 and 1.4 (a second process, another seed drawn in between), 1.5 (unit Gaussians),
+   2.1 (the mismatch sample keeps its stage delay across a challenge run); tests/ring_bench.test 7.1 (one ring at
+   a time)."
+
+11.1 Runs of the change
+-----------------------
+
+The density study was run with ``tclsh botari/botari.tcl noise`` on the extracted stage (unchanged since commit
+0e91786) on 2026-12-24, 72 transients of 1 us of one stage, in 90 s wall. Its table is committed as
+botari/noise.table. The ring bench was run with ``signoff sim signoff/brpuf.toml ring`` outside CI on a copy of
+the working tree that became a5493ee, on the layout of 69a9ded, and compared with the .ci/run of a clean clone of
+69a9ded. The .ci/run of a clean clone of a5493ee on 2026-12-24 (8 cores, HOME unset) then gave the same 960
+responses, settle times and flags as that run, 422 passed and 0 failed, and caught all three faults
+(nor_pulldown_4x at an inter-HD of 30 to 35 %, halved_confirmation at a settled share of 0 %, ring1_coupling at a
+balance of 0.137 to 0.145 fF). The results are listed in the table below.
+
+.. csv-table::
+   :header: "Corner", "Responses moved of 320", "Median settle time of the moved ones, before and after", "Hamming weight, before and after", "Inter-HD, before and after"
+   :widths: 10, 15, 25, 25, 25
+
+   "tt", "20", "29.8 and 24.7 ns", "44.06 and 44.06 %", "49.4 and 54.4 %"
+   "ss", "16", "31.9 and 35.1 ns", "45.31 and 44.69 %", "50.6 and 50.6 %"
+   "ff", "11", "17.9 and 13.4 ns", "45.00 and 44.69 %", "58.75 and 58.1 %"
+
+The cost fell from 2,818 to 1,639 core-seconds over the 30 runs of the .ci/run (5.87 to 3.41 a challenge), with
+2.4 times fewer time points (doc/budget.rst, Sec. 1.2). Of the 47 responses that moved, 5 had settled within 2 ns before the change. The others are the slow ones that
+noise decides, as expected from a new draw of the noise. The median settle time of all 320 responses of a corner
+stayed at 1.20 to 1.23 ns at tt, 2.35 to 2.53 ns at ss and 0.59 to 0.60 ns at ff.

@@ -333,14 +333,15 @@ proc finished {name rows {active {a b}} {ending {}}} {
     return [list $job [dict create folder $folder core_seconds 1.0]]
 }
 
-test ring_bench-6.1 {a run that stopped where the rule holds gives its outcomes and its ending} -body {
+test ring_bench-6.1 {a run that stopped where the rule holds gives its outcomes, its ending and its time points} -body {
     set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 6e-9 1 0]]
     lassign [finished stopped $rows] job result
     set counts [botari::ring_bench::outcomes $job $result]
     list [dict get $counts full_length_runs] [dict get $counts transients] [format %.3g [dict get $counts sim_ns]] \
         [dict get [lindex [dict get $counts outcomes a] 0] response] \
-        [dict get [lindex [dict get $counts outcomes b] 0] response] [dict get $counts endings]
-} -result {0 1 6 1 0 {{0 stopped 6.0000 5}}}
+        [dict get [lindex [dict get $counts outcomes b] 0] response] [dict get $counts endings] \
+        [dict get $counts time_points]
+} -result {0 1 6 1 0 {{0 stopped 6.0000 5}} 5}
 
 test ring_bench-6.2 {a run that stopped where the rule does not hold fails} -body {
     set rows [list [row 0 0 0] [reset_row 1e-9] {*}[latched 5e-9 5.5e-9 1 0]]

@@ -305,26 +305,32 @@ responses, settle times, waveform flags and monitor flags. It also breaks the `t
 middle challenge of a three-challenge circuit (a start time past its end) and requires the run to
 fail with that challenge named.
 
-The figures below are from the `signoff run` in .ci/run on a clean clone of commit 5d203ca, on
-2026-12-24, with the ring balanced as in Sec. 1.1 and 1.5, brctl in the loop and all challenges
-of a run in one circuit. Each is the mean over the 10 samples of a corner, with the least and
-greatest sample in brackets. The all-pairs HD is the counter's, over the 20 instances of each
-corner.
+The figures below are from the `signoff run` in .ci/run on a clean clone of commit a5493ee, on
+2026-12-24, with the ring balanced as in Sec. 1.1 and 1.5, brctl in the loop, all challenges of a
+run in one circuit and the filesource noise of Sec. 1.2. Each is the mean over the 10 samples of a
+corner, with the least and greatest sample in brackets. The all-pairs HD is the counter's, over
+the 20 instances of each corner.
 
 | corner | inter_hd_pct (row inter_hd, 40 to 60 %) | hw_pct (row hamming_weight, 40 to 60 %) | all-pairs HD | settled_pct (row settled, at least 80 %) | monitor_agrees |
 |---|---|---|---|---|---|
-| tt | 49.4 % (25 to 75) | 44.1 % (18.75 to 71.9) | 50.4 % | 100 % | 1 in 10 of 10 samples |
-| ss | 50.6 % (37.5 to 75) | 45.3 % (25 to 68.75) | 49.9 % | 100 % | 1 in 10 of 10 samples |
-| ff | 58.75 % (43.75 to 81.25) | 45.0 % (28.1 to 71.9) | 51.3 % | 100 % | 1 in 10 of 10 samples |
+| tt | 54.4 % (31.25 to 81.25) | 44.1 % (21.9 to 71.9) | 51.0 % | 100 % | 1 in 10 of 10 samples |
+| ss | 50.6 % (31.25 to 75) | 44.7 % (25 to 68.75) | 50.2 % | 100 % | 1 in 10 of 10 samples |
+| ff | 58.1 % (31.25 to 81.25) | 44.7 % (25 to 75) | 51.2 % | 100 % | 1 in 10 of 10 samples |
 
 Every one of the 480 challenges stopped early, so every response is settled. The settle times of
 the 320 responses of a corner are given below.
 
 | corner | median | 90th percentile | longest |
 |---|---|---|---|
-| tt | 1.23 ns | 23.7 ns | 97.0 ns |
-| ss | 2.35 ns | 44.2 ns | 221.7 ns |
-| ff | 0.60 ns | 13.8 ns | 45.0 ns |
+| tt | 1.20 ns | 21.8 ns | 194.8 ns |
+| ss | 2.53 ns | 43.1 ns | 251.7 ns |
+| ff | 0.59 ns | 10.5 ns | 76.5 ns |
+
+With the trrandom sources at 100 ps (.ci/run of 69a9ded, the same in that of 5d203ca) the
+inter-HD was 49.4, 50.6 and 58.75 %, the weight 44.1, 45.3 and 45.0 %, and the median settle
+times 1.23, 2.35 and 0.60 ns. The new noise draw moved 20, 16 and 11 of the 320 responses at tt,
+ss and ff, and 42 of the 47 had taken longer than 2 ns to settle before (doc/design_review.rst,
+Sec. 11.1).
 
 Before the ring was balanced (CI run of 6b98e52, the same in the .ci/run of 3af1e85), the weight
 was 57.2, 56.6 and 62.5 % at tt, ss and ff, and ff missed the row. The inter-HD was 44.4, 46.9
@@ -333,13 +339,14 @@ toward one state takes longer to resolve, so the balanced ring costs more to sim
 Sec. 1.1). The weight of this fixed population sits about 5 points below 50 % at every corner.
 With the buffers shielded but not the tracks, a balance of 0.07 to 0.11 fF brought it to 50.0 to
 50.6 %, which the sensitivity of Sec. 1.5 accounts for, so the offset comes from the draw of the
-10 seeds and not from the layout (doc/design_review.rst, Sec. 10.2). Inter-HD at ff lies 1.25
-points inside its limit.
+10 seeds and not from the layout (doc/design_review.rst, Sec. 10.2). Inter-HD at ff lies 1.9
+points inside its limit (1.25 with the trrandom sources).
 
 The fault nor_pulldown_4x (tests/faults/nor_pulldown_4x.patch) widens the two NOR pull-downs
 of stage XS3 to four times wn_in in the ring netlist and the layout. Its rerun must fail the
-inter_hd row. Its rerun in the .ci/run of a clean clone of 5d203ca, on the balanced ring, gave an
-inter-HD of 33.1 to 36.9 % over the three corners, so signoff counts it caught (8.75 to 20.6 % on
+inter_hd row. Its rerun in the .ci/run of a clean clone of a5493ee, on the balanced ring with the
+filesource noise, gave an inter-HD of 30 to 35 % over the three corners (33.1 to 36.9 % with the
+trrandom sources, .ci/run of 5d203ca), so signoff counts it caught (8.75 to 20.6 % on
 the ring before, .ci/run of 3af1e85). Run outside CI with all rows and
 without brctl, the patched design of fa2c20c gave the figures below. Both rows leave their limits at every corner, and the
 fault's entry names inter_hd, the row that the clean design meets.
@@ -468,7 +475,8 @@ Before the fix the same bench gave 0.168 to 0.238 fF (doc/design_review.rst, Sec
 
 The bisection was compared once with a second simulation, the nominal ring under noise with the
 balance added to the even nets (`tclsh botari/botari.tcl study balance -corner tt -added FF`, the
-ring bench's 16 challenges at noise seeds 1 to 3 in both rings, run outside CI on 2026-12-24).
+ring bench's 16 challenges at noise seeds 1 to 3 in both rings with the trrandom sources at 100 ps,
+run outside CI on 2026-12-24).
 On the layout of d763a51, before the fix, whose balance at tt was 0.191 fF, the weight was 100 % with nothing added, 41.7 % with 0.191 fF
 and 0 % and 95.8 % with twice and half of it. The study deletes build/botari/balance when it
 starts, so two studies must not run at once in one tree.
@@ -484,7 +492,7 @@ Two commands do all the work on a fresh clone.
 
 | command | what it does |
 |---|---|
-| `make` | prints the equations, writes the netlists, draws the layouts and writes their LEF views in Magic, builds brctl's Verilator library, compares the stage's schematic diffusion geometry with its extracted layout, and runs `signoff run` on every configuration in signoff/ |
+| `make` | prints the equations, writes the netlists, draws the layouts and writes their LEF views in Magic, builds brctl's Verilator library, compares the stage's schematic diffusion geometry with its extracted layout, draws the ring benches' noise files into build/noise, and runs `signoff run` on every configuration in signoff/ |
 | `make tb` | runs brctl's Icarus testbenches and ends with a line `N passed, N failed` |
 | `make test` | runs every tcltest suite in tests/ and ends with a line `N passed, N failed` |
 
@@ -496,7 +504,8 @@ runs the ring bench on two samples while designing (about 100 s on two cores).
 `signoff sim signoff/brpuf.toml balance` runs the balance bench at tt, ss and ff in under 10
 core-seconds a corner, so a layout change can be checked against ring_balance before the ring
 bench runs. `tclsh botari/botari.tcl study balance -corner tt -added FF` runs the nominal ring
-under noise with FF fF on the even nets (about 400 core-seconds, not run in CI).
+under noise with FF fF on the even nets (about 400 core-seconds with the trrandom sources, not
+run in CI, not timed again since). It draws the noise files of its seeds itself.
 
 The committed LEF views in lef/ are Magic's `lef write` of the built layouts. `signoff run`
 checks each against its layout and compares it with the one just built (`[[rebuilt]]`), so a
@@ -506,8 +515,10 @@ Every layout generator runs under layout/run.tcl, which makes Magic exit non-zer
 generator raises an error and removes the cell's GDS and .mag, so a failed build stops `make` and
 leaves no earlier view behind.
 
-`tclsh botari/botari.tcl noise` rewrites botari/noise.table (about 60 core-seconds, not run in
-CI, which compares the committed table with fresh .noise runs instead). Other targets are
+`tclsh botari/botari.tcl noise` rewrites botari/noise.table (about 224 core-seconds and 90 s
+wall with four runs at once, not run in CI, which compares the committed table with fresh .noise
+runs instead). A ring bench run on its own (`signoff sim`) needs the files of `make noise-files`
+and fails without them. Other targets are
 `make size` (runs the sizing equations and rewrites the sizing record; not
 run in CI), `make crossings` (runs the stage bench at the corner crossings, doc/crossings.rst)
 and `make lock` (copies the locked specification into signoff/).
