@@ -208,7 +208,7 @@ proc botari::ring_bench::columns_of_noise {} {
 proc botari::ring_bench::noise_file {noise_seed index sample_time end} {
     set columns [columns_of_noise]
     set path [botari::noise::file_path $noise_seed $index $columns $sample_time $end]
-    return [botari::noise::check_file $path $columns $sample_time $end]
+    return [botari::noise::check_file $path $noise_seed $index $columns $sample_time $end]
 }
 
 # Noise files of every challenge at each of NOISE_SEEDS, for a full-length transient
@@ -284,7 +284,7 @@ proc botari::ring_bench::control {challenges noise_seed vdd sample_time active t
         if {$controller} {
             set run [list {*}[first_lines $index $vdd] [botari::noise::link_line $path] $tran]
         } else {
-            set run [botari::noise::challenge_lines $index $bits $vdd $path $tran]
+            set run [botari::noise::challenge_lines $index $bits $vdd $path $tran $sample_time [llength $stages]]
         }
 
         # The marker names the transient in the log. A tran that fails

@@ -104,9 +104,11 @@ proc botari::noise::spectrum_job {corner header netlist devices} {
 
 # The stage driven by the noise source alone, since devices make no
 # noise in a transient. The variance of the output over the record is
-# the node noise that the source gives. The time step is held to SHARE
-# of the sample time, by default the ring benches' share, and PHASE
-# delays the samples by that part of the sample time.
+# the node noise that the source gives. The print step and the time
+# step tolerance are the ring bench's, because they move the time
+# points and the variance with them. The time step is held to SHARE of
+# the sample time, by default the ring benches' share, and PHASE delays
+# the samples by that part of the sample time.
 proc botari::noise::transient_job {corner header netlist trip sigma sample_ps {share {}} {phase 0}} {
     variable record_ns
     variable settle_ns
@@ -120,9 +122,11 @@ proc botari::noise::transient_job {corner header netlist trip sigma sample_ps {s
     set path    [draw_file $stage_seed 0 1 $sample $stop]
     set circuit [stage_circuit $netlist $trip]
     lappend circuit {*}[source_lines {out} [list $sigma] [expr {$phase * $sample}]]
+    set step    [format %.6g $botari::ring_bench::step]
     set control [list \
+        "set xtrtol=7" \
         [link_line $path] \
-        "tran 10p [format %g $stop] 0 [format %.6g [expr {[checked_positive $share "step share"] * $sample}]]" \
+        "tran $step [format %g $stop] 0 [format %.6g [expr {[checked_positive $share "step share"] * $sample}]]" \
         "meas tran mean avg v(out) from=${settle_ns}n to=[format %g $stop]" \
         "meas tran rms_v rms v(out) from=${settle_ns}n to=[format %g $stop]" \
         "let variance = rms_v^2 - mean^2"]
@@ -291,12 +295,15 @@ proc botari::noise::choose {rows} {
     variable sample_ps
     variable low_ratio
     variable high_ratio
+    if {![dict size $rows]} {
+        error "no corner to choose a sample time from"
+    }
     set chosen ""
     foreach sample [lsort -integer $sample_ps] {
         dict for {name row} $rows {
             foreach kind {ratio offset fine} {
                 set ratio [dict get $row $kind $sample]
-                if {$ratio < $low_ratio || $ratio > $high_ratio} {
+                if {!($ratio >= $low_ratio && $ratio <= $high_ratio)} {
                     return $chosen
                 }
             }
@@ -364,6 +371,11 @@ proc botari::noise::table_lines {study command} {
     return $lines
 }
 
+# a positive finite number, as the table writes them
+proc botari::noise::finite {word} {
+    return [expr {[string is double -strict $word] && [regexp {^[0-9.eE+-]+$} $word] && $word > 0}]
+}
+
 # corner -> {trip_v density_a2hz ... sigma_na}, with sample_ps
 proc botari::noise::load {path} {
     variable columns
@@ -387,15 +399,21 @@ proc botari::noise::load {path} {
                     error "$where: expected a corner and [llength $sample_ps] ratios, got '$line'"
                 }
                 foreach word [lrange $words 2 end] {
-                    if {![string is double -strict $word] || $word <= 0} {
+                    if {![finite $word]} {
                         error "$where: ratio '$word' is not a positive number"
                     }
+                }
+                if {[dict exists $table [lindex $words 0] [lindex $words 1]]} {
+                    error "$where: a second [lindex $words 0] line of corner [lindex $words 1]"
                 }
                 dict set table [lindex $words 0] [lindex $words 1] [lrange $words 2 end]
             }
             sample_ps {
-                if {[llength $words] != 2 || ![string is integer -strict [lindex $words 1]] || [lindex $words 1] <= 0} {
+                if {[llength $words] != 2 || ![regexp {^[1-9][0-9]*$} [lindex $words 1]]} {
                     error "$where: unreadable sample time '$line'"
+                }
+                if {[lindex $words 1] ni $sample_ps} {
+                    error "$where: sample time [lindex $words 1] ps is not one of the study's [join $sample_ps {, }] ps"
                 }
                 dict set table sample_ps [lindex $words 1]
             }
@@ -405,10 +423,13 @@ proc botari::noise::load {path} {
                 }
                 set row [dict create]
                 foreach column $columns word [lrange $words 1 end] {
-                    if {![string is double -strict $word] || $word <= 0} {
+                    if {![finite $word]} {
                         error "$where: $column '$word' is not a positive number"
                     }
                     dict set row $column $word
+                }
+                if {[dict exists $table corners [lindex $words 0]]} {
+                    error "$where: a second row of corner [lindex $words 0]"
                 }
                 dict set table corners [lindex $words 0] $row
             }
@@ -416,6 +437,27 @@ proc botari::noise::load {path} {
     }
     if {![dict exists $table sample_ps] || ![dict exists $table corners]} {
         error "noise table $path has no sample time or no corner"
+    }
+
+    # every corner's ratios, the sample time they choose, and its sigma
+    set rows [dict create]
+    dict for {name row} [dict get $table corners] {
+        foreach kind {ratio offset fine} {
+            if {![dict exists $table $kind $name]} {
+                error "noise table $path has no $kind line of corner $name"
+            }
+            foreach sample $sample_ps value [dict get $table $kind $name] {
+                dict set rows $name $kind $sample $value
+            }
+        }
+        set sigma [expr {[sigma [dict get $row density_a2hz] [dict get $table sample_ps]] * 1e9}]
+        if {abs($sigma / [dict get $row sigma_na] - 1.0) > 0.001} {
+            error "noise table $path: sigma [dict get $row sigma_na] nA of corner $name is not\
+                [format %.1f $sigma] nA, which its density gives at [dict get $table sample_ps] ps"
+        }
+    }
+    if {[choose $rows] ne [dict get $table sample_ps]} {
+        error "noise table $path: its ratios choose [choose $rows] ps, not the [dict get $table sample_ps] ps it gives"
     }
     return $table
 }

@@ -98,7 +98,7 @@ proc botari::noise::sequence_lines {noise_seed challenge columns sample_time len
     set sample [picoseconds $sample_time "noise sample time"]
     set rows   [row_count $sample_time $length]
     set value  "%.${digits}f"
-    set lines [list "# Botari noise: seed $noise_seed, challenge $challenge, $columns columns, time in ps"]
+    set lines [list [header_line $noise_seed $challenge $columns]]
     set angle [expr {2.0 * acos(-1.0)}]
     expr {srand($number)}
     for {set row 0} {$row < $rows} {incr row} {
@@ -116,11 +116,17 @@ proc botari::noise::sequence_lines {noise_seed challenge columns sample_time len
     return $lines
 }
 
-# Past its last line a filesource holds its last value, and garbage in
-# a line can read as a number, so a file is checked for its row count,
-# its first and last time, its columns and its characters before a
-# deck uses it.
-proc botari::noise::check_file {path columns sample_time length} {
+proc botari::noise::header_line {noise_seed challenge columns} {
+    return "# Botari noise: seed $noise_seed, challenge $challenge, $columns columns, time in ps"
+}
+
+# Past its last line a filesource holds a value, and a token such as
+# 1-8358 or 1.83.58 reads as a number in part, both without a warning,
+# so a file is checked before a deck uses it: its header, every value
+# in the format the draw writes, the value count and time of every row,
+# and the row count against the transient's end.
+proc botari::noise::check_file {path noise_seed challenge columns sample_time length} {
+    variable digits
     set sample [picoseconds $sample_time "noise sample time"]
     set rows   [row_count $sample_time $length]
     if {![file isfile $path]} {
@@ -128,29 +134,30 @@ proc botari::noise::check_file {path columns sample_time length} {
     }
     set text [string trimright [botari::ngspice::read_text $path] \n]
     set start [string first \n $text]
-    if {![string match "# Botari noise: *" $text] || $start < 0} {
-        error "noise file $path has no header line"
+    if {$start < 0 || [string range $text 0 $start-1] ne [header_line $noise_seed $challenge $columns]} {
+        error "noise file $path has no header line of noise seed $noise_seed, challenge $challenge and $columns columns"
     }
     set body [string range $text $start+1 end]
     if {[regexp {[^-0-9. \n]} $body character]} {
         error "noise file $path holds the character '$character'"
     }
+    if {[regexp -line -indices " (?!-?\[0-9\]+\\.\[0-9\]{$digits}(?: |$))" $body where]} {
+        set from [lindex $where 0]
+        error "noise file $path holds the value '[lindex [string range $body $from+1 $from+24] 0]'"
+    }
     set lines [split $body \n]
     if {[llength $lines] != $rows} {
         error "noise file $path has [llength $lines] rows, not $rows"
     }
-    set number 1
+    set row 0
     foreach line $lines {
-        incr number
         if {[llength $line] != $columns + 1} {
-            error "noise file $path line $number has [llength $line] values, not [expr {$columns + 1}]"
+            error "noise file $path line [expr {$row + 2}] has [llength $line] values, not [expr {$columns + 1}]"
         }
-    }
-    set first [lindex $lines 0 0]
-    set last  [lindex $lines end 0]
-    set end   [expr {($rows - 1) * $sample}]
-    if {$first ne "0" || $last ne $end} {
-        error "noise file $path runs from $first to $last ps, not from 0 to $end ps"
+        if {[lindex $line 0] ne [expr {$row * $sample}]} {
+            error "noise file $path line [expr {$row + 2}] is at [lindex $line 0] ps, not [expr {$row * $sample}] ps"
+        }
+        incr row
     }
     return $path
 }
@@ -160,14 +167,14 @@ proc botari::noise::check_file {path columns sample_time length} {
 # a run that reads it in parallel never sees half a file.
 proc botari::noise::draw_file {noise_seed challenge columns sample_time length} {
     set path [file_path $noise_seed $challenge $columns $sample_time $length]
-    if {![catch {check_file $path $columns $sample_time $length}]} {
+    if {![catch {check_file $path $noise_seed $challenge $columns $sample_time $length}]} {
         return $path
     }
     file mkdir [file dirname $path]
     set partial "$path.[pid].part"
     botari::ngspice::write_lines $partial [sequence_lines $noise_seed $challenge $columns $sample_time $length]
     file rename -force $partial $path
-    return [check_file $path $columns $sample_time $length]
+    return [check_file $path $noise_seed $challenge $columns $sample_time $length]
 }
 
 # ---- noise sources -----------------------------------------------
@@ -222,22 +229,33 @@ proc botari::noise::tran_line {step end sample_time} {
     set step   [checked_positive $step "print step"]
     set end    [checked_positive $end "transient end"]
     set sample [checked_positive $sample_time "noise sample time"]
+    if {$end <= $step} {
+        error "transient end $end s does not lie past the print step $step s"
+    }
     return "tran $step $end 0 [format %.6g [expr {$step_share * $sample}]]"
 }
 
 # ---- challenge runs ----------------------------------------------
 
-# challenge_lines CHALLENGE BITS VDD PATH TRAN -> control lines of one run
+# challenge_lines CHALLENGE BITS VDD PATH TRAN SAMPLE_TIME -> control lines of one run
 #
 # Bit k sets Vc<k> to VDD and Vcb<k> to 0 when it is 1. PATH is the
-# challenge's noise file, already checked.
-proc botari::noise::challenge_lines {challenge bits vdd path tran} {
+# challenge's noise file, already checked, and TRAN must hold its
+# maximum step to SAMPLE_TIME.
+proc botari::noise::challenge_lines {challenge bits vdd path tran sample_time {stages 8}} {
     set vdd [checked_positive $vdd "supply"]
     if {![llength $bits]} {
         error "challenge $challenge has no bits"
     }
-    if {![regexp -nocase {^tran\s} $tran]} {
-        error "'$tran' is not a tran line"
+    if {[llength $bits] != $stages} {
+        error "challenge $challenge has [llength $bits] bits, not $stages"
+    }
+    set words [regexp -all -inline {\S+} $tran]
+    if {[string tolower [lindex $words 0]] ne "tran" || [llength $words] != 5} {
+        error "'$tran' is not a tran line with a maximum step"
+    }
+    if {![string is double -strict [lindex $words 4]] || [lindex $words 4] > $sample_time * (1 + 1e-9)} {
+        error "'$tran' lets the time step grow past the noise sample time $sample_time s"
     }
 
     # challenge bits

@@ -155,8 +155,9 @@ times, and the expected 2.5 core-seconds a challenge averaged over the corners w
 run with ``signoff sim signoff/brpuf.toml ring`` outside CI with nothing beside it, gave 470, 647 and 301
 core-seconds (2.95 a challenge on average) and the same 960 responses. A sample time of 100 ps would cost about a
 third less (a probe of sample 1 outside CI: 21.8, 48.4 and 22.8 core-seconds against 34.0, 73.0 and 28.3 at 50 ps),
-but the source then gives the ff node only 0.78 of its .noise variance when the time points fall between samples
-(doc/design_review.rst, F1). No challenge ran to full length. The other lines of the same run are given below.
+but the source then gives the ff node only 0.71 of its .noise variance when the time points fall between samples
+(doc/design_review.rst, F1 and F4). A second .ci/run, of 445bcf3 with the same code, gave 456, 694 and 279
+core-seconds (2.98 a challenge) and the same 960 responses, so the figures of one run vary by up to 15 %. No challenge ran to full length. The other lines of the same run are given below.
 
 .. csv-table::
    :header: "Item", "Measured", "Notes"
@@ -164,7 +165,8 @@ but the source then gives the ff node only 0.78 of its .noise variance when the 
 
    "``make noise-files``", "10.1 s wall", "16 files of 1,001 ns, 16 columns at 50 ps, 2.5 MB each (0.63 s a file);
    2.0 s when all are present and only checked (outside CI)"
-   "File check in the bench", "about 0.1 s a file", "16 files before each run's deck"
+   "File check in the bench", "about 0.3 s a file", "16 files before each run's deck, every value's format and
+   every row's time included (measured outside CI)"
    "File read by the filesource", "about 0.03 s a transient", "A probe deck of 16 resistors and ten transients"
    "Balance bench", "25.2 core-seconds", "7.81, 9.19 and 8.16 at tt, ss and ff"
    "Fault nor_pulldown_4x", "1,044 core-seconds", "353, 398 and 293 at tt, ss and ff"
@@ -223,6 +225,6 @@ Each case was run twice.
    noise because its extracted capacitance is not balanced to the last 0.03 fF"
 
 The filesource of Sec. 1.2 has no breakpoints, so its sample time sets only the maximum step. Its study runs 72
-transients of 1 us of one stage (three ratios at eight sample times and three corners) in 90 s wall with four at
+transients of 1 us of one stage (three ratios at eight sample times and three corners) in 73 s wall with four at
 once. tests/noise.test runs three .noise analyses and seven transients, and tests/noise_runs.test three 40 ns runs
 of the schematic ring and two chains.

@@ -578,14 +578,15 @@ table below.
    of the study has a maximum step of the sample time.", "tests/ring_bench.test 7.0 (every ring deck's
    transients), tests/noise.test 2.4 (every transient of the study)."
    F1, "Whether the benches' time points land on the source's corners depends on the circuit, and the variance of
-   the stage's output moves with it. With the samples on the step grid the ratio to .noise at ff was 0.942, 0.936
-   and 1.507 at 100, 200 and 400 ps, and 0.693, 0.602 and 0.401 at 75, 150 and 300 ps. A study on the grid alone
-   chose 200 ps, where the source itself (step of a quarter sample) gives 0.632 at ff, and a probe of sample 1 at
-   200 ps outside CI left one challenge unsettled for the whole cycle at each of tt, ss and ff.", high, "The study
-   requires the ratio within 0.8 to 1.25 three times at every corner: on the grid, half a sample off it, and with
-   a step of a quarter sample. 100 ps fails at ff (0.778 half off, 0.784 fine), so the sample time is 50 ps.",
-   "tests/noise.test 4.5 (each of the three ratios failing alone, limits just past), 2.1 (the chosen time and
-   half of it on the grid, and the chosen time half off, at tt and ff)."
+   the stage's output moves with it. In the first version of the study (print step 10 ps), the ratio to .noise at
+   ff with the samples on the step grid was 0.942, 0.936 and 1.507 at 100, 200 and 400 ps, and 0.693, 0.602 and
+   0.401 at 75, 150 and 300 ps. A study on the grid alone chose 200 ps, where the source itself (step of a quarter
+   sample) gives 0.632 at ff, and a probe of sample 1 at 200 ps outside CI left one challenge unsettled for the
+   whole cycle at each of tt, ss and ff.", high, "The study requires the ratio within 0.8 to 1.25 three times at
+   every corner: on the grid, half a sample off it, and with a step of a quarter sample. 100 ps fails at ff
+   (0.711 half off, 0.784 fine), so the sample time is 50 ps.", "tests/noise.test 4.5 (each of the three ratios
+   failing alone, limits just past), 2.1 (the chosen time and half of it on the grid, and the chosen time half
+   off, at tt and ff)."
    F2, "The linear source's spectrum falls as sinc^4 in place of sinc^2, so its variance and the sigma that gives
    a density are not those of the held source.", medium, "The density at low frequency is 2 sigma^2 T for both,
    which sets sigma, and the study measures the rest.", "tests/noise.test 2.3 (2 sigma^2 T |Z|^2 B from the
@@ -598,13 +599,46 @@ table below.
    2), 1.2 (another seed), 1.3 and 1.4 (a second process, another seed drawn in between), 1.5 (unit Gaussians),
    2.1 (the mismatch sample keeps its stage delay across a challenge run); tests/ring_bench.test 7.1 (one ring at
    a time)."
+   F4, "The study ran its transients with a print step of 10 ps and the time step tolerance of 1 that XSPICE sets,
+   while the ring bench runs with 50 ps and ``xtrtol=7``. The print step moves the time points and the variance
+   with them: at ff and 100 ps, 0.942 on the grid and 0.778 half off with 10 ps, against 0.802 and 0.711 with 50
+   ps. Found by a review helper on the committed change.", medium, "The study takes the ring bench's print step
+   and sets ``xtrtol=7``, and the table was written again. The sample time stays 50 ps, with 0.863 to 0.989 over
+   the three ratios and corners.", "The table's run (Sec. 11.1). No test compares the study's print step with
+   the bench's; tests/noise.test 2.4 checks only the maximum step."
+   F5, "The file check passed tokens that the filesource reads in part without a warning (1-8358 reads 1.0,
+   1.83.58 reads 1.83), a middle row at another time, and another seed's file, since only the characters, the
+   value counts and the first and last time were checked. Found by the same review.", medium, "The header must
+   name the noise seed, challenge and column count asked for, every value must have the written format, and every
+   row its own time.", "tests/noise_runs.test 4.5 (a dash, two points, five places, a double blank, a moved time,
+   another seed's file) and 4.2."
+   F6, "The noise table loaded with a sample time of 050 (octal 40 in Tcl), a sample time outside the study's list
+   or one that does not match the sigma (twice the density at 100 ps), a density of Inf, a repeated corner row,
+   and missing ratio lines, and ``choose`` passed a ratio of NaN and returned the longest time for no corner.
+   Found by the same review.", medium, "The table's sample time must be a plain decimal from the study's list,
+   every sigma must follow from its density within 0.1 %, rows must be single and finite, all three ratio lines
+   must be there and must choose the table's sample time, and ``choose`` fails on no corner and on a ratio that
+   is not a number.", "tests/noise.test 4.9 and 4.10, with the cases in tests/cases/noise."
+   F7, "Tcl's generator is Park and Miller's, one cycle of 2^31 - 2 states, and each seed starts at its own state,
+   so two files can share a stretch of the stream: among the 99 x 16 files the seeds allow, 383 pairs do within
+   one 50 ps file, and ring A of noise seed 8, challenge 10 repeats ring B of seed 5, challenge 0. Found by the
+   same review.", medium, "None in the generator. The files of noise seeds 1 to 5, which the ring bench, the
+   balance study and the planned noise bench use, share no stretch, and a test searches them.", "tests/noise_runs.test
+   3.5 (the generator's step, no shared stretch among seeds 1 to 5), 3.6 (the search finds the pair 5 and 8).
+   A bench that uses a noise seed above 5 must widen 3.5 first; this is listed as open in the closing note of the
+   change."
+   F8, "``challenge_lines`` took a tran line with no maximum step or one above the sample time, and fewer bits than
+   stages, and ``tran_line`` an end before the print step. Found by the same review.", low, "Both check them.",
+   "tests/noise_runs.test 5.3 and 5.4."
 
 11.1 Runs of the change
 -----------------------
 
 The density study was run with ``tclsh botari/botari.tcl noise`` on the extracted stage (unchanged since commit
-0e91786) on 2026-12-24, 72 transients of 1 us of one stage, in 90 s wall. Its table is committed as
-botari/noise.table. The ring bench was run with ``signoff sim signoff/brpuf.toml ring`` outside CI on a copy of
+0e91786) on 2026-12-24, 72 transients of 1 us of one stage, first with a print step of 10 ps (90 s wall) and again
+with the bench's print step after F4 (73 s wall, 178 core-seconds). The second table is committed as
+botari/noise.table. Its sigma and sample time equal those of the first, so the ring bench's figures below hold for
+both. The ring bench was run with ``signoff sim signoff/brpuf.toml ring`` outside CI on a copy of
 the working tree that became a5493ee, on the layout of 69a9ded, and compared with the .ci/run of a clean clone of
 69a9ded. The .ci/run of a clean clone of a5493ee on 2026-12-24 (8 cores, HOME unset) then gave the same 960
 responses, settle times and flags as that run, 422 passed and 0 failed, and caught all three faults

@@ -202,6 +202,27 @@ test noise-4.6 {a missing or garbled table fails} -body {
          [catch {botari::noise::load [file join $cases short_ratio.table]} fourth] $fourth
 } -match glob -result {1 {noise table */absent.table is missing*} 1 {*garbled.table:3: density_a2hz 'x1.7e-23' is not a positive number} 1 {noise table */no_sample.table has no sample time or no corner} 1 {*short_ratio.table:3: expected a corner and 8 ratios, got 'ratio *'}}
 
+proc load_message {name} {
+    catch {botari::noise::load [file join $::cases $name.table]} message
+    return [regsub {^.*/} $message {}]
+}
+
+test noise-4.9 {a table whose sample time, sigma, rows or ratios disagree fails, and a whole one loads} -body {
+    list [dict get [botari::noise::load [file join $cases whole.table]] sample_ps] \
+        {*}[lmap name {octal_sample other_sample wrong_sample infinite repeated no_offset sigma choice} {load_message $name}]
+} -result {50 {octal_sample.table:17: unreadable sample time 'sample_ps 050'} {other_sample.table:17: sample time 37 ps is not one of the study's 25, 50, 75, 100, 150, 200, 300, 400 ps} {wrong_sample.table: sigma 417.6 nA of corner tt is not 295.3 nA, which its density gives at 100 ps} {infinite.table:2: density_a2hz 'Inf' is not a positive number} {repeated.table:3: a second row of corner tt} {no_offset.table has no offset line of corner ff} {sigma.table: sigma 418.5 nA of corner tt is not 417.6 nA, which its density gives at 50 ps} {choice.table: its ratios choose 75 ps, not the 50 ps it gives}}
+
+test noise-4.10 {no corner, or a ratio that is not a number, chooses nothing} -body {
+    set rows [dict create]
+    foreach kind {ratio offset fine} {
+        foreach time $botari::noise::sample_ps {
+            dict set rows tt $kind $time 1.0
+        }
+    }
+    dict set rows tt offset 25 NaN
+    list [catch {botari::noise::choose {}} message] $message [botari::noise::choose $rows]
+} -result {1 {no corner to choose a sample time from} {}}
+
 test noise-4.8 {an output off the trip point by just over 5 mV fails, in either direction} -body {
     list [catch {botari::noise::check_bias {trip_v 0.9 out_v 0.9051} tt} first] $first \
          [catch {botari::noise::check_bias {trip_v 0.9 out_v 0.8949} tt} second] \

@@ -46,7 +46,7 @@ proc ring_job {tag runs} {
     foreach run $runs {
         lassign $run challenge noise_seed
         set path [botari::noise::draw_file $noise_seed $challenge 8 $sample $length]
-        lappend control {*}[botari::noise::challenge_lines $challenge [dict get $bits $challenge] $vdd $path $tran]
+        lappend control {*}[botari::noise::challenge_lines $challenge [dict get $bits $challenge] $vdd $path $tran $sample]
     }
 
     # waveforms and levels
@@ -88,7 +88,7 @@ proc chain_job {tag mismatch_seed {again 1}} {
         lappend circuit {*}[botari::noise::source_lines {n4} {0}]
         set path [botari::noise::draw_file 7 0 1 $sample $length]
         set control [list [botari::noise::link_line $path] {*}$control]
-        lappend control {*}[botari::noise::challenge_lines 0 {1} $vdd $path "tran 1p 4n"]
+        lappend control {*}[botari::noise::challenge_lines 0 {1} $vdd $path "tran 1p 4n 0 1e-12" $sample 1]
         lappend control "meas tran delay_challenge $measure" "let delay_first = tran1.delay_first"
         lappend results delay_challenge
     }
@@ -283,6 +283,73 @@ test noise_runs-3.4 {a negative or garbled sigma, or a sample time off whole pic
     set results
 } -result {{noise current sigma '-240e-9' is not a current of zero or more} {noise current sigma '240n' is not a current of zero or more} {noise current sigma 'NaN' is not a current of zero or more} {noise current sigma 'Inf' is not a current of zero or more} {noise current sigma '' is not a current of zero or more} {noise sample time '0' is not a positive number} {noise sample time '-1e-12' is not a positive number} {noise sample time 1.005e-10 s is not a whole number of picoseconds} {noise sample time 'x' is not a positive number}}
 
+# Tcl's generator is the multiplicative one of Park and Miller, so
+# every seed's sequence is a stretch of one cycle of 2^31 - 2 states,
+# and two files overlap when one starts inside the other's stretch.
+# For each pair, baby steps of 16807^j and giant steps of 16807^-4096
+# find a lag below the file's draws if there is one.
+proc overlaps {noise_seeds draws} {
+    set modulus 2147483647
+    set base    16807
+    set stride  4096
+    set table [dict create]
+    set power 1
+    for {set step 0} {$step < $stride} {incr step} {
+        if {![dict exists $table $power]} {
+            dict set table $power $step
+        }
+        set power [expr {$power * $base % $modulus}]
+    }
+    set giant [modular_power [modular_power $base $stride $modulus] [expr {$modulus - 2}] $modulus]
+    set starts {}
+    foreach noise_seed $noise_seeds {
+        for {set challenge 0} {$challenge < 16} {incr challenge} {
+            expr {srand([botari::noise::seed $noise_seed $challenge])}
+            lappend starts [list $noise_seed $challenge [expr {round(rand() * $modulus)}]]
+        }
+    }
+    set found {}
+    foreach first $starts {
+        set inverse [modular_power [lindex $first 2] [expr {$modulus - 2}] $modulus]
+        foreach second $starts {
+            if {$first eq $second} continue
+            set value [expr {[lindex $second 2] * $inverse % $modulus}]
+            for {set giant_step 0} {$giant_step * $stride < $draws} {incr giant_step} {
+                if {[dict exists $table $value] && $giant_step * $stride + [dict get $table $value] < $draws} {
+                    lappend found [list [lrange $second 0 1] [lrange $first 0 1]]
+                    break
+                }
+                set value [expr {$value * $giant % $modulus}]
+            }
+        }
+    }
+    return $found
+}
+
+proc modular_power {base exponent modulus} {
+    set result 1
+    while {$exponent > 0} {
+        if {$exponent & 1} {
+            set result [expr {$result * $base % $modulus}]
+        }
+        set base [expr {$base * $base % $modulus}]
+        set exponent [expr {$exponent >> 1}]
+    }
+    return $result
+}
+
+test noise_runs-3.5 {the generator steps as Park and Miller's, and the files of noise seeds 1 to 5 share no stretch} -body {
+    expr {srand(1000)}
+    set first [expr {round(rand() * 2147483647)}]
+    set second [expr {round(rand() * 2147483647)}]
+    set draws [expr {[botari::noise::row_count 50e-12 [dict get [botari::ring_bench::cycle] end]] * 16}]
+    list [expr {$second == $first * 16807 % 2147483647}] $draws [overlaps {1 2 3 4 5} $draws]
+} -result {1 320336 {}}
+
+test noise_runs-3.6 {the overlap search finds a pair of seeds 1 to 10 that share a stretch} -body {
+    llength [overlaps {5 8} 320336]
+} -result 1
+
 # ---- files -------------------------------------------------------
 
 # A copy of a good 2 ns file of 4 columns at 200 ps with LINES changed
@@ -298,7 +365,7 @@ proc broken {name change} {
 
 proc checked {path {length 2e-9}} {
     global sample
-    catch {botari::noise::check_file $path 4 $sample $length} message
+    catch {botari::noise::check_file $path 2 1 4 $sample $length} message
     return $message
 }
 
@@ -314,7 +381,20 @@ test noise_runs-4.2 {a truncated, missing or garbled file fails} -body {
          [checked [broken short_line {lreplace $lines 4 4 [lrange [lindex $lines 4] 0 end-1]}]] \
          [checked [broken headless {lrange $lines 1 end}]] \
          [checked [broken slow {lmap line $lines {regsub {^(\d+)0 } $line {\1 }}}]]
-} -match glob -result {{noise file */truncated.txt has 10 rows, not 11} {noise file */absent.txt is missing: run 'tclsh botari/botari.tcl noise-files'} {noise file */letter.txt holds the character 'x'} {noise file */short_line.txt line 5 has 4 values, not 5} {noise file */headless.txt has no header line} {noise file */slow.txt runs from 0 to 200 ps, not from 0 to 2000 ps}}
+} -match glob -result {{noise file */truncated.txt has 10 rows, not 11} {noise file */absent.txt is missing: run 'tclsh botari/botari.tcl noise-files'} {noise file */letter.txt holds the character 'x'} {noise file */short_line.txt line 5 has 4 values, not 5} {noise file */headless.txt has no header line of noise seed 2, challenge 1 and 4 columns} {noise file */slow.txt line 3 is at 20 ps, not 200 ps}}
+
+# Each of these reads as a number in part, or as another time, in ngspice
+test noise_runs-4.5 {a value ngspice would read in part, a moved time or another seed's file fails} -body {
+    proc value {lines text} {
+        lreplace $lines 3 3 [join [lreplace [lindex $lines 3] 1 1 $text]]
+    }
+    list [checked [broken dash {value $lines 1-8358}]] \
+         [checked [broken two_points {value $lines 1.83.58}]] \
+         [checked [broken five_places {value $lines 1.83580}]] \
+         [checked [broken double_blank {lreplace $lines 3 3 [string map {" " "  "} [lindex $lines 3]]}]] \
+         [checked [broken moved_time {lreplace $lines 5 5 [join [lreplace [lindex $lines 5] 0 0 1200]]}]] \
+         [checked [broken other_seed {botari::noise::sequence_lines 3 1 4 200e-12 2e-9}]]
+} -match glob -result {{noise file */dash.txt holds the value '1-8358'} {noise file */two_points.txt holds the value '1.83.58'} {noise file */five_places.txt holds the value '1.83580'} {noise file */double_blank.txt holds the value '*'} {noise file */moved_time.txt line 6 is at 1200 ps, not 800 ps} {noise file */other_seed.txt has no header line of noise seed 2, challenge 1 and 4 columns}}
 
 test noise_runs-4.3 {a file that fails its check is drawn again, and no partial file is left} -body {
     set path [botari::noise::file_path 2 1 4 $sample 2e-9]
@@ -362,21 +442,27 @@ test noise_runs-5.1 {one filesource with an output a node and its own sigma, and
 } -result {{{anoise %i([x1.ring0 x2.ring0]) noise_file} {.model noise_file filesource (file="noise.txt" amploffset=[0 0] amplscale=[2.4e-07 0] timeoffset=0 timescale=1e-12 timerelative=false amplstep=false)}} 1 1 1}
 
 test noise_runs-5.2 {a run alters the challenge, points the link at its file and runs} -body {
-    botari::noise::challenge_lines 7 {1 0} 1.80 /data/noise7.txt "tran 10p 40n 0 2e-10"
+    botari::noise::challenge_lines 7 {1 0} 1.80 /data/noise7.txt "tran 10p 40n 0 2e-10" 200e-12 2
 } -result {{alter vc0 dc = 1.8} {alter vcb0 dc = 0} {alter vc1 dc = 0} {alter vcb1 dc = 1.8} {shell ln -sfn /data/noise7.txt noise.txt} {tran 10p 40n 0 2e-10}}
 
-test noise_runs-5.3 {a bad bit, tran line, supply or file path fails} -body {
-    list [catch {botari::noise::challenge_lines 7 {1 2} 1.80 /data/n.txt "tran 10p 40n"}] \
-        [catch {botari::noise::challenge_lines 7 {} 1.80 /data/n.txt "tran 10p 40n"}] \
-        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 /data/n.txt "op"}] \
-        [catch {botari::noise::challenge_lines 7 {1 0} 0 /data/n.txt "tran 10p 40n"}] \
-        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 data/n.txt "tran 10p 40n"}] \
-        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 {/data/a b.txt} "tran 10p 40n"}] \
-        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 {/data/a'b.txt} "tran 10p 40n"}]
-} -result {1 1 1 1 1 1 1}
+test noise_runs-5.3 {a bad bit or bit count, tran line, step, supply or file path fails} -body {
+    set tran "tran 10p 40n 0 2e-10"
+    list [catch {botari::noise::challenge_lines 7 {1 2} 1.80 /data/n.txt $tran 200e-12 2}] \
+        [catch {botari::noise::challenge_lines 7 {} 1.80 /data/n.txt $tran 200e-12 0}] \
+        [catch {botari::noise::challenge_lines 7 {1 0 1} 1.80 /data/n.txt $tran 200e-12} three] $three \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 /data/n.txt "op" 200e-12 2}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 /data/n.txt "tran 10p 40n" 200e-12 2} unbounded] $unbounded \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 /data/n.txt "tran 10p 40n 0 2.01e-10" 200e-12 2} long] $long \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 /data/n.txt $tran 200e-12 2}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 0 /data/n.txt $tran 200e-12 2}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 data/n.txt $tran 200e-12 2}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 {/data/a b.txt} $tran 200e-12 2}] \
+        [catch {botari::noise::challenge_lines 7 {1 0} 1.80 {/data/a'b.txt} $tran 200e-12 2}]
+} -result {1 1 1 {challenge 7 has 3 bits, not 8} 1 1 {'tran 10p 40n' is not a tran line with a maximum step} 1 {'tran 10p 40n 0 2.01e-10' lets the time step grow past the noise sample time 200e-12 s} 0 1 1 1 1}
 
-test noise_runs-5.4 {a tran line holds the time step to the sample time} -body {
-    botari::noise::tran_line 50e-12 1.001e-6 200e-12
-} -result {tran 5e-11 1.001e-06 0 2e-10}
+test noise_runs-5.4 {a tran line holds the time step to the sample time, and an end before the step fails} -body {
+    list [botari::noise::tran_line 50e-12 1.001e-6 200e-12] [catch {botari::noise::tran_line 50e-12 50e-12 50e-12}] \
+        [catch {botari::noise::tran_line 50e-12 1e-12 50e-12}]
+} -result {{tran 5e-11 1.001e-06 0 2e-10} 1 1}
 
 cleanupTests

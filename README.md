@@ -151,11 +151,12 @@ Before each `tran` the deck points the run folder's noise.txt at the challenge's
 -sfn`), and ngspice reads the whole file again when it sets the circuit up. A file of 1 us of 16
 columns at 50 ps costs about 0.03 s a transient to read (a probe deck of 16 resistors and ten
 transients, outside the project). Past its last line a filesource gave 0 A in one probe and the
-previous file's values in another, and ngspice exits 0 either way, so the bench
-checks every file before it writes the deck: its header, its characters, the value count of each
-line, the row count and the first and last time against the transient's end. A short, missing or
-garbled file fails the bench with the file named, and a link to a missing file stops ngspice
-(tests/noise_runs.test, 4.1 to 4.4 and 1.6).
+previous file's values in another, and ngspice exits 0 either way. A token such as 1-8358 or
+1.83.58 also reads as a number in part without a warning. The bench therefore checks every file
+before it writes the deck: its header against the noise seed, challenge and column count, every
+value against the format that the draw writes, the value count and time of every row, and the row
+count against the transient's end. A short, missing or garbled file fails the bench with the file
+named, and a link to a missing file stops ngspice (tests/noise_runs.test, 4.1 to 4.5 and 1.6).
 
 trnoise is not used because it does not repeat under a fixed seed. trrandom repeats, but every
 sample is a breakpoint after which ngspice restarts with a tenth of the print step, which gave
@@ -163,31 +164,31 @@ sample is a breakpoint after which ngspice restarts with a tenth of the print st
 and cannot change between transients. A filesource sets no breakpoint, so a step longer than T
 would pass over samples and lose part of their charge. Every noisy transient therefore holds its
 maximum step to the sample time (`tran 50p 1001n 0 50p` in the ring bench), and the study
-qualifies the source with that step.
+qualifies the source with that step, the bench's print step of 50 ps and its `xtrtol=7`.
 
 The sample time is the longest of 25, 50, 75, 100, 150, 200, 300 and 400 ps at which a
 transient of the stage driven by the source alone gives an output variance within 0.8 to 1.25
 of the .noise variance at tt, ss and ff, three times over: with the benches' step and the samples
 on the step grid, with the samples half a sample off it, and with a step of T/4. Where the
-benches' time points fall depends on the circuit, and the variance moves with it (on the grid,
-100, 200 and 400 ps gave 0.94 to 1.51 at ff, while 75, 150 and 300 ps gave 0.69 to 0.40). At ff
-the output node is widest (1.3 GHz of noise bandwidth), and 100 ps there gives 0.778 half a
-sample off the grid and 0.784 with the fine step, so the sample time is 50 ps. 200 ps would pass
-on the grid alone (0.936 at ff), but a probe of sample 1 at 200 ps outside CI left one challenge
-at every corner unsettled for the whole cycle, while every challenge of the CI populations stops
-early. The
-figures below are from the run of `tclsh botari/botari.tcl noise` on the extracted stage
-(unchanged since commit 0e91786) that wrote the committed table, on 2026-12-24.
+benches' time points fall depends on the circuit and on the print step, and the variance moves
+with it (on the grid at ff, 0.72 at 75 ps against 0.80 at 100 ps). At ff the output node is
+widest (1.3 GHz of noise bandwidth), and 100 ps there gives 0.711 half a sample off the grid and
+0.784 with the fine step, so the sample time is 50 ps. A first version of the study, with a print
+step of 10 ps, passed 200 ps on the grid (0.936 at ff), but a probe of sample 1 at 200 ps outside
+CI left one challenge at every corner unsettled for the whole cycle, while every challenge of the
+CI populations stops early (doc/design_review.rst, F1 and F4). The figures below are from the
+run of `tclsh botari/botari.tcl noise` on the extracted stage (unchanged since commit 0e91786)
+that wrote the committed table, on 2026-12-24.
 
 | corner | trip point | density | noise bandwidth | sigma at 50 ps | transient over .noise at 50 ps: grid, half off, fine | the same at 100 ps |
 |---|---|---|---|---|---|---|
-| tt | 0.900 V | 1.74e-23 A^2/Hz | 515 MHz | 418 nA | 1.022, 0.931, 0.944 | 0.948, 0.859, 0.889 |
-| ss | 0.891 V | 1.54e-23 A^2/Hz | 230 MHz | 392 nA | 1.025, 0.980, 0.987 | 0.984, 0.936, 0.961 |
-| ff | 0.934 V | 1.54e-23 A^2/Hz | 1,299 MHz | 392 nA | 1.070, 0.875, 0.887 | 0.942, 0.778, 0.784 |
+| tt | 0.900 V | 1.74e-23 A^2/Hz | 515 MHz | 418 nA | 0.950, 0.926, 0.942 | 0.874, 0.837, 0.889 |
+| ss | 0.891 V | 1.54e-23 A^2/Hz | 230 MHz | 392 nA | 0.989, 0.977, 0.987 | 0.944, 0.926, 0.961 |
+| ff | 0.934 V | 1.54e-23 A^2/Hz | 1,299 MHz | 392 nA | 0.918, 0.863, 0.881 | 0.802, 0.711, 0.784 |
 
 At tt the formula gives 2 x (417.6 nA)^2 x 50 ps = 1.744e-23 A^2/Hz, and with the output's
 95.85 kOhm at 1 MHz and 514.5 MHz of noise bandwidth a node variance of (9.08 mV)^2, the .noise
-figure. The study's transient measured 9.18 mV rms on the grid and 8.76 mV half a sample off,
+figure. The study's transient measured 8.85 mV rms on the grid and 8.74 mV half a sample off,
 where twice or half the density would give 12.8 or 6.4 mV. tests/noise.test repeats the
 comparison at tt and ff at 50 and 25 ps and half a sample off the grid, computes the formula from
 the table's own columns against a fresh transient, shows that a source of twice the power falls
@@ -196,6 +197,9 @@ and compares the density's floor between 1 and 30 GHz with 4 k T (gm_n + gm_p) o
 devices. tests/noise_runs.test runs challenge 5 at noise seed 3 alone and after a full-length run
 of challenge 2 in the same circuit and requires equal waveforms, requires another noise seed to
 give different ones, and draws a seed's sequence in a second process and requires the same lines.
+Tcl's generator is Park and Miller's, one cycle of 2^31 - 2 states, so two seeds' sequences can
+share a stretch. The test searches the files of noise seeds 1 to 5 for a shared stretch and finds
+none, while seeds 5 and 8 share one, so a bench that uses more seeds must be searched again.
 
 ### 1.3 Ring bench
 
@@ -515,7 +519,7 @@ Every layout generator runs under layout/run.tcl, which makes Magic exit non-zer
 generator raises an error and removes the cell's GDS and .mag, so a failed build stops `make` and
 leaves no earlier view behind.
 
-`tclsh botari/botari.tcl noise` rewrites botari/noise.table (about 224 core-seconds and 90 s
+`tclsh botari/botari.tcl noise` rewrites botari/noise.table (about 180 core-seconds and 75 s
 wall with four runs at once, not run in CI, which compares the committed table with fresh .noise
 runs instead). A ring bench run on its own (`signoff sim`) needs the files of `make noise-files`
 and fails without them. Other targets are
