@@ -373,7 +373,7 @@ proc botari::noise::table_lines {study command} {
 
 # a positive finite number, as the table writes them
 proc botari::noise::finite {word} {
-    return [expr {[string is double -strict $word] && [regexp {^[0-9.eE+-]+$} $word] && $word > 0}]
+    return [expr {[string is double -strict $word] && [regexp {^[0-9.eE+-]+$} $word] && $word > 0 && $word < 1e300}]
 }
 
 # corner -> {trip_v density_a2hz ... sigma_na}, with sample_ps

@@ -9,6 +9,7 @@ namespace eval botari::noise {
     variable link              noise.txt
     variable digits            4
     variable step_share        1.0
+    variable searched_seeds    5
 }
 
 # ---- checks ------------------------------------------------------

@@ -291,6 +291,10 @@ proc botari::study::balance {words} {
     if {![string is integer -strict $seeds] || $seeds < 1} {
         error "-seeds is '$seeds', not a count of noise seeds"
     }
+    if {$seeds > $botari::noise::searched_seeds} {
+        error "-seeds $seeds lies past noise seed $botari::noise::searched_seeds, the last whose files are searched\
+            for a stretch shared with another (tests/noise_runs.test 3.5)"
+    }
 
     lassign [botari::setup] kit corners
     set corner [lindex [botari::corners::pick $corners [list [botari::option $options -corner tt]]] 0]

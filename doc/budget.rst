@@ -163,8 +163,8 @@ core-seconds (2.98 a challenge) and the same 960 responses, so the figures of on
    :header: "Item", "Measured", "Notes"
    :widths: 30, 20, 50
 
-   "``make noise-files``", "10.1 s wall", "16 files of 1,001 ns, 16 columns at 50 ps, 2.5 MB each (0.63 s a file);
-   2.0 s when all are present and only checked (outside CI)"
+   "``make noise-files``", "10.1 s wall", "Measured outside CI in a copy of the working tree: 16 files of 1,001 ns,
+   16 columns at 50 ps, 2.5 MB each (0.63 s a file), and 2.0 s when all are present and only checked"
    "File check in the bench", "about 0.3 s a file", "16 files before each run's deck, every value's format and
    every row's time included (measured outside CI)"
    "File read by the filesource", "about 0.03 s a transient", "A probe deck of 16 resistors and ten transients"

@@ -616,7 +616,7 @@ table below.
    or one that does not match the sigma (twice the density at 100 ps), a density of Inf, a repeated corner row,
    and missing ratio lines, and ``choose`` passed a ratio of NaN and returned the longest time for no corner.
    Found by the same review.", medium, "The table's sample time must be a plain decimal from the study's list,
-   every sigma must follow from its density within 0.1 %, rows must be single and finite, all three ratio lines
+   every sigma must follow from its density within 0.1 %, rows must be single and finite (1e999 reads as Inf), all three ratio lines
    must be there and must choose the table's sample time, and ``choose`` fails on no corner and on a ratio that
    is not a number.", "tests/noise.test 4.9 and 4.10, with the cases in tests/cases/noise."
    F7, "Tcl's generator is Park and Miller's, one cycle of 2^31 - 2 states, and each seed starts at its own state,
@@ -625,8 +625,8 @@ table below.
    same review.", medium, "None in the generator. The files of noise seeds 1 to 5, which the ring bench, the
    balance study and the planned noise bench use, share no stretch, and a test searches them.", "tests/noise_runs.test
    3.5 (the generator's step, no shared stretch among seeds 1 to 5), 3.6 (the search finds the pair 5 and 8).
-   A bench that uses a noise seed above 5 must widen 3.5 first; this is listed as open in the closing note of the
-   change."
+   ``study balance`` refuses more than 5 seeds (tests/study.test 5.7), and a bench that uses a noise seed above 5
+   must widen 3.5 first."
    F8, "``challenge_lines`` took a tran line with no maximum step or one above the sample time, and fewer bits than
    stages, and ``tran_line`` an end before the print step. Found by the same review.", low, "Both check them.",
    "tests/noise_runs.test 5.3 and 5.4."

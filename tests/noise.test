@@ -209,8 +209,8 @@ proc load_message {name} {
 
 test noise-4.9 {a table whose sample time, sigma, rows or ratios disagree fails, and a whole one loads} -body {
     list [dict get [botari::noise::load [file join $cases whole.table]] sample_ps] \
-        {*}[lmap name {octal_sample other_sample wrong_sample infinite repeated no_offset sigma choice} {load_message $name}]
-} -result {50 {octal_sample.table:17: unreadable sample time 'sample_ps 050'} {other_sample.table:17: sample time 37 ps is not one of the study's 25, 50, 75, 100, 150, 200, 300, 400 ps} {wrong_sample.table: sigma 417.6 nA of corner tt is not 295.3 nA, which its density gives at 100 ps} {infinite.table:2: density_a2hz 'Inf' is not a positive number} {repeated.table:3: a second row of corner tt} {no_offset.table has no offset line of corner ff} {sigma.table: sigma 418.5 nA of corner tt is not 417.6 nA, which its density gives at 50 ps} {choice.table: its ratios choose 75 ps, not the 50 ps it gives}}
+        {*}[lmap name {octal_sample other_sample wrong_sample infinite huge repeated no_offset sigma choice} {load_message $name}]
+} -result {50 {octal_sample.table:17: unreadable sample time 'sample_ps 050'} {other_sample.table:17: sample time 37 ps is not one of the study's 25, 50, 75, 100, 150, 200, 300, 400 ps} {wrong_sample.table: sigma 417.6 nA of corner tt is not 295.3 nA, which its density gives at 100 ps} {infinite.table:2: density_a2hz 'Inf' is not a positive number} {huge.table:8: ratio '1e999' is not a positive number} {repeated.table:3: a second row of corner tt} {no_offset.table has no offset line of corner ff} {sigma.table: sigma 418.5 nA of corner tt is not 417.6 nA, which its density gives at 50 ps} {choice.table: its ratios choose 75 ps, not the 50 ps it gives}}
 
 test noise-4.10 {no corner, or a ratio that is not a number, chooses nothing} -body {
     set rows [dict create]

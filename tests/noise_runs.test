@@ -343,8 +343,12 @@ test noise_runs-3.5 {the generator steps as Park and Miller's, and the files of 
     set first [expr {round(rand() * 2147483647)}]
     set second [expr {round(rand() * 2147483647)}]
     set draws [expr {[botari::noise::row_count 50e-12 [dict get [botari::ring_bench::cycle] end]] * 16}]
-    list [expr {$second == $first * 16807 % 2147483647}] $draws [overlaps {1 2 3 4 5} $draws]
-} -result {1 320336 {}}
+    set seeds {}
+    for {set seed 1} {$seed <= $botari::noise::searched_seeds} {incr seed} {
+        lappend seeds $seed
+    }
+    list [expr {$second == $first * 16807 % 2147483647}] $draws $seeds [overlaps $seeds $draws]
+} -result {1 320336 {1 2 3 4 5} {}}
 
 test noise_runs-3.6 {the overlap search finds a pair of seeds 1 to 10 that share a stretch} -body {
     llength [overlaps {5 8} 320336]

@@ -168,6 +168,10 @@ test study-5.3 {no noise seed fails} -body {
     study balance -netlist $ring -seeds 0
 } -result {1 {botari: -seeds is '0', not a count of noise seeds}}
 
+test study-5.7 {six noise seeds fail, since only seeds 1 to 5 are searched for shared stretches} -body {
+    study balance -netlist $ring -seeds 6
+} -match glob -result {1 {botari: -seeds 6 lies past noise seed 5, the last whose files are searched*}}
+
 test study-5.4 {an unknown corner fails} -body {
     study balance -netlist $ring -corner nokit
 } -match glob -result {1 {botari: corner 'nokit' is not in the limits file*}}

@@ -199,7 +199,8 @@ of challenge 2 in the same circuit and requires equal waveforms, requires anothe
 give different ones, and draws a seed's sequence in a second process and requires the same lines.
 Tcl's generator is Park and Miller's, one cycle of 2^31 - 2 states, so two seeds' sequences can
 share a stretch. The test searches the files of noise seeds 1 to 5 for a shared stretch and finds
-none, while seeds 5 and 8 share one, so a bench that uses more seeds must be searched again.
+none, while seeds 5 and 8 share one, so `study balance` refuses more than 5 seeds, and a bench
+that uses more must widen the search first.
 
 ### 1.3 Ring bench
 
@@ -519,8 +520,8 @@ Every layout generator runs under layout/run.tcl, which makes Magic exit non-zer
 generator raises an error and removes the cell's GDS and .mag, so a failed build stops `make` and
 leaves no earlier view behind.
 
-`tclsh botari/botari.tcl noise` rewrites botari/noise.table (about 180 core-seconds and 75 s
-wall with four runs at once, not run in CI, which compares the committed table with fresh .noise
+`tclsh botari/botari.tcl noise` rewrites botari/noise.table (178 core-seconds and 73 s wall with
+four runs at once in the run of 2026-12-24 that wrote the committed table, not run in CI, which compares the committed table with fresh .noise
 runs instead). A ring bench run on its own (`signoff sim`) needs the files of `make noise-files`
 and fails without them. Other targets are
 `make size` (runs the sizing equations and rewrites the sizing record; not
