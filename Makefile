@@ -12,6 +12,13 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 LAYOUT  := layout/run.tcl layout/paint.tcl botari/*.tcl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Magic crashes at start-up without HOME, where it looks for its own
+# start-up file, so a missing HOME gets a private folder in build/.
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
 .DELETE_ON_ERROR:
 .PHONY: all equations netlist layout rtl tb geometry noise-files signoff test size crossings lock clean
 
@@ -83,10 +90,15 @@ build/rtl/brctl.so: rtl/brctl.v rtl/brctl_shim.cpp
 tb:
 	bash tb/run.sh
 
-# Schematic diffusion geometry against Magic's extraction of the layout
-geometry: netlist layout
+# Magic's extraction of the stage, through the sign-off tool's match
+EXTRACTED := build/extracted/brstage.spice
+
+$(EXTRACTED): build/gds/brstage.gds cells/brstage.spice
 	signoff extract signoff/brpuf.toml brstage
-	$(BOTARI) geometry brstage build/extracted/brstage.spice
+
+# Schematic diffusion geometry against Magic's extraction of the layout
+geometry: netlist $(EXTRACTED)
+	$(BOTARI) geometry brstage $(EXTRACTED)
 
 # The ring benches' noise sequences depend on neither the corner nor the
 # mismatch sample, so they are drawn once into build/noise before any
@@ -99,7 +111,11 @@ signoff: netlist layout rtl noise-files
 
 # ---- tests -------------------------------------------------------
 
-test:
+# The shim and ring bench suites run brctl's library, and the noise
+# suite measures the extracted stage, so a first `make test` on a fresh
+# clone builds them (and the layouts the extraction reads) and the
+# noise files.
+test: rtl $(EXTRACTED) noise-files
 	$(TCLSH) tests/all.tcl
 
 # ---- outside CI --------------------------------------------------
@@ -107,8 +123,7 @@ test:
 size:
 	$(BOTARI) size brstage
 
-crossings: layout
-	signoff extract signoff/brpuf.toml brstage
+crossings: $(EXTRACTED)
 	$(BOTARI) study crossings
 
 lock:

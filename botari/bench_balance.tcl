@@ -117,8 +117,9 @@ proc botari::balance_bench::job {tag corner header netlist challenges} {
 
 # ---- results -----------------------------------------------------
 
-# The added capacitance that each step's marker names in the log
-proc botari::balance_bench::logged {log} {
+# The added capacitance that each step's marker names in the log. A
+# marker of a challenge outside INDICES, the job's challenges, fails.
+proc botari::balance_bench::logged {log indices} {
     if {![file isfile $log]} {
         error "log [file tail $log] is missing"
     }
@@ -131,6 +132,10 @@ proc botari::balance_bench::logged {log} {
         if {![regexp {^botari: balance (\d+) step (\S+) added (\S+)$} $line -> index step value]
                 || ![string is double -strict $value]} {
             error "log [file tail $log]: cannot read '$line'"
+        }
+        if {$index ni $indices} {
+            error "log [file tail $log]: challenge $index is logged, but the job holds only\
+                [join $indices {, }]"
         }
         if {[dict exists $added $index $step]} {
             error "log [file tail $log]: challenge $index step $step is logged twice"
@@ -204,7 +209,7 @@ proc botari::balance_bench::results {job result} {
     set vdd     [dict get $job corner vdd]
     set timing  [dict get $job timing]
     set folder  [dict get $result folder]
-    set added   [logged [file join $folder run.log]]
+    set added   [logged [file join $folder run.log] [lmap item [dict get $job challenges] {lindex $item 0}]]
     set figures [dict create]
     set simulated 0.0
     foreach item [dict get $job challenges] {

@@ -657,3 +657,42 @@ The cost fell from 2,818 to 1,639 core-seconds over the 30 runs of the .ci/run (
 2.4 times fewer time points (doc/budget.rst, Sec. 1.2). Of the 47 responses that moved, 5 had settled within 2 ns before the change. The others are the slow ones that
 noise decides, as expected from a new draw of the noise. The median settle time of all 320 responses of a corner
 stayed at 1.20 to 1.23 ns at tt, 2.35 to 2.53 ns at ss and 0.59 to 0.60 ns at ff.
+
+12. Mutation draw of the counter and the noise files
+====================================================
+
+A mutation draw at review (seed 20261225, on e573363) made 25 single-line mutants of botari/counter.tcl, run
+against tests/counter.test, and 15 of botari/noise_runs.tcl, run against tests/noise_runs.test. The suites
+caught 34 of the 40. The draw's script and diffs are not part of the project; the cases that now cover its
+survivors, and two weaknesses named in the closing notes of the balance and noise source work, are listed in
+the table below. The draw is a score and gates nothing; the cases are tests of the suites and run in CI.
+
+.. csv-table::
+   :header: "ID", "Survivor or weakness", "Code", "Covered by"
+   :widths: 6, 40, 14, 40
+
+   M1, "The scan of spec/ring went on past a stray entry with ``continue``; a ``break`` there survived, although
+   a stray file that sorts ahead of the run folders would stop the scan and report no run folders.", "right,
+   pinned", "tests/counter.test 4.27 (a stray spec/ring/notes.txt beside the good fixture's folders gives exactly
+   one problem, naming it)."
+   M2, "``counter::agrees`` takes its relative limit from the larger magnitude; a mutant that took the smaller
+   survived.", "right, pinned", "tests/counter.test 2.4 (100.0 against 100.001 agrees at 1e-5 and 100.0011 does
+   not, in both orders and with both signs)."
+   M3, "Every unreadable run of a corner is reported; a ``break`` in the run loop survived.", "right, pinned",
+   "tests/counter.test 4.28 (two missing responses.csv of one corner are both named, with '2 of 2 runs could not
+   be read')."
+   M4, "The noise file's column count is held to 1 to 64; a mutant of either end survived.", "right, pinned",
+   "tests/noise_runs.test 4.6 (64 columns drawn and checked whole, 65 and 0 refused)."
+   M5, "The noise study's print step and time step tolerance are the ring bench's (finding F4 of Sec. 11), with no
+   test.", "right, pinned", "tests/noise.test 2.5 (every study deck at the table's sample time against the ring
+   deck with brctl in the loop: its xtrtol line, print step and maximum step)."
+   M6, "The balance log reader ignored a logged challenge that the job does not hold (closing note of the balance
+   work).", "defect, mended", "tests/balance.test 3.5 (a log with an extra challenge fails, naming it)."
+   M7, "A first ``make test`` on a clean clone of e573363 with an empty HOME gave 348 passed and 5 failed, since
+   the shim, ring bench and noise suites read brctl's library and the extracted stage that only ``make`` built.",
+   "defect, mended", "The test target now depends on ``rtl``, the stage's extraction and ``noise-files``, and
+   the Makefile gives Magic a HOME under build/ when none is set. ``make test`` alone on a clean clone passed
+   (README, Sec. 2)."
+
+The two equivalent survivors, a tie in ``counter::range`` and the two equal indices of a one-character match in
+the file check, have no case, as no input tells them apart.

@@ -125,22 +125,27 @@ proc log_file {name lines} {
 test balance-3.1 {capacitances of every logged step} -body {
     set found [botari::balance_bench::logged [log_file good [list "Circuit: x" \
         "botari: balance 0 step low added -1E-15" "botari: balance 0 step 1 added 0" \
-        "botari: balance 255 step 2 added 5E-16" "No. of Data Rows : 65"]]]
+        "botari: balance 255 step 2 added 5E-16" "No. of Data Rows : 65"]] {0 255}]
     list [dict get $found 0 low] [dict get $found 0 1] [dict get $found 255 2]
 } -result {-1E-15 0 5E-16}
 
 test balance-3.2 {a garbled marker fails} -body {
-    botari::balance_bench::logged [log_file garbled [list "botari: balance 0 step 1 added 5E-1x6"]]
+    botari::balance_bench::logged [log_file garbled [list "botari: balance 0 step 1 added 5E-1x6"]] {0 255}
 } -returnCodes error -result {log garbled.log: cannot read 'botari: balance 0 step 1 added 5E-1x6'}
 
 test balance-3.3 {a step logged twice fails} -body {
     botari::balance_bench::logged [log_file twice [list "botari: balance 0 step 1 added 0" \
-        "botari: balance 0 step 1 added 0"]]
+        "botari: balance 0 step 1 added 0"]] {0 255}
 } -returnCodes error -result {log twice.log: challenge 0 step 1 is logged twice}
 
 test balance-3.4 {a missing log fails} -body {
-    botari::balance_bench::logged [file join $scratch absent.log]
+    botari::balance_bench::logged [file join $scratch absent.log] {0 255}
 } -returnCodes error -result {log absent.log is missing}
+
+test balance-3.5 {a logged challenge that the job does not hold fails and is named} -body {
+    botari::balance_bench::logged [log_file extra [list "botari: balance 0 step 1 added 0" \
+        "botari: balance 7 step 1 added 0"]] {0 255}
+} -returnCodes error -result {log extra.log: challenge 7 is logged, but the job holds only 0, 255}
 
 # ---- responses ---------------------------------------------------
 

@@ -110,6 +110,14 @@ test counter-2.2 {agreement does not depend on which figure comes first} -body {
         [counter::agrees 15.625 15.6262 1e-6 5e-4] [counter::agrees 15.6262 15.625 1e-6 5e-4]
 } -result {1 1 0 0 1 1 0 0}
 
+# 100.001 - 100.0 lies within 1e-5 of the larger magnitude (0.00100001)
+# but not of the smaller (0.001), and 100.0011 lies outside both.
+test counter-2.4 {the relative limit is taken from the larger magnitude, in either order} -body {
+    list [counter::agrees 100.0 100.001 1e-5] [counter::agrees 100.001 100.0 1e-5] \
+        [counter::agrees 100.0 100.0011 1e-5] [counter::agrees 100.0011 100.0 1e-5] \
+        [counter::agrees -100.0 -100.001 1e-5] [counter::agrees -100.001 -100.0 1e-5]
+} -result {1 1 0 0 1 1}
+
 # At tt sample 1 has the larger inter_hd and the smaller hw, at ss the reverse.
 test counter-2.3 {per-sample ranges with the larger value in either sample} -body {
     set folder [rundir ranges]
@@ -429,6 +437,22 @@ test counter-4.26 {a report.json without spec items, with an item lacking its na
         problems $folder
     }
 } -result {{{report.json has no checks.spec.items}} {{report.json has a spec item without a name or status}} {{report.json has a spec item without a name or status}} {{report.json lists spec item inter_hd twice}}}
+
+# A stray file sorts ahead of the run folders, so a scan that stopped
+# at it would find no run folders at all.
+test counter-4.27 {a stray file beside the run folders is the one problem} -body {
+    set folder [rundir stray]
+    write_lines [file join $folder spec ring notes.txt] {}
+    problems $folder
+} -result {{spec/ring/notes.txt is not a CORNER_sample_N run folder}}
+
+test counter-4.28 {two unreadable runs of one corner are both named} -body {
+    set folder [rundir two_unread]
+    foreach sample {1 2} {
+        file delete [run_file $folder tt $sample responses.csv]
+    }
+    problems $folder
+} -result {{spec/ring/tt_sample_1: responses.csv is missing} {spec/ring/tt_sample_2: responses.csv is missing} {tt: inter_hd in values.csv was not checked, because 2 of 2 runs could not be read} {tt: hamming_weight in values.csv was not checked, because 2 of 2 runs could not be read} {tt: settled in values.csv was not checked, because 2 of 2 runs could not be read} {tt: all-pairs HD was not checked, because 2 of 2 runs could not be read}}
 
 # ---- command line ------------------------------------------------
 

@@ -134,6 +134,32 @@ test noise-2.4 {every transient of the study holds its time step to the sample t
     lsort -unique $steps
 } -result 1
 
+# Design review F4: the print step and the time step tolerance move the
+# time points and the variance with them, so the study's decks must
+# keep the ring bench's. The ring deck of challenge 0 at tt, brctl in
+# the loop as in sign-off, is set against every deck of the study at
+# the table's sample time.
+test noise-2.5 {the study's decks keep the ring bench's print step, time step tolerance and maximum step} -body {
+    lassign [botari::ring_bench::noise_of tt] ring_sigma ring_sample
+    set files [botari::noise::folder]
+    botari::noise::configure_files [file join $scratch noise]
+    botari::noise::draw_file 1 0 16 $ring_sample [dict get [botari::ring_bench::cycle] end]
+    set bench [dict get [botari::ring_bench::job bench [dict get $corners tt] [header tt] ring.spice $ring_sigma \
+        $ring_sample [list [list 0 [lindex [botari::ring_bench::challenges] 0]]] -controller 1] control]
+    botari::noise::configure_files $files
+    proc settings {control} {
+        set tran [lsearch -inline -regexp $control {^tran }]
+        list [lsearch -all -inline -glob $control {set xtrtol*}] [expr {[lindex $tran 1]}] [expr {[lindex $tran 4]}]
+    }
+    set found {}
+    dict for {name times} $decks {
+        foreach phase [dict keys [dict get $times $sample 1]] {
+            lappend found [expr {[settings [dict get $times $sample 1 $phase]] eq [settings $bench]}]
+        }
+    }
+    list [expr {$ring_sample == $sample * 1e-12}] [settings $bench] [lsort -unique $found]
+} -result {1 {{{set xtrtol=7}} 5e-11 5e-11} 1}
+
 # Hand calculation: the drain-noise floor of the current density, where
 # the inner nodes' noise no longer reaches the output, against
 # 4 k T (gm_n + gm_p) of the two input devices with gamma 1. Within a

@@ -409,6 +409,18 @@ test noise_runs-4.3 {a file that fails its check is drawn again, and no partial 
         [botari::noise::sequence_lines 2 1 4 $sample 2e-9]}] [glob -nocomplain -directory [file dirname $path] *.part]
 } -result {1 {}}
 
+test noise_runs-4.6 {a file of 64 columns is drawn and checked whole, and 65 or 0 columns fail} -body {
+    set path [botari::noise::draw_file 2 1 64 $sample 2e-9]
+    set lines [split [string trimright [botari::ngspice::read_text $path] \n] \n]
+    set results [list [expr {[botari::noise::check_file $path 2 1 64 $sample 2e-9] eq $path}] \
+        [llength [lindex $lines 1]]]
+    foreach columns {65 0} {
+        catch {botari::noise::file_path 2 1 $columns $sample 2e-9} message
+        lappend results $message
+    }
+    set results
+} -result {1 65 {column count 65 lies outside 1 to 64} {column count 0 lies outside 1 to 64}}
+
 # The ring bench refuses a deck whose file is short, missing or garbled
 proc bench_with {name change} {
     global scratch corner

@@ -499,7 +499,7 @@ Two commands do all the work on a fresh clone.
 |---|---|
 | `make` | prints the equations, writes the netlists, draws the layouts and writes their LEF views in Magic, builds brctl's Verilator library, compares the stage's schematic diffusion geometry with its extracted layout, draws the ring benches' noise files into build/noise, and runs `signoff run` on every configuration in signoff/ |
 | `make tb` | runs brctl's Icarus testbenches and ends with a line `N passed, N failed` |
-| `make test` | runs every tcltest suite in tests/ and ends with a line `N passed, N failed` |
+| `make test` | first builds what the suites read and `make` would build: brctl's Verilator library, the stage's layout and its extraction (`signoff extract`), and the noise files; then runs every tcltest suite in tests/ and ends with a line `N passed, N failed`. On a fresh clone, with an unset HOME, the build took 30 s and the whole target 5 min 55 s on 8 cores (run of 2026-12-25 on the working tree of issue 25) |
 
 After `signoff run`, CI runs the counter over its run folders (`tclsh botari/counter.tcl
 build/signoff/brpuf`, Sec. 1.3). CI also prints the stage bench's figures on the extracted
