@@ -231,7 +231,7 @@ proc botari::ring_bench::draw_files {noise_seeds sample_time} {
 # strong leaves the operating point no other state, draws no current
 # once the node sits at its level, and holds the ring while brctl applies
 # the challenge in the first picoseconds.
-proc botari::ring_bench::control {challenges noise_seed vdd sample_time active timing stop controller previous} {
+proc botari::ring_bench::control {challenges noise_seed vdd sample_time active timing stop controller previous {ripple {}}} {
     variable rings
     variable stages
     variable step
@@ -286,6 +286,9 @@ proc botari::ring_bench::control {challenges noise_seed vdd sample_time active t
         } else {
             set run [botari::noise::challenge_lines $index $bits $vdd $path $tran $sample_time [llength $stages]]
         }
+        if {[llength $ripple]} {
+            set run [linsert $run 0 [ripple_alter $vdd $ripple [ripple_delay $ripple $timing $index]]]
+        }
 
         # The marker names the transient in the log. A tran that fails
         # leaves the previous plot current, so each tran starts from an
@@ -311,12 +314,43 @@ proc botari::ring_bench::first_lines {index vdd} {
     return $lines
 }
 
+# ---- supply ripple -----------------------------------------------
+
+# RIPPLE is a dict of depth, period, edge and steps. The square wave
+# falls from VDD by depth at the start of each period, holds for half
+# the period less one edge and rises again. Before each challenge its
+# delay is set so that the wave stands at POSITION / steps of its period
+# at release. The delay is negative for every position but 0, which
+# ngspice takes as a wave already running at t = 0.
+proc botari::ring_bench::ripple_delay {ripple timing position} {
+    set steps [dict get $ripple steps]
+    return [expr {[dict get $timing release] - ($position % $steps) * [dict get $ripple period] / $steps}]
+}
+
+proc botari::ring_bench::ripple_values {vdd ripple delay} {
+    set period [dict get $ripple period]
+    set edge   [dict get $ripple edge]
+    if {!($edge > 0.0) || !($period > 4.0 * $edge) || !([dict get $ripple depth] > 0.0)} {
+        error "ripple of depth [dict get $ripple depth] V, period $period s and edge $edge s cannot be drawn"
+    }
+    return [lmap value [list $vdd [expr {$vdd - [dict get $ripple depth]}] $delay $edge $edge \
+        [expr {$period / 2.0 - $edge}] $period] {format %.6g $value}]
+}
+
+proc botari::ring_bench::ripple_source {vdd ripple delay} {
+    return "PULSE([join [ripple_values $vdd $ripple $delay]])"
+}
+
+proc botari::ring_bench::ripple_alter {vdd ripple delay} {
+    return "alter @vdd\[pulse\] = \[ [join [ripple_values $vdd $ripple $delay]] \]"
+}
+
 # One ngspice job: every challenge of CHALLENGES in one deck.
 proc botari::ring_bench::job {tag corner header netlist sigma sample_time challenges args} {
     variable rings
     variable noise_seed
     set options [dict create -active $rings -stop 1 -reset {} -noise_seed $noise_seed -controller 0 \
-        -previous {a 0 b 0}]
+        -previous {a 0 b 0} -supply {} -ripple {}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "unknown ring job option $key (the options are [join [dict keys $options] {, }])"
@@ -326,10 +360,33 @@ proc botari::ring_bench::job {tag corner header netlist sigma sample_time challe
     set active  [dict get $options -active]
     set timing  [cycle [dict get $options -reset]]
     set vdd     [dict get $corner vdd]
-    set job [dict create tag $tag corner $corner \
-        circuit [circuit $netlist $vdd $sigma $active $timing [dict get $options -controller]] \
+    set supply  [dict get $options -supply]
+    set ripple  [dict get $options -ripple]
+
+    # A supply other than the corner's is written into every level of
+    # the circuit, and the stop rule and control lines take their levels
+    # from it too.
+    if {$supply ne ""} {
+        if {[dict get $options -controller]} {
+            error "brctl's bridges take the corner's supply, so a ring job with brctl keeps it"
+        }
+        set vdd [botari::noise::checked_positive $supply "ring supply"]
+    }
+    set circuit [circuit $netlist $vdd $sigma $active $timing [dict get $options -controller]]
+    if {$supply ne ""} {
+        set circuit [lmap line $circuit {string map [list "{vdd}" [format %.6g $vdd]] $line}]
+    }
+    if {[llength $ripple]} {
+        set line [lsearch -exact $circuit "Vdd vdd 0 {vdd}"]
+        if {$line < 0} {
+            error "a ripple rides on the corner's own supply source"
+        }
+        lset circuit $line "Vdd vdd 0 [ripple_source $vdd $ripple [ripple_delay $ripple $timing 0]]"
+    }
+    dict set corner vdd $vdd
+    set job [dict create tag $tag corner $corner circuit $circuit \
         control [control $challenges [dict get $options -noise_seed] $vdd $sample_time $active $timing \
-            [dict get $options -stop] [dict get $options -controller] [dict get $options -previous]] \
+            [dict get $options -stop] [dict get $options -controller] [dict get $options -previous] $ripple] \
         results {}]
     dict set job active $active
     dict set job stop [dict get $options -stop]

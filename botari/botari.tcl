@@ -17,7 +17,7 @@ namespace eval botari {
   netlist brring8 [-o FILE]                 write cells/brring8.spice
   equations brstage [CORNER] [-sizing FILE] trip point and delays from the record
   compare brstage [CORNER ...] [-sizing FILE] equations against simulation
-  bench stage|layout|ring|balance           sign-off command benches
+  bench stage|layout|ring|ring_noise|balance sign-off command benches
   noise [-o FILE]                           measure botari/noise.table
   noise-files                               draw the ring benches' noise files under build/noise
   study crossings [-netlist FILE] [-o FILE] stage bench at the corner crossings
@@ -25,7 +25,7 @@ namespace eval botari {
   geometry brstage EXTRACTED [-netlist FILE] diffusion against the extraction}
 }
 
-foreach part {kit rules corners ngspice fit capacitance equations sizing netlist ring mag noise noise_runs bench_stage bench_layout timing controller bench_ring bench_balance study geometry} {
+foreach part {kit rules corners ngspice fit capacitance equations sizing netlist ring mag noise noise_runs bench_stage bench_layout timing controller bench_ring bench_noise bench_balance study geometry} {
     source [file join $botari::here $part.tcl]
 }
 
@@ -203,8 +203,8 @@ proc botari::do_noise_files {words} {
         error "noise-files takes no arguments"
     }
     set table [botari::noise::load [default_path botari/noise.table]]
-    set paths [botari::ring_bench::draw_files [list $botari::ring_bench::noise_seed] \
-        [expr {[dict get $table sample_ps] * 1e-12}]]
+    set seeds [lsort -integer -unique [list $botari::ring_bench::noise_seed {*}$botari::noise_bench::noise_seeds]]
+    set paths [botari::ring_bench::draw_files $seeds [expr {[dict get $table sample_ps] * 1e-12}]]
     puts "[llength $paths] noise files in [botari::noise::folder]"
 }
 
@@ -272,11 +272,12 @@ proc botari::do_compare {words} {
 
 proc botari::do_bench {words} {
     switch -- $words {
-        stage   { botari::bench::stage }
-        layout  { botari::bench::layout }
-        ring    { botari::ring_bench::command }
-        balance { botari::balance_bench::command }
-        default { error "unknown bench '[join $words]': the benches are stage, layout, ring and balance" }
+        stage      { botari::bench::stage }
+        layout     { botari::bench::layout }
+        ring       { botari::ring_bench::command }
+        ring_noise { botari::noise_bench::command }
+        balance    { botari::balance_bench::command }
+        default { error "unknown bench '[join $words]': the benches are stage, layout, ring, ring_noise and balance" }
     }
 }
 

@@ -67,7 +67,8 @@ and low when no failing case was found. The findings are listed in the table bel
    2.3, "A sampled row with no corners ran at tt alone (``tt, mean of 2 samples`` on a scratch project), so five
    binding ring rows went unjudged at ss and ff.", high, "Every sampled row of the locked specification lists tt, ss
    and ff.", "report.json of the CI run gives inter_hd and hamming_weight as ``mean of 10 samples`` at tt, ss and
-   ff, and the counter requires 10 run folders at each corner."
+   ff, and the counter requires the run folders of each corner to number as many as the samples that values.csv
+   states for it, 10 in every CI run."
    2.4, "Under a layout fault signoff probes only nets labelled in the top cell, so the noise sources and probes on
    the ring nodes would void every run of the nor_pulldown_4x copy.", high, "The eight ring nets and the response
    are labelled on metal in the top cell of brring8 with the schematic's net names.", "The labels are in place in

@@ -134,6 +134,51 @@ namespace eval fixture {
             }
         }
     }
+
+    # Each noise case names the ring case written beside it and maps a
+    # corner to its ring_noise samples in order. A sample gives the
+    # nominal noise seed 1 responses of rings A and B, challenge 0 first,
+    # and a dict of changes: flips lists {condition noise_seed ring
+    # challenges} answered opposite to seed 1, unsettled lists the same
+    # for settled 0, and times late gives both rings seed-1 settle times
+    # of which none lies within 2 ns.
+    variable noise_runs  {nominal 1 nominal 2 nominal 3 nominal 4 nominal 5 ripple 1 drop 1}
+    variable latch_times {1500 1900 2000 2400 3100 5200 8800 10000 10400 14000 19500 25000 31000 47000 88000 240000}
+    variable late_times  {2100 2300 2600 2900 3100 5200 8800 10000 10400 14000 19500 25000 31000 47000 88000 240000}
+
+    variable noise_cases {
+        noise_good {
+            ring good
+            tt {
+                {0110100110010110 0110111110010000 {
+                    flips {
+                        {nominal 2 A {3}} {nominal 3 A {3 9}} {nominal 5 A {12}}
+                        {nominal 2 B {0}} {nominal 4 B {0}}
+                        {ripple 1 A {5}} {ripple 1 B {5 6}}
+                        {drop 1 A {4}} {drop 1 B {1 8}}
+                    }
+                    unsettled {{drop 1 A {4}} {nominal 1 B {8}}}
+                }}
+                {1100101001110011 1100101001111011 {
+                    flips {
+                        {nominal 2 A {14}} {nominal 3 A {14}}
+                        {nominal 3 B {2 10}} {nominal 4 B {2}} {nominal 5 B {10 11}}
+                        {ripple 1 B {0}} {drop 1 A {7}}
+                    }
+                }}
+            }
+            ss {
+                {1010010111000011 1110000111001011 {
+                    flips {{nominal 2 A {0}}}
+                    times late
+                }}
+                {0101101001111000 1010010110000111 {
+                    unsettled {{ripple 1 A {3}} {nominal 3 B {4}}}
+                    times late
+                }}
+            }
+        }
+    }
 }
 
 proc fixture::write_file {path lines} {
@@ -150,18 +195,40 @@ proc fixture::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+proc fixture::flipped {bits challenges} {
+    foreach challenge $challenges {
+        set bits [string replace $bits $challenge $challenge [expr {1 - [string index $bits $challenge]}]]
+    }
+    return $bits
+}
+
+proc fixture::differ {first second} {
+    set count 0
+    foreach one [split $first ""] two [split $second ""] {
+        incr count [expr {$one ne $two}]
+    }
+    return $count
+}
+
 # ---- run folders -------------------------------------------------
 
 # write RUNDIR CASE -> RUNDIR, replacing whatever was there
 proc fixture::write {rundir name} {
     variable cases
+    variable noise_cases
     variable references
     file delete -force $rundir
     file mkdir [file join $rundir spec ring]
     set values {row,where,value,unit,netlist {stage_area,the bounding box of brstage,24.67255,um2,layout}}
     set instance 0
+    set ring     $name
+    set noise    {}
+    if {[dict exists $noise_cases $name]} {
+        set ring  [dict get $noise_cases $name ring]
+        set noise [dict remove [dict get $noise_cases $name] ring]
+    }
 
-    dict for {corner samples} [dict get $cases $name] {
+    dict for {corner samples} [dict get $cases $ring] {
         set inter_hd  {}
         set weight    {}
         set confirmed {}
@@ -241,25 +308,185 @@ proc fixture::write {rundir name} {
         lappend values "settled,\"$corner, mean of $count samples\",[mean $confirmed],%,layout"
         lappend values "monitor_agrees,\"$corner, least of $count samples\",[tcl::mathfunc::min {*}$agreeing],,layout"
     }
+    set items {inter_hd hamming_weight settled monitor_agrees}
+    if {[dict size $noise]} {
+        lappend values {*}[write_noise $rundir $noise]
+        lappend items intra_noise intra_ripple intra_noise_max intra_drop_settled
+    }
     write_file [file join $rundir spec values.csv] $values
 
     # report
-    write_file [file join $rundir report.json] [split [string trim {
+    set lines {}
+    foreach item $items {
+        set bench [expr {[string match intra_* $item] ? "ring_noise" : "ring"}]
+        lappend lines [format {        {"name": "%s", "status": "pass", "text": "from the %s bench"},} $item $bench]
+    }
+    write_file [file join $rundir report.json] [split [string map [list @items [join $lines \n]] [string trim {
 {
   "name": "brpuf",
   "checks": {
     "spec": {
       "status": "pass",
       "items": [
-        {"name": "inter_hd", "status": "pass", "text": "from the ring bench"},
-        {"name": "hamming_weight", "status": "pass", "text": "from the ring bench"},
-        {"name": "settled", "status": "pass", "text": "from the ring bench"},
-        {"name": "monitor_agrees", "status": "pass", "text": "from the ring bench"},
+@items
         {"name": "stage_area", "status": "pass", "text": "24.67255 um2"}
       ]
     }
   }
 }
-    }] \n]
+    }]] \n]
     return $rundir
+}
+
+# write_noise RUNDIR CORNERS -> values.csv rows of the ring_noise runs
+proc fixture::write_noise {rundir corners} {
+    variable noise_runs
+    variable latch_times
+    variable late_times
+    set runs {}
+    foreach {condition seed} $noise_runs {
+        lappend runs [list $condition $seed]
+    }
+    set values {}
+
+    dict for {corner samples} $corners {
+        set figures [dict create]
+        set sample  0
+        foreach run $samples {
+            incr sample
+            lassign $run first second changes
+            set folder [file join $rundir spec ring_noise ${corner}_sample_$sample]
+            file mkdir $folder
+
+            # responses, settled flags and seed-1 settle times
+            set bits  [dict create]
+            set flags [dict create]
+            foreach {condition seed} $noise_runs {
+                foreach ring {A B} base [list $first $second] {
+                    dict set bits $condition $seed $ring $base
+                    dict set flags $condition $seed $ring [string repeat 1 16]
+                }
+            }
+            foreach {key table} {flips bits unsettled flags} {
+                if {![dict exists $changes $key]} {
+                    continue
+                }
+                foreach change [dict get $changes $key] {
+                    lassign $change condition seed ring challenges
+                    dict set $table $condition $seed $ring [flipped [dict get [set $table] $condition $seed $ring] $challenges]
+                }
+            }
+            set times $latch_times
+            if {[dict exists $changes times]} {
+                set times $late_times
+            }
+            set settle [dict create A $times B $times]
+
+            # The bench gives no row order, so the rows go out last run,
+            # ring B and challenge 15 first.
+            set lines {corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps}
+            set position [llength $runs]
+            foreach pair [lreverse $runs] {
+                lassign $pair condition seed
+                incr position -1
+                foreach ring {B A} {
+                    for {set challenge 15} {$challenge >= 0} {incr challenge -1} {
+                        set time [lindex [dict get $settle $ring] $challenge]
+                        if {$position} {
+                            set time [expr {$time + 50 * $position}]
+                        }
+                        set response [string index [dict get $bits $condition $seed $ring] $challenge]
+                        set settled  [string index [dict get $flags $condition $seed $ring] $challenge]
+                        lappend lines "$corner,$sample,$ring,$challenge,$seed,$condition,$response,$settled,$time"
+                    }
+                }
+            }
+            write_file [file join $folder responses.csv] $lines
+
+            # five noise seeds
+            set each {}
+            foreach ring {A B} {
+                set total 0
+                foreach first_seed {1 2 3 4} {
+                    for {set second_seed [expr {$first_seed + 1}]} {$second_seed <= 5} {incr second_seed} {
+                        incr total [differ [dict get $bits nominal $first_seed $ring] [dict get $bits nominal $second_seed $ring]]
+                    }
+                }
+                lappend each [expr {100.0 * $total / 160}]
+            }
+            set printed [dict create \
+                intra_noise_pct     [expr {([lindex $each 0] + [lindex $each 1]) / 2}] \
+                intra_noise_max_pct [tcl::mathfunc::max {*}$each]]
+
+            # ripple and drop
+            set ripple  0
+            set settled 0
+            set flips   0
+            foreach ring {A B} {
+                incr ripple [differ [dict get $bits nominal 1 $ring] [dict get $bits ripple 1 $ring]]
+                for {set challenge 0} {$challenge < 16} {incr challenge} {
+                    if {[string index [dict get $flags nominal 1 $ring] $challenge] && [string index [dict get $flags drop 1 $ring] $challenge]} {
+                        incr settled
+                        if {[string index [dict get $bits nominal 1 $ring] $challenge] ne [string index [dict get $bits drop 1 $ring] $challenge]} {
+                            incr flips
+                        }
+                    }
+                }
+            }
+            dict set printed intra_ripple_pct       [expr {100.0 * $ripple / 32}]
+            dict set printed intra_drop_settled_pct [expr {100.0 * $flips / $settled}]
+            dict set printed drop_settled_responses $settled
+
+            # latch-time classes
+            foreach {class test} {within_2ns {$time <= 2000} within_10ns {$time <= 10000} after_25ns {$time > 25000}} {
+                set count 0
+                set flips 0
+                foreach ring {A B} {
+                    for {set challenge 0} {$challenge < 16} {incr challenge} {
+                        set time [lindex [dict get $settle $ring] $challenge]
+                        if {![expr $test]} {
+                            continue
+                        }
+                        incr count
+                        foreach first_seed {1 2 3 4} {
+                            for {set second_seed [expr {$first_seed + 1}]} {$second_seed <= 5} {incr second_seed} {
+                                if {[string index [dict get $bits nominal $first_seed $ring] $challenge] ne [string index [dict get $bits nominal $second_seed $ring] $challenge]} {
+                                    incr flips
+                                }
+                            }
+                        }
+                    }
+                }
+                dict set printed responses_$class  $count
+                dict set printed pair_flips_$class $flips
+            }
+
+            # command.log with the bench's cost lines after the figures
+            set log {}
+            dict for {figure value} $printed {
+                lappend log [format "%s = %.6g" $figure $value]
+                dict lappend figures $figure $value
+            }
+            lappend log "core_seconds = 641.25" "sim_ns = 7532.5" "time_points = 1.20433e+06" \
+                "full_length_runs = 3" "transients = 224"
+            foreach pair $runs {
+                lappend log "core_seconds_[join $pair _] = 91.6071"
+            }
+            write_file [file join $folder command.log] $log
+        }
+
+        # values.csv rows in the sign-off tool's order, with
+        # intra_noise_max on one unquoted line for each sample
+        set count [llength $samples]
+        foreach {row figure} {intra_noise intra_noise_pct intra_ripple intra_ripple_pct} {
+            lappend values "$row,\"$corner, mean of $count samples\",[mean [dict get $figures $figure]],%,layout"
+        }
+        set sample 0
+        foreach value [dict get $figures intra_noise_max_pct] {
+            incr sample
+            lappend values "intra_noise_max,$corner sample $sample,$value,%,layout"
+        }
+        lappend values "intra_drop_settled,\"$corner, mean of $count samples\",[mean [dict get $figures intra_drop_settled_pct]],%,layout"
+    }
+    return $values
 }

@@ -143,7 +143,7 @@ Tcl's generator (Box-Muller), seeded with 1000 times the noise seed plus the cha
 the same seed gives the same sequence on every machine without `setseed`. A file holds 16
 columns (the eight nodes of rings A and B), a row every T from 0 to the end of a full-length
 transient, four decimals, and the time in ps. `make noise-files` (`tclsh botari/botari.tcl
-noise-files`) draws the files of every challenge once a CI run into build/noise, as they depend
+noise-files`) draws the files of every challenge at noise seeds 1 to 5 (80 files) once a CI run into build/noise, as they depend
 on neither the corner nor the mismatch sample. A file is written under a private name and then
 renamed, so a parallel run never reads half of one, and a whole file already there is kept.
 
@@ -490,6 +490,67 @@ The fault ring1_coupling (tests/faults/ring1_coupling.patch, build `make layout`
 strip on metal4 under ring1's track, about 0.5 fF on ring1 alone. Its rerun must fail
 ring_balance. Its rerun in the same .ci/run gave 0.137, 0.145 and 0.145 fF at tt, ss and ff, so
 signoff counts it caught.
+
+### 1.6 Ring noise bench
+
+The ring noise bench (`tclsh botari/botari.tcl bench ring_noise`, botari/bench_noise.tcl) judges
+the rows intra_noise and intra_ripple and prints the stretch rows intra_noise_max and
+intra_drop_settled. signoff runs it once for each corner and mismatch sample, 10 samples at each
+of tt, ss and ff, on the deck of the ring bench (Sec. 1.3): the two extracted rings, their noise
+sources, the stop rule and the timing of the cycle. The rings run the 16 challenges of the ring
+bench seven times a sample, each time as successive transients of a circuit of its own, as listed
+below.
+
+| run | supply | noise seed |
+|---|---|---|
+| nominal, five runs | the corner's VDD | 1 to 5 |
+| ripple | a square wave between VDD and VDD - 50 mV, 100 ns period, 1 ns edges | 1 |
+| drop | 0.9 x VDD | 1 |
+
+The ripple falls at the start of each period, holds for 49 ns, rises and holds for 49 ns. Before
+each challenge the deck moves its delay so that the wave stands 1/16 of its period further on at
+release than for the challenge before, so challenge 0 meets the start of the fall at release and
+challenge 15 meets 15/16 of the period. ngspice takes the negative delay as a wave already
+running at t = 0. tests/ring_noise.test runs the deck's own supply line and alter lines into a
+resistor and holds both levels, the fall 0.5 ns after release, the period, the half period and
+the step of 6.25 ns between two challenges to their hand values.
+
+The drop circuit is written with 0.9 x VDD in every level that ngspice expands when it reads the
+deck: the supply, the reset and select sources, the start levels and the stop rule's rails. A
+level expanded from the corner's VDD would not follow a supply altered inside a running circuit
+(design review 5.4 of the architecture), so every supply runs in a circuit of its own, and each
+noise seed too. tests/ring_noise.test runs a challenge at 0.9 x VDD after a challenge at VDD in one
+circuit, with the supply altered between them, and in a fresh circuit. The fresh one stops once
+the ring latches, and the shared one runs to full length, because its high rail stays at 0.9 x
+1.8 V, which the altered supply's nodes never pass.
+
+The noise bench drives reset and the challenge with voltage sources, as the balance bench does,
+and has no brctl in its deck. Its figures need no settled flag of the monitor, and d_cosim added
+6 and 17 % to the cost of ss samples 1 and 2 (doc/budget.rst, Sec. 4). The two drives give the same
+responses (tests/ring_bench.test, 7.5), and the seed-1 runs of those two samples gave the 64
+responses of the ring bench. A response, its settle time and its settled flag are the ring
+bench's, from the waveform (Sec. 1.3). The figures of a run are defined below.
+
+| figure | definition |
+|---|---|
+| intra_noise_pct | for each ring, the HD between its 16 responses at two noise seeds, averaged over the 10 pairs of seeds 1 to 5, as a share of 16 bits; then the mean of rings A and B (row intra_noise) |
+| intra_noise_max_pct | the larger of the two rings' figures above (row intra_noise_max, held in every sample) |
+| intra_ripple_pct | the HD of the 32 responses of both rings between the ripple run and the nominal run at seed 1, as a share of 32 (row intra_ripple) |
+| intra_drop_settled_pct | among the responses settled in both the drop run and the nominal run at seed 1, the share that differ (row intra_drop_settled); a run with none fails |
+| drop_settled_responses | the count of those responses, of 32 |
+| responses_within_2ns, responses_within_10ns, responses_after_25ns | responses whose seed-1 settle time is at most 2 ns, at most 10 ns, or more than 25 ns |
+| pair_flips_within_2ns, pair_flips_within_10ns, pair_flips_after_25ns | over the responses of each class, the seed pairs of the 10 that disagree |
+| core_seconds, sim_ns, time_points, full_length_runs, transients | summed over the seven circuits, as for the ring bench, and core_seconds_CONDITION_SEED for each circuit |
+
+The intra-HD of a latch-time class over a corner is 100 x pair flips / (10 x responses), pooled
+over the 10 samples, which the counter prints. Every run writes responses.csv, one row for each
+ring, challenge, condition and noise seed, with the columns corner, sample, ring, challenge,
+noise_seed, condition (nominal, ripple or drop), response, settled and settle_ps, 224 rows in
+all, and transients.csv with the condition and seed of each transient. The counter reads every
+ring_noise run folder, recomputes every figure above from responses.csv, compares each with the
+printed one, the means of spec/values.csv and the per-sample values of intra_noise_max, and fails
+on a missing folder, file, row, noise seed or figure, on a garbled line and on an unknown
+condition (tests/counter.test, 7.x).
 
 ## 2. Use
 
