@@ -175,24 +175,14 @@ proc botari::noise_bench::write_responses {path corner sample results rings} {
 
 proc botari::noise_bench::command {} {
     global env
-    botari::bench::settings ring_noise SIGNOFF_SEED
-    if {![string is integer -strict $env(SIGNOFF_SEED)]} {
-        error "SIGNOFF_SEED is '$env(SIGNOFF_SEED)', not a whole number"
-    }
-    botari::netlist::check $env(SIGNOFF_NETLIST) brring8 $botari::ring::ports
-
-    # The sign-off tool runs samples side by side, so the circuits of
-    # one sample run one after another.
-    botari::ngspice::configure -base [file join $env(SIGNOFF_DIR) botari] -limit 1
-    set corner  [dict create name $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)]
-    set header  [dict create file [file normalize $env(SIGNOFF_HEADER)]]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    lassign [botari::ring_bench::noise_of $env(SIGNOFF_CORNER)] sigma sample_time
-    set items {}
-    foreach bits [botari::ring_bench::challenges] {
-        lappend items [list [llength $items] $bits]
-    }
-    set rings $botari::ring_bench::rings
+    set setup       [botari::ring_bench::signoff_setup ring_noise]
+    set corner      [dict get $setup corner]
+    set header      [dict get $setup header]
+    set netlist     [dict get $setup netlist]
+    set sigma       [dict get $setup sigma]
+    set sample_time [dict get $setup sample_time]
+    set items       [dict get $setup items]
+    set rings       $botari::ring_bench::rings
 
     # one circuit a condition and noise seed
     set results [dict create]

@@ -904,10 +904,12 @@ proc botari::ring_bench::noise_of {corner_name} {
     return [list $sigma [expr {[dict get $table sample_ps] * 1e-12}]]
 }
 
-proc botari::ring_bench::command {} {
+# The settings of a ring command bench under the sign-off tool: a dict
+# of corner, header, netlist, sigma, sample_time and items, every
+# challenge with its index.
+proc botari::ring_bench::signoff_setup {bench} {
     global env
-    variable noise_seed
-    botari::bench::settings ring SIGNOFF_SEED
+    botari::bench::settings $bench SIGNOFF_SEED
     if {![string is integer -strict $env(SIGNOFF_SEED)]} {
         error "SIGNOFF_SEED is '$env(SIGNOFF_SEED)', not a whole number"
     }
@@ -916,16 +918,24 @@ proc botari::ring_bench::command {} {
     # The sign-off tool runs samples side by side, so the decks of one
     # sample run one after another.
     botari::ngspice::configure -base [file join $env(SIGNOFF_DIR) botari] -limit 1
-    set corner [dict create name $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)]
     lassign [noise_of $env(SIGNOFF_CORNER)] sigma sample_time
     set items {}
-    set index 0
     foreach bits [challenges] {
-        lappend items [list $index $bits]
-        incr index
+        lappend items [list [llength $items] $bits]
     }
-    set counts [controlled ring $corner [dict create file [file normalize $env(SIGNOFF_HEADER)]] \
-        [file normalize $env(SIGNOFF_NETLIST)] $sigma $sample_time $items]
+    return [dict create sigma $sigma sample_time $sample_time items $items \
+        corner [dict create name $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)] \
+        header [dict create file [file normalize $env(SIGNOFF_HEADER)]] \
+        netlist [file normalize $env(SIGNOFF_NETLIST)]]
+}
+
+proc botari::ring_bench::command {} {
+    global env
+    variable noise_seed
+    set setup  [signoff_setup ring]
+    set corner [dict get $setup corner]
+    set counts [controlled ring $corner [dict get $setup header] [dict get $setup netlist] \
+        [dict get $setup sigma] [dict get $setup sample_time] [dict get $setup items]]
 
     write_responses [file join $env(SIGNOFF_DIR) responses.csv] $env(SIGNOFF_CORNER) $env(SIGNOFF_SEED) \
         [dict get $counts outcomes] [dict get $counts references] $noise_seed nominal

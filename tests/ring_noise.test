@@ -233,4 +233,36 @@ test ring_noise-4.1 {a drop run after a run at VDD in one circuit differs from t
     list [dict get $fresh_endings 1] [dict get $shared_endings 0] [dict get $shared_endings 1]
 } -result {stopped stopped full}
 
+# ---- sign-off settings ---------------------------------------------
+
+proc with_settings {seed script} {
+    global env scratch netlist
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_HEADER [file join $scratch header.spice] SIGNOFF_NETLIST $netlist \
+        SIGNOFF_DIR $scratch SIGNOFF_CORNER tt SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 SIGNOFF_SEED $seed]
+    if {$seed eq ""} {
+        unset env(SIGNOFF_SEED)
+    }
+    set code [catch {uplevel 1 $script} result]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    array set env $saved
+    botari::ngspice::configure -base [file join $scratch runs] -limit 4
+    return [list $code $result]
+}
+
+test ring_noise-5.1 {both ring benches take the corner, files, noise and 16 challenges from the sign-off settings} -body {
+    lassign [with_settings 3 {botari::ring_bench::signoff_setup ring_noise}] code setup
+    list $code [dict get $setup corner] [file tail [dict get $setup header file]] [file tail [dict get $setup netlist]] \
+        [expr {[list [dict get $setup sigma] [dict get $setup sample_time]] eq [botari::ring_bench::noise_of tt]}] \
+        [llength [dict get $setup items]] [lindex [dict get $setup items] 15 0] \
+        [expr {[lindex [dict get $setup items] 15 1] eq [lindex $challenges 15]}]
+} -result {0 {name tt vdd 1.8 temp 27} header.spice brring8.spice 1 16 15 1}
+
+test ring_noise-5.2 {a garbled or missing sample seed fails} -body {
+    list [with_settings 3.5 {botari::ring_bench::signoff_setup ring_noise}] \
+        [with_settings {} {botari::ring_bench::signoff_setup ring_noise}]
+} -result {{1 {SIGNOFF_SEED is '3.5', not a whole number}} {1 {SIGNOFF_SEED is not set: bench ring_noise runs under the sign-off tool's command bench}}}
+
 cleanupTests
