@@ -36,7 +36,10 @@ namespace eval counter {
     variable noise_header     corner,sample,ring,challenge,noise_seed,condition,response,settled,settle_ps
     variable noise_runs       {nominal 1 nominal 2 nominal 3 nominal 4 nominal 5 ripple 1 drop 1}
     variable noise_seeds      {1 2 3 4 5}
-    variable noise_items      {intra_noise intra_ripple intra_noise_max intra_drop_settled}
+    variable noise_rows       {intra_noise intra_ripple intra_noise_max intra_drop_settled}
+
+    # report.json lists binding rows alone, not the two stretch rows
+    variable noise_items      {intra_noise intra_ripple}
     variable noise_means      {intra_noise intra_noise_pct intra_ripple intra_ripple_pct intra_drop_settled intra_drop_settled_pct}
     variable noise_each       {intra_noise_max intra_noise_max_pct}
     variable noise_percent    {intra_noise_pct intra_noise_max_pct intra_ripple_pct intra_drop_settled_pct}
@@ -169,6 +172,34 @@ proc counter::read_lines {path} {
     return $lines
 }
 
+# csv_rows PATH HEADER -> list of {line_number fields}
+#
+# The header must match exactly, and every row must hold as many fields.
+proc counter::csv_rows {path header} {
+    set lines [read_lines $path]
+    if {![llength $lines]} {
+        error "responses.csv is empty"
+    }
+    if {[lindex $lines 0] ne $header} {
+        error "responses.csv has the header '[lindex $lines 0]', not '$header'"
+    }
+    set width  [llength [split $header ,]]
+    set rows   {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {$line eq ""} {
+            error "responses.csv line $number is garbled: the line is blank"
+        }
+        if {[llength $fields] != $width} {
+            error "responses.csv line $number is garbled: [llength $fields] fields, not $width"
+        }
+        lappend rows [list $number $fields]
+    }
+    return $rows
+}
+
 # read_responses PATH CORNER SAMPLE -> dict of ring -> {responses settled monitor settle_ps}
 #
 # Every row is checked, whatever its condition and seed. Only the
@@ -186,27 +217,11 @@ proc counter::read_responses {path corner sample} {
     variable reference_settled
     set cycles [llength $reference_settled]
 
-    set lines [read_lines $path]
-    if {![llength $lines]} {
-        error "responses.csv is empty"
-    }
-    if {[lindex $lines 0] ne $header} {
-        error "responses.csv has the header '[lindex $lines 0]', not '$header'"
-    }
-
     # rows
-    set seen   [dict create]
-    set kept   [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {$line eq ""} {
-            error "responses.csv line $number is garbled: the line is blank"
-        }
-        if {[llength $fields] != 10} {
-            error "responses.csv line $number is garbled: [llength $fields] fields, not 10"
-        }
+    set seen [dict create]
+    set kept [dict create]
+    foreach row [csv_rows $path $header] {
+        lassign $row number fields
         lassign $fields row_corner row_sample ring challenge row_seed row_condition response settled settle_ps monitor
         if {[catch {
             if {$row_corner ne $corner} {
@@ -311,27 +326,11 @@ proc counter::read_noise {path corner sample} {
         dict lappend seeds $condition $noise_seed
     }
 
-    set lines [read_lines $path]
-    if {![llength $lines]} {
-        error "responses.csv is empty"
-    }
-    if {[lindex $lines 0] ne $noise_header} {
-        error "responses.csv has the header '[lindex $lines 0]', not '$noise_header'"
-    }
-
     # rows
-    set seen   [dict create]
-    set kept   [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {$line eq ""} {
-            error "responses.csv line $number is garbled: the line is blank"
-        }
-        if {[llength $fields] != 9} {
-            error "responses.csv line $number is garbled: [llength $fields] fields, not 9"
-        }
+    set seen [dict create]
+    set kept [dict create]
+    foreach row [csv_rows $path $noise_header] {
+        lassign $row number fields
         lassign $fields row_corner row_sample ring challenge row_seed row_condition response settled settle_ps
         if {[catch {
             if {$row_corner ne $corner} {
@@ -1226,6 +1225,25 @@ proc counter::noise_table {summary} {
     return $lines
 }
 
+# 1 when the sign-off run ran the ring_noise bench: spec/ring_noise is
+# there, or values.csv lists one of its rows. A values.csv that cannot
+# be read counts as run, so the noise count reports it.
+proc counter::noise_ran {rundir} {
+    variable noise_rows
+    if {[file exists [file join $rundir spec ring_noise]]} {
+        return 1
+    }
+    if {[catch {read_lines [file join $rundir spec values.csv]} lines]} {
+        return 1
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[lindex [split $line ,] 0] in $noise_rows} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc counter::main {arguments} {
     if {[llength $arguments] != 1} {
         puts stderr "usage: tclsh botari/counter.tcl RUNDIR"
@@ -1233,7 +1251,12 @@ proc counter::main {arguments} {
     }
     set rundir [lindex $arguments 0]
     set result [count $rundir]
-    set noise  [count_noise $rundir]
+    if {[noise_ran $rundir]} {
+        set noise [count_noise $rundir]
+    } else {
+        set noise [dict create runs 0 corners {} problems {}]
+        puts "counter: ring_noise was not run (no spec/ring_noise and no row of it in values.csv)"
+    }
     if {[dict size [dict get $result corners]]} {
         puts [join [table [dict get $result corners]] \n]
     }

@@ -180,29 +180,27 @@ core-seconds (2.98 a challenge) and the same 960 responses, so the figures of on
 2. Projection
 =============
 
-The whole brpuf sign-off run will hold the benches and reruns below, each ring bench run counted at the 1,639
-core-seconds of the ring bench in the .ci/run of a5493ee, with every run stopping early as there, and the faults
-at their measured cost in the same run.
+The whole brpuf sign-off run will hold the benches and reruns below. The ring, ring_noise and fault lines are
+measured in the .ci/run of a clean clone of 12e5287 on 2026-12-25 (Sec. 4), with every transient stopped early,
+and ring_temp is counted as three ring_noise circuits.
 
 .. csv-table::
-   :header: "Item", "Bench runs at three corners", "Core-seconds"
+   :header: "Item", "Circuits a sample", "Core-seconds"
    :widths: 40, 25, 20
 
-   "ring", "1", "1,639"
-   "ring_noise, noise seeds 1 to 5, ripple and 0.9 x VDD", "7", "11,473"
-   "ring_temp, -40, 27 and 125 C", "3", "4,917"
-   "balance", "1", "25"
-   "Fault nor_pulldown_4x, the inter_hd row", "1", "1,044"
-   "Fault halved_confirmation, the settled row", "1", "1,576"
-   "Fault ring1_coupling, the ring_balance row", "1", "139"
-   "Test suites, stage and layout benches", "", "about 700"
-   "Total", "", "about 21,500"
+   "ring", "1", "1,534"
+   "ring_noise, noise seeds 1 to 5, ripple and 0.9 x VDD", "7", "11,629"
+   "ring_temp, -40, 27 and 125 C", "3", "about 5,000"
+   "balance and stage benches", "", "about 35"
+   "Fault nor_pulldown_4x, the inter_hd row", "1", "936"
+   "Fault halved_confirmation, the settled row", "1", "1,381"
+   "Fault ring1_coupling, the ring_balance row", "1", "102"
+   "Total", "", "about 20,600"
 
-This is about 8,500 core-seconds (1.65 times) over the budget of 13,000, against about 35,600 with the trrandom
-sources (.ci/run of 5d203ca). On 8 cores it takes about 45 minutes of simulation, and on 2 cores about 3 hours,
-against the 60 minutes that CI allows. The noise bench's 80 files (noise seeds 1 to 5) take about 50 s to draw and
-200 MB under build/noise. The next lever is the settling tail (the hard constraint of the sizing search), since
-the slow responses at ss set most of the cost.
+The sign-off run without ring_temp came to about 15,600 core-seconds, 1.2 times the budget of 13,000, and the
+whole CI run took 55 minutes on 8 cores, against the 60 that CI allows. On 2 cores the same run would take about 2
+hours 20 minutes. The ring noise bench therefore stays out of signoff/brpuf.toml (Sec. 4). The next lever is the
+settling tail (the hard constraint of the sizing search), since the slow responses set most of the cost.
 
 3. Noise sources
 ================
@@ -228,3 +226,53 @@ The filesource of Sec. 1.2 has no breakpoints, so its sample time sets only the 
 transients of 1 us of one stage (three ratios at eight sample times and three corners) in 73 s wall with four at
 once. tests/noise.test runs three .noise analyses and seven transients, and tests/noise_runs.test three 40 ns runs
 of the schematic ring and two chains.
+
+4. Ring noise bench
+===================
+
+The ring noise bench (README, Sec. 1.6) ran inside ``signoff run`` once, in the .ci/run of a clean clone of 12e5287
+on 2026-12-25, on the 8 cores of this machine with HOME unset. Its costs are given below. Every transient stopped
+early, and no run went to full length.
+
+.. csv-table::
+   :header: "Corner", "Core-seconds", "A run, least to greatest", "Simulated time a challenge", "Time points a challenge", "Core-seconds a challenge"
+   :widths: 10, 14, 18, 19, 19, 20
+
+   "tt", "3,767", "236 to 544", "20.6 ns", "469", "3.36"
+   "ss", "4,952", "358 to 652", "34.4 ns", "732", "4.42"
+   "ff", "2,910", "204 to 391", "12.8 ns", "352", "2.60"
+   "All", "11,629", "204 to 652", "22.6 ns", "518", "3.46"
+
+Each of the seven circuits of a sample cost about what the ring bench's one circuit costs: 1,602 to 1,785
+core-seconds over the 30 samples for each nominal seed, 1,535 for the ripple and 1,805 for the drop, against 1,534
+for the ring bench with brctl in the same run. The core-seconds of one deck moved by up to 50 % with the load
+beside it, so the ring bench's 30 runs cost 1,374 in the .ci/run of e573363 and 1,896 in that of ac14e09, where
+other runs shared the machine. The other lines of the run of 12e5287 are given below.
+
+.. csv-table::
+   :header: "Item", "Measured", "Notes"
+   :widths: 30, 20, 50
+
+   "``signoff run``, spec check", "2,056 s wall", "The ring bench, the noise bench and the stage, layout and balance benches"
+   "All three faults", "817 s wall", "2,419 core-seconds, after the spec check"
+   "Test suites", "322 s wall", "462 tests"
+   "Whole .ci/run", "3,308 s wall", "Against 1,612 s for ac14e09 without the noise bench"
+
+Three levers were measured outside CI on 2026-12-25, on the decks of ss samples 1 and 2 of the .ci/run of ac14e09,
+six runs at once with nothing else on the machine. The results are given below.
+
+.. csv-table::
+   :header: "Deck", "Sample 1, core-seconds", "Sample 2, core-seconds", "Notes"
+   :widths: 30, 18, 18, 34
+
+   "brctl in the loop (the ring bench)", "69.7", "47.0", "615 and 334 ns simulated"
+   "Voltage sources for reset and challenge", "65.5", "38.8", "The same 32 responses in each sample, 612 and 335 ns"
+   "The same with a reset of 1 ns", "59.7", "59.1", "521 and 481 ns; the noise after release is another stretch of the file, so one challenge of sample 2 took 314 ns to settle"
+
+Dropping brctl saved 6 and 17 %, and the noise bench runs without it. The seed-1 circuits of the CI run gave the
+ring bench's responses in 957 of 960. A reset of 1 ns in place of 4 ns removes 3 ns from every challenge, about
+10 % of the bench at the measured cost per nanosecond, but the deck would then leave the controller's timing,
+and it was not taken. One circuit for the five noise seeds would save four circuit starts a sample, about 130
+core-seconds over the 30 samples. Together these reach about 1,200 core-seconds of the 2,600 over the budget, so
+the bench waits for a shorter settling tail. At ss the 61 responses (of 320) that latch after 25 ns flip in 12.5 %
+of the seed pairs, and they set most of the simulated time (README, Sec. 1.6).

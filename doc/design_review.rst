@@ -697,3 +697,55 @@ the table below. The draw is a score and gates nothing; the cases are tests of t
 
 The two equivalent survivors, a tie in ``counter::range`` and the two equal indices of a one-character match in
 the file check, have no case, as no input tells them apart.
+
+13. Ring noise bench
+====================
+
+The ring noise bench (README, Sec. 1.6) runs the ring bench's deck seven times a sample: the 16 challenges at
+noise seeds 1 to 5, under the supply ripple and at 0.9 x VDD, each in a circuit of its own. The findings of the
+architecture's design review that bear on it, and the cases that its first runs showed, are listed in the table
+below.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 6, 34, 7, 30, 23
+
+   5.4, "Levels that ngspice expands from the corner's VDD (the stop rule's rails, the reset, select and start
+   levels) stay put when the supply is altered inside a running circuit, so at 0.9 x VDD the high rail sits at the
+   supply and no run stops early.", high, "Every supply and every noise seed runs in a circuit of its own, and the
+   drop circuit is written with 0.9 x VDD in each of those levels. A ring job with brctl refuses another supply,
+   and a ripple only replaces the corner's own supply source.", "tests/ring_noise.test 4.1 (a challenge at 0.9 x
+   VDD after one at VDD in one circuit runs to full length, and in a fresh circuit stops), 3.2 (no level of the drop
+   circuit or its control comes from 1.8 V), 3.1 (seven circuits a sample), 3.3."
+   5.5, "A transient that fails inside one circuit leaves a short waveform like a stopped one.", high, "The noise
+   bench reads every circuit through the ring bench's outcomes: the log's marker and ending of each challenge, an
+   error line, and the waveform's end against the log.", "tests/ring_bench.test 7.10 (a failed tran in the middle
+   of a circuit fails the run and names the challenge), on the same code."
+   N1, "A ripple of the wrong sign, amplitude, period or phase step would pass every row unseen, as the figures
+   only compare responses.", medium, "The ripple is one PULSE source whose delay the deck sets before each
+   challenge, negative for every challenge but the first.", "tests/ring_noise.test 1.1 and 1.2 (the deck's own
+   supply and alter lines into a resistor, against hand values: 1.8 and 1.75 V, a fall 0.5 ns after release, 100
+   ns period, 50 ns half period, 6.25 ns step between two challenges)."
+   N2, "The counter was written for a worst-sample row given as one line of values.csv. The first ``signoff sim``
+   of the bench (ss, 2 samples, outside CI) showed one line a sample, ``ss sample 1``.", medium, "The counter reads
+   one line a sample for intra_noise_max, requires one for each run folder and none other, and compares each with
+   its run.", "tests/counter.test 7.16, 7.17 and 7.26."
+   N3, "The first ``signoff sim`` of the bench failed every run on a key error after the first circuit: the cost
+   totals were summed over a dict that the loop also extended.", medium, "The totals are summed over a fixed list
+   of names.", "The bench's command runs only under the sign-off tool, so ``signoff run`` in CI covers it; no test
+   of the suites runs the whole command."
+   N4, "brctl through d_cosim adds cost to every transient, and the noise figures need no monitor flag.", medium,
+   "The bench drives reset and the challenge with voltage sources. Its seed-1 circuits in the .ci/run of 12e5287
+   gave the ring bench's responses in 957 of 960.", "tests/ring_bench.test 7.5 (the same responses with brctl and with sources);
+   doc/budget.rst, Sec. 4."
+   N5, "The counter required report.json items for the two stretch rows. The .ci/run of 12e5287 showed that the
+   sign-off tool lists binding rows alone as items, and the counter failed that run.", medium, "The counter
+   requires the items intra_noise and intra_ripple.", "tests/counter.test 7.19."
+   N6, "The bench cost 11,629 core-seconds in the .ci/run of 12e5287, so the sign-off run came to about 15,600
+   of its 13,000, and CI took 55 of its 60 minutes.", high, "The bench stays out of signoff/brpuf.toml and runs
+   from signoff/noise/ring_noise.toml outside CI. Its two binding rows stay in signoff/pending with the figures of
+   that run. The counter counts a run without it for the ring bench alone and says so.", "doc/budget.rst, Sec. 4
+   (the cost and the levers measured); tests/counter.test 7.24 and 7.28."
+
+The projection of finding R1 (Sec. 8) is now measured for ring_noise: each of its seven circuits costs about one
+ring bench run, as projected, and the settling tail of Sec. 3.2 of the architecture is the lever that is left.

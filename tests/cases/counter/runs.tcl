@@ -311,7 +311,7 @@ proc fixture::write {rundir name} {
     set items {inter_hd hamming_weight settled monitor_agrees}
     if {[dict size $noise]} {
         lappend values {*}[write_noise $rundir $noise]
-        lappend items intra_noise intra_ripple intra_noise_max intra_drop_settled
+        lappend items intra_noise intra_ripple
     }
     write_file [file join $rundir spec values.csv] $values
 

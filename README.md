@@ -493,11 +493,15 @@ signoff counts it caught.
 
 ### 1.6 Ring noise bench
 
-The ring noise bench (`tclsh botari/botari.tcl bench ring_noise`, botari/bench_noise.tcl) judges
-the rows intra_noise and intra_ripple and prints the stretch rows intra_noise_max and
-intra_drop_settled. signoff runs it once for each corner and mismatch sample, 10 samples at each
-of tt, ss and ff, on the deck of the ring bench (Sec. 1.3): the two extracted rings, their noise
-sources, the stop rule and the timing of the cycle. The rings run the 16 challenges of the ring
+The ring noise bench (`tclsh botari/botari.tcl bench ring_noise`, botari/bench_noise.tcl) is the
+bench of the rows intra_noise and intra_ripple and of the stretch rows intra_noise_max and
+intra_drop_settled. It runs once for each corner and mismatch sample, 10 samples at each of tt,
+ss and ff, on the deck of the ring bench (Sec. 1.3): the two extracted rings, their noise
+sources, the stop rule and the timing of the cycle. It costs about 11,600 core-seconds, which
+puts the sign-off run over its budget (doc/budget.rst, Sec. 4), so it is not part of
+signoff/brpuf.toml yet and its rows stay in signoff/pending. `signoff run
+signoff/noise/ring_noise.toml` or `signoff sim signoff/noise/ring_noise.toml ring_noise` runs it
+with the rest of brpuf, outside CI, after `make noise-files`. The rings run the 16 challenges of the ring
 bench seven times a sample, each time as successive transients of a circuit of its own, as listed
 below.
 
@@ -527,8 +531,8 @@ the ring latches, and the shared one runs to full length, because its high rail 
 The noise bench drives reset and the challenge with voltage sources, as the balance bench does,
 and has no brctl in its deck. Its figures need no settled flag of the monitor, and d_cosim added
 6 and 17 % to the cost of ss samples 1 and 2 (doc/budget.rst, Sec. 4). The two drives give the same
-responses (tests/ring_bench.test, 7.5), and the seed-1 runs of those two samples gave the 64
-responses of the ring bench. A response, its settle time and its settled flag are the ring
+responses (tests/ring_bench.test, 7.5), and the seed-1 circuits of the run below gave the ring
+bench's responses in 957 of 960. A response, its settle time and its settled flag are the ring
 bench's, from the waveform (Sec. 1.3). The figures of a run are defined below.
 
 | figure | definition |
@@ -550,7 +554,35 @@ all, and transients.csv with the condition and seed of each transient. The count
 ring_noise run folder, recomputes every figure above from responses.csv, compares each with the
 printed one, the means of spec/values.csv and the per-sample values of intra_noise_max, and fails
 on a missing folder, file, row, noise seed or figure, on a garbled line and on an unknown
-condition (tests/counter.test, 7.x).
+condition (tests/counter.test, 7.x). A run folder with neither spec/ring_noise nor a row of the
+bench in values.csv is counted for the ring bench alone, and the counter says so.
+
+The bench ran inside `signoff run` once, in the .ci/run of a clean clone of commit 12e5287 on
+2026-12-25, when signoff/brpuf.toml still held it. Its figures are given below, each the mean
+over the 10 samples of a corner with the least and greatest sample in brackets, and for
+intra_noise_max the greatest sample. The counter recomputed all 30 runs and agreed.
+
+| corner | intra_noise_pct (row intra_noise, at most 5 %) | intra_noise_max_pct (stretch, at most 5 % in every sample) | intra_ripple_pct (row intra_ripple, at most 5 %) | intra_drop_settled_pct (stretch, at most 5 %) |
+|---|---|---|---|---|
+| tt | 3.81 % (0 to 16.25) | 28.75 % | 1.25 % (0 to 3.13) | 6.88 % (3.13 to 18.75) |
+| ss | 4.56 % (0 to 6.88) | 13.75 % | 0.63 % (0 to 6.25) | 5.00 % (0 to 12.5) |
+| ff | 3.13 % (0 to 8.13) | 8.75 % | 1.25 % (0 to 6.25) | 5.94 % (0 to 15.63) |
+
+Both binding rows were met at every corner, intra_noise at ss by 0.44 points. Twelve of the 30
+samples had a ring over 5 %, so intra_noise_max was missed, and intra_drop_settled was missed at
+tt and ff. Every response settled in both the drop and the seed-1 runs. One tt sample (9) gave
+16.25 % and has a ring at 28.75 %. The noise flips by seed-1 latch time, pooled over the 20
+instances of a corner, are given below, with the count of responses of the 320 in each class.
+
+| corner | latched within 2 ns | within 10 ns | after 25 ns |
+|---|---|---|---|
+| tt | 1.01 % of 199 | 1.77 % of 249 | 21.5 % of 26 |
+| ss | 1.07 % of 149 | 1.97 % of 203 | 12.5 % of 61 |
+| ff | 1.37 % of 233 | 1.14 % of 280 | 30.0 % of 10 |
+
+The responses that latch after 25 ns are 3 to 19 % of a corner and flip 12 to 22 times as
+often as those that latch within 2 ns, so the settling tail sets both the margin of intra_noise
+and the cost of the bench.
 
 ## 2. Use
 
