@@ -783,6 +783,34 @@ proc counter::check_noise_run {rundir corner sample} {
     return $counted
 }
 
+# Each mean row of ROWS (row -> figure) at CORNER against the mean of
+# the figure over the COUNT runs found in FOLDER
+proc counter::check_means {values rows corner count unread found listed folder} {
+    variable listed_absolute
+    variable listed_relative
+    dict for {row figure} $rows {
+        if {![dict exists $values $row $corner]} {
+            if {$listed} {
+                problem "values.csv has no $row row at $corner"
+            }
+            continue
+        }
+        lassign [dict get $values $row $corner] value stated
+        if {$stated != $count} {
+            problem "$corner: values.csv gives $row as a mean of $stated samples, but $folder holds [quantity $count {run folder}]"
+            continue
+        }
+        if {$unread} {
+            problem "$corner: $row in values.csv was not checked, because $unread of $count runs could not be read"
+            continue
+        }
+        set counted [mean [dict get $found $figure]]
+        if {![agrees $counted $value $listed_relative $listed_absolute]} {
+            problem "$corner: values.csv gives $row as [shown $value] %, but the $count runs give a mean $figure of [shown $counted] %"
+        }
+    }
+}
+
 # ---- count -------------------------------------------------------
 
 # count RUNDIR -> dict {runs corners problems}
@@ -892,28 +920,7 @@ proc counter::count {rundir} {
             }
         }
 
-        # values.csv rows
-        dict for {row figure} $rows {
-            if {![dict exists $values $row $corner]} {
-                if {$listed} {
-                    problem "values.csv has no $row row at $corner"
-                }
-                continue
-            }
-            lassign [dict get $values $row $corner] value stated
-            if {$stated != $count} {
-                problem "$corner: values.csv gives $row as a mean of $stated samples, but spec/ring holds [quantity $count {run folder}]"
-                continue
-            }
-            if {$unread} {
-                problem "$corner: $row in values.csv was not checked, because $unread of $count runs could not be read"
-                continue
-            }
-            set counted [mean [dict get $found $figure]]
-            if {![agrees $counted $value $listed_relative $listed_absolute]} {
-                problem "$corner: values.csv gives $row as [shown $value] %, but the $count runs give a mean $figure of [shown $counted] %"
-            }
-        }
+        check_means $values $rows $corner $count $unread $found $listed spec/ring
 
         # all pairs
         if {$unread} {
@@ -1061,28 +1068,7 @@ proc counter::count_noise {rundir} {
         }
 
         # values.csv means
-        dict for {row figure} $noise_means {
-            if {![dict exists $values $row $corner]} {
-                if {$listed} {
-                    problem "values.csv has no $row row at $corner"
-                }
-                continue
-            }
-            lassign [dict get $values $row $corner] value stated
-            if {$stated != $count} {
-                problem "$corner: values.csv gives $row as the mean of $stated samples, but spec/ring_noise holds [quantity $count {run folder}]"
-                continue
-            }
-            if {$unread} {
-                problem "$corner: $row in values.csv was not checked, because $unread of $count runs could not be read"
-                continue
-            }
-            set counted [mean [dict get $found $figure]]
-            if {![agrees $counted $value $listed_relative $listed_absolute]} {
-                problem "$corner: values.csv gives $row as [shown $value] %, but the $count runs give\
-                    the mean $figure as [shown $counted] %"
-            }
-        }
+        check_means $values $noise_means $corner $count $unread $found $listed spec/ring_noise
 
         # values.csv lines of each sample
         dict for {row figure} $noise_each {
